@@ -4,16 +4,35 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists clean
+.PHONY: all netlists test pytest signoff channel clean
 
 all: netlists
 
+# Every test: measurement and logic tests, then every sign-off configuration
+test: all pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+
+# Main job: the channel's tone at the typical corner, with its table
+channel: all
+	signoff sim signoff/alcyra.toml tone --corner tt
+	@cat build/signoff/alcyra.sim.tone/spec/table.md
+
 netlists: $(NETLISTS)
 
-# Run xschem without a display; several runs at once need their own undo store
+# Run xschem without a display; several runs at once need their own undo store.
+# Its exit code is not used because -q returns nonzero for some clean schematics,
+# so the netlist itself is checked for the subcircuit header and its devices.
 build/netlists/%.spice: xschem/%.sch
 	@mkdir -p build/netlists $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlists -N $*.spice $< >/dev/null
+	@rm -f $@
+	-xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlists -N $*.spice $< >/dev/null 2>&1
+	@grep -q '^\*\*\.subckt $* ' $@ && grep -q '^\*\*\.ends' $@ && grep -qi '^[xmc]' $@ || { echo "netlist of $* is missing or empty"; rm -f $@; exit 1; }
 
 -include mk/*.mk
 

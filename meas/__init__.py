@@ -1,10 +1,10 @@
-"""Alcyra measurements."""
+"""Alcyra measurements"""
 
 import math
 
 
 def worst(named_values, larger_is_worse):
-    """Return (name, value) of the worse figure; the first one wins a tie."""
+    """Return (name, value) of the worst figure. The first one wins a tie."""
     if not isinstance(named_values, dict) or not named_values:
         raise ValueError("worst() needs a non-empty dict of named figures")
 

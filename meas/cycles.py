@@ -1,4 +1,4 @@
-"""Per-cycle means of a transient record."""
+"""Per-cycle means"""
 
 import numpy as np
 
@@ -29,7 +29,7 @@ def integral_to(t, v, times):
     times = np.asarray(times, dtype=float)
     area = np.concatenate(([0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))))
 
-    # Pick the step that holds each time; a repeated time point has zero width and is skipped.
+    # Pick the step that holds each time, skipping the zero width of a repeated time point
     index = np.searchsorted(t, times, side="right") - 1
     index = np.clip(index, 0, t.size - 2)
     while True:

@@ -1,10 +1,10 @@
-"""Phase margin of a loop gain."""
+"""Phase margin of a loop gain"""
 
 import numpy as np
 
 
 def phase_margin(freq, loop_gain):
-    """Return (pm_deg, crossover_hz) of the return ratio T; the worst margin of several crossings."""
+    """Return (pm_deg, crossover_hz) of the return ratio T, taking the worst of several crossings."""
     f = np.asarray(freq, dtype=float)
     gain = np.asarray(loop_gain, dtype=complex)
     if f.ndim != 1 or gain.shape != f.shape:
@@ -18,12 +18,12 @@ def phase_margin(freq, loop_gain):
     if np.any(gain == 0):
         raise ValueError("the loop gain is zero at some frequency")
 
-    # Unwrap the phase from the lowest frequency, where a return ratio sits near 0 degrees
+    # Unwrap the phase from the lowest frequency, where a return ratio lies within 90 degrees of 0
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    if abs(phase[0]) > 90:
+    if not -135 < phase[0] < 135:
         raise ValueError(
             f"the loop gain has a phase of {phase[0]:.1f} degrees at {f[0]:.3g} Hz; "
-            "a return ratio for A/(1+T) starts near 0 degrees (check its sign)")
+            "a return ratio for A/(1+T) starts near 0 degrees, or near -90 or +90 degrees with a pole or zero at DC (check its sign)")
     level = np.log(np.abs(gain))
     logf = np.log(f)
 
@@ -40,6 +40,12 @@ def phase_margin(freq, loop_gain):
         crossover = float(np.exp(logf[i] + x * (logf[i + 1] - logf[i])))
         margin = float(180.0 + phase[i] + x * (phase[i + 1] - phase[i]))
         margins.append((margin, crossover))
+    # Refuse a margin above 180 degrees, which an inverted loop that starts at +90 degrees gives
+    inverted = [margin for margin, _ in margins if margin > 180]
+    if inverted:
+        raise ValueError(
+            f"a unity crossing has a phase margin of {inverted[0]:.1f} degrees, above 180; "
+            "the loop gain looks inverted (check its sign)")
     if not margins:
         raise ValueError(
             f"the loop gain never crosses unity between {f[0]:.3g} Hz and {f[-1]:.3g} Hz "

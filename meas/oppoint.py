@@ -1,4 +1,4 @@
-"""Operating point against a settled transient."""
+"""Operating point against a settled transient"""
 
 import math
 import re
@@ -38,7 +38,7 @@ def _normalise(values, side):
 
 
 def compare(op, settled, tolerance=5e-3):
-    """Worst |op - settled| over the nodes; ValueError above tolerance or on a missing node."""
+    """Worst |op - settled| over the nodes. ValueError above the tolerance or on a missing node."""
     a = _normalise(op, "operating point")
     b = _normalise(settled, "settled transient")
     missing_op = sorted(set(b) - set(a))

@@ -1,23 +1,20 @@
-"""Settling time within a clock phase."""
+"""Settling time of a step"""
 
 import numpy as np
 
-from meas.cycles import _check_record
+from meas.cycles import _check_record, integral_to
 
 
 class NotSettled(ValueError):
-    """The waveform does not reach its band before the phase ends."""
+    """The waveform does not stay inside its band."""
 
 
-def _at(t, v, when):
-    return float(np.interp(when, t, v))
+def settle_time(t, v, start, end, band=1e-3, tail=0.1, step=None):
+    """Seconds from start until v last enters the band of +-band*|final - initial| around final.
 
-
-def settle_time(t, v, start, end, tolerance=1e-3, initial=None, final=None, hold=None):
-    """Seconds from start until v last leaves the band of +-tolerance*|final - initial| around final.
-
-    The band must be held for the last `hold` seconds of the window (default 5% of it),
-    or NotSettled is raised.
+    initial is v at start, final the time-weighted mean of the last `tail` fraction of
+    the window. A given step replaces final - initial in the band, for a phase whose own
+    net step is near zero. NotSettled is raised when v leaves the band inside that tail.
     """
     t, v = _check_record(t, v)
     if not end > start:
@@ -25,37 +22,49 @@ def settle_time(t, v, start, end, tolerance=1e-3, initial=None, final=None, hold
     if start < t[0] or end > t[-1]:
         raise ValueError(
             f"the record covers {t[0]:.9g} s to {t[-1]:.9g} s, not the window {start:.9g} s to {end:.9g} s")
-    if not tolerance > 0:
-        raise ValueError(f"tolerance must be positive, got {tolerance!r}")
-    if hold is None:
-        hold = 0.05 * (end - start)
-    if not 0 <= hold < end - start:
-        raise ValueError(f"hold must lie between 0 and the window length, got {hold!r}")
+    if not band > 0:
+        raise ValueError(f"band must be positive, got {band!r}")
+    if not 0 < tail < 1:
+        raise ValueError(f"tail must be a fraction between 0 and 1, got {tail!r}")
 
     # Take the window with interpolated points at both edges
     inside = (t > start) & (t < end)
     times = np.concatenate(([start], t[inside], [end]))
-    values = np.concatenate(([_at(t, v, start)], v[inside], [_at(t, v, end)]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(end, t, v)]))
 
-    initial = values[0] if initial is None else float(initial)
-    final = values[-1] if final is None else float(final)
-    band = tolerance * abs(final - initial)
-    if not band > 0:
+    # Set the levels and the band
+    tail_start = end - tail * (end - start)
+    initial = float(values[0])
+    area = integral_to(t, v, [tail_start, end])
+    final = float((area[1] - area[0]) / (end - tail_start))
+    width = band * abs(final - initial if step is None else step)
+    if not width > 0:
         raise ValueError(f"the step is zero (initial = final = {final:.6g}); there is nothing to settle")
 
-    # Find the last excursion and interpolate its crossing into the band
+    # Check the tail stays inside the band
     error = np.abs(values - final)
-    outside = np.flatnonzero(error > band)
+    in_tail = times >= tail_start
+    worst = max(abs(float(np.interp(tail_start, times, values)) - final), float(np.max(error[in_tail])))
+    if worst > width:
+        raise NotSettled(
+            f"v still moves by {worst:.3g} around its final value {final:.6g} in the last "
+            f"{tail:.0%} of the window ending at {end:.9g} s, more than the band of {width:.3g}")
+
+    # Interpolate the last entry into the band
+    outside = np.flatnonzero(error > width)
     if outside.size == 0:
         return 0.0
     last = int(outside[-1])
-    if last == times.size - 1:
-        crossing = times[last]
-    else:
-        e0, e1 = error[last], error[last + 1]
-        crossing = times[last] + (times[last + 1] - times[last]) * (e0 - band) / (e0 - e1)
-    if last == times.size - 1 or crossing > end - hold:
-        raise NotSettled(
-            f"v is still outside the {tolerance:g} band ({band:.3g} around {final:.6g}) at "
-            f"{crossing:.6g} s, within the last {hold:.3g} s of the window ending at {end:.6g} s")
+    e0, e1 = error[last], error[last + 1]
+    crossing = times[last] + (times[last + 1] - times[last]) * (e0 - width) / (e0 - e1)
     return float(crossing - start)
+
+
+def step_size(t, v, start, end, tail=0.1):
+    """final - initial of a window, with the levels that settle_time uses."""
+    t, v = _check_record(t, v)
+    if not end > start or start < t[0] or end > t[-1]:
+        raise ValueError(f"the window {start!r} to {end!r} is empty or outside the record")
+    tail_start = end - tail * (end - start)
+    area = integral_to(t, v, [tail_start, end])
+    return float((area[1] - area[0]) / (end - tail_start)) - float(np.interp(start, t, v))

@@ -1,18 +1,13 @@
-"""In-band SNDR of a coherent record."""
+"""In-band SNDR of a coherent record"""
 
 import math
 
 import numpy as np
 
-# Half-width of a coherent tone's main lobe, in bins
-LOBE = {"rect": 0, "hann": 1}
+HARMONICS = 5
 
 
-def _window(name, n):
-    if name not in LOBE:
-        raise ValueError(f"unknown window {name!r}; use 'hann' or 'rect'")
-    if name == "rect":
-        return np.ones(n)
+def hann(n):
     return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(n) / n)
 
 
@@ -23,18 +18,16 @@ def _samples(samples):
     if x.size < 16:
         raise ValueError(f"the record holds {x.size} samples; at least 16 are needed")
     if not np.all(np.isfinite(x)):
-        raise ValueError("the samples hold NaN or infinite values")
+        bad = int(np.flatnonzero(~np.isfinite(x))[0])
+        raise ValueError(f"the samples hold NaN or infinite values (first at sample {bad})")
     return x
 
 
-def power_spectrum(samples, window="hann"):
-    """One-sided power per bin (V^2); a coherent tone's lobe sums to its power."""
+def power_spectrum(samples):
+    """One-sided Hann power per bin (V^2). A coherent tone's three bins sum to its power."""
     x = _samples(samples)
-    w = _window(window, x.size)
-
-    # Remove the mean first, so a constant offset leaves no leakage beside DC
-    spectrum = np.fft.rfft((x - x.mean()) * w)
-    power = np.abs(spectrum) ** 2 / (x.size * np.sum(w * w))
+    w = hann(x.size)
+    power = np.abs(np.fft.rfft(x * w)) ** 2 / (x.size * np.sum(w * w))
     power[1:] *= 2
     if x.size % 2 == 0:
         power[-1] /= 2
@@ -42,7 +35,7 @@ def power_spectrum(samples, window="hann"):
 
 
 def coherent_bin(n, fs, tone_hz):
-    """Bin of a tone that must complete a whole number of periods in n samples."""
+    """Bin of a tone that completes a whole number of periods in n samples."""
     if not fs > 0 or not tone_hz > 0:
         raise ValueError(f"fs and tone_hz must be positive, got {fs!r} and {tone_hz!r}")
     exact = tone_hz * n / fs
@@ -51,85 +44,112 @@ def coherent_bin(n, fs, tone_hz):
         raise ValueError(
             f"the tone at {tone_hz:.6g} Hz is not coherent: it falls at bin {exact:.6f} of a "
             f"{n}-sample record at {fs:.6g} Hz; it must fall on a whole bin")
+    if k >= n // 2:
+        raise ValueError(f"the tone at bin {k} lies at or above fs/2 (bin {n // 2})")
     return k
 
 
-def analyse(samples, fs, band_hz, tone_hz, window="hann"):
-    """Tone power, in-band noise and distortion power, and the bins used."""
+def _basis(n, bins):
+    phase = 2 * np.pi * np.outer(np.arange(n), bins) / n
+    columns = [np.ones(n)]
+    for index in range(len(bins)):
+        columns += [np.cos(phase[:, index]), np.sin(phase[:, index])]
+    return np.column_stack(columns)
+
+
+def analyse(samples, fs, band_hz, tone_hz, harmonics=HARMONICS):
+    """Tone, harmonics and in-band noise of a coherent record.
+
+    DC, the tone and its harmonics are fitted by least squares under a Hann weight and
+    removed, so neither the tone nor an out-of-band harmonic leaks into the band. The
+    Hann spectrum of the residual gives the in-band noise. It is scaled so that white
+    noise reads its full in-band power, although the fit takes part of it. In-band
+    harmonics are added back at their fitted power.
+    """
     x = _samples(samples)
     n = x.size
     k = coherent_bin(n, fs, tone_hz)
-    half = LOBE.get(window)
-    if half is None:
-        _window(window, n)
     if not 0 < band_hz <= fs / 2:
         raise ValueError(f"band_hz must lie between 0 and fs/2, got {band_hz!r}")
     edge = int(math.floor(band_hz * n / fs + 1e-9))
     if k > edge:
         raise ValueError(f"the tone at bin {k} lies above the band edge at bin {edge}")
-    if k - half < 1:
-        raise ValueError(
-            f"the tone at bin {k} overlaps DC under a {window} window; "
-            f"place it at bin {half + 1} or above")
+    if int(harmonics) != harmonics or harmonics < 1:
+        raise ValueError(f"harmonics must be a whole number of 1 or more, got {harmonics!r}")
 
-    power = power_spectrum(x, window)
-    tone = set(range(k - half, k + half + 1))
+    # Fit DC, tone and harmonics under the Hann weight
+    orders = [order for order in range(2, int(harmonics) + 1) if order * k < n // 2]
+    bins = [k] + [order * k for order in orders]
+    basis = _basis(n, bins)
+    w = hann(n)
+    gram = basis.T @ (basis * w[:, None])
+    inverse = np.linalg.inv(gram)
+    coefficients = inverse @ (basis.T @ (w * x))
+    residual = x - basis @ coefficients
 
-    # Skip DC and the bins that its window leakage reaches
-    dc = set(range(0, half + 1))
-    noise_bins = [b for b in range(edge + 1) if b not in tone and b not in dc]
-    if not noise_bins:
-        raise ValueError(f"no in-band bin is left for noise (tone at bin {k}, band edge at bin {edge})")
+    def fitted_power(index):
+        return 0.5 * (coefficients[1 + 2 * index] ** 2 + coefficients[2 + 2 * index] ** 2)
 
-    signal = float(sum(power[b] for b in tone))
-    noise = float(sum(power[b] for b in noise_bins))
+    signal = fitted_power(0)
+    harmonic_power = {order: fitted_power(index) for index, order in enumerate(orders, 1)}
+    inband = [index for index, order in enumerate(orders, 1) if order * k <= edge]
+    distortion = sum(fitted_power(index) for index in inband)
+
+    # Sum the residual over the band
+    power = power_spectrum(residual)
+    raw_noise = float(np.sum(power[1:edge + 1]))
+
+    # Find what the fit does to white noise of unit variance
+    scale = 2.0 / (n * np.sum(w * w))
+    spread = basis.T @ (basis * (w * w)[:, None])
+    once = np.fft.rfft(basis * w[:, None], axis=0)[1:edge + 1]
+    twice = np.fft.rfft(basis * (w * w)[:, None], axis=0)[1:edge + 1]
+    solved = once @ inverse.T
+    kept = (np.sum(w * w) - 2 * np.real(np.sum(np.conj(twice) * solved, axis=1))
+            + np.real(np.einsum("bi,ij,bj->b", np.conj(solved), spread, solved)))
+    white_total = edge * scale * np.sum(w * w)
+    white_kept = scale * float(np.sum(kept))
+    covariance = inverse @ spread @ inverse
+    white_fitted = 0.5 * sum(covariance[1 + 2 * i, 1 + 2 * i] + covariance[2 + 2 * i, 2 + 2 * i] for i in inband)
+
+    noise = raw_noise * (white_total - white_fitted) / white_kept
     return {
         "tone_bin": k,
         "band_bin": edge,
-        "noise_bins": noise_bins,
+        "amplitude": math.sqrt(2 * signal),
+        "offset": float(coefficients[0]),
         "signal_power": signal,
-        "noise_power": noise,
-        "power": power,
-        "lobe": half,
+        "noise_power": noise + distortion,
+        "distortion_power": distortion,
+        "harmonic_power": harmonic_power,
     }
 
 
-def sndr_db(samples, fs, band_hz, tone_hz, window="hann"):
-    """In-band SNDR in dB; every in-band bin but DC and the tone counts as noise and distortion."""
-    result = analyse(samples, fs, band_hz, tone_hz, window)
-    if result["noise_power"] == 0:
+def _db(ratio):
+    return math.inf if ratio == math.inf or ratio > 1e300 else 10 * math.log10(ratio)
+
+
+def sndr_db(samples, fs, band_hz, tone_hz):
+    """In-band SNDR in dB. Everything in band but DC and the tone counts."""
+    result = analyse(samples, fs, band_hz, tone_hz)
+    if result["noise_power"] <= 0:
         return math.inf
-    return 10 * math.log10(result["signal_power"] / result["noise_power"])
+    return _db(result["signal_power"] / result["noise_power"])
 
 
-def tone_amplitude(samples, fs, tone_hz, window="hann"):
+def tone_amplitude(samples, fs, tone_hz):
     """Peak amplitude of a coherent tone."""
-    x = _samples(samples)
-    k = coherent_bin(x.size, fs, tone_hz)
-    half = LOBE.get(window)
-    if half is None:
-        _window(window, x.size)
-    if k - half < 1 or k + half > x.size // 2:
-        raise ValueError(f"the tone at bin {k} has no clean lobe under a {window} window")
-    power = power_spectrum(x, window)
-    return math.sqrt(2 * float(np.sum(power[k - half:k + half + 1])))
+    return analyse(samples, fs, fs / 2, tone_hz)["amplitude"]
 
 
-def harmonic_dbc(samples, fs, tone_hz, order, window="hann"):
-    """Level of a harmonic relative to the tone, in dBc; nan when it lies above fs/2."""
-    x = _samples(samples)
-    k = coherent_bin(x.size, fs, tone_hz)
-    half = LOBE.get(window)
-    if half is None:
-        _window(window, x.size)
+def harmonic_dbc(samples, fs, tone_hz, order):
+    """Level of one harmonic relative to the tone in dBc, or nan at or above fs/2."""
     if int(order) != order or order < 2:
         raise ValueError(f"harmonic order must be a whole number of 2 or more, got {order!r}")
-    power = power_spectrum(x, window)
-    h = int(order) * k
-    if h + half > x.size // 2:
+    result = analyse(samples, fs, fs / 2, tone_hz, harmonics=int(order))
+    power = result["harmonic_power"].get(int(order))
+    if power is None:
         return math.nan
-    tone = float(np.sum(power[k - half:k + half + 1]))
-    harmonic = float(np.sum(power[h - half:h + half + 1]))
-    if harmonic == 0:
+    if power == 0:
         return -math.inf
-    return 10 * math.log10(harmonic / tone)
+    return 10 * math.log10(power / result["signal_power"])

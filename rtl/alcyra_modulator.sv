@@ -47,7 +47,7 @@ module alcyra_modulator
     positive = y >= 0;
     error = positive ? u - FEEDBACK : u + FEEDBACK;
 
-    // Integrate, resonator outputs from the updated first stage of each pair
+    // Integrate, feeding the second stage of each resonator from the updated first
     raw1 = wide_t'(x1) + scale_c1(error);
     raw2 = wide_t'(x2) + scale_c2(wide_t'(x1)) - scale_g1(wide_t'(x3));
     next2 = clamp(raw2);

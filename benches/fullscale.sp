@@ -1,0 +1,22 @@
+* Channel output at positive full scale
+
+.param vdd=1.8
+.param vcm=0.8
+.param period=195.3125n
+.include $ROOT/spice/alcyra.spice
+.include $ROOT/benches/sources.inc
+.include $ROOT/benches/modulator.inc
+.model modulator d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/full.vvp"] delay=0.5n)
+
+xdut vdd vss clk bit vrefp vrefn vcm vcmi ibias outp outn alcyra
+
+* Start at the settled common mode and average the last 64 of 160 cycles
+.ic v(xdut.v1p)={vcm} v(xdut.v1n)={vcm} v(xdut.xfilter.v2p)={vcm} v(xdut.xfilter.v2n)={vcm}
++ v(xdut.xfilter.v3p)={vcm} v(xdut.xfilter.v3n)={vcm} v(outp)={vcm} v(outn)={vcm}
+.control
+save v(outp) v(outn)
+tran 1n 31.3u
+let vd = v(outp) - v(outn)
+meas tran vout_v avg vd from=18.752u to=31.252u
+.endc
+.end

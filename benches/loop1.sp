@@ -1,0 +1,263 @@
+Loop gain of OTA1 in its integrating and holding states
+
+* unit capacitor Cu
+.param cu=14.76
+.param vcmi=0.5
+.param rdc=1e9 rfb=1e9 rvg=1e7
+
+* supplies, references and bias
+vdd vdd 0 {vdd}
+vddsense vdd vddota dc 0
+vcmref vcm 0 {vcm}
+vcmiref vcmi 0 {vcmi}
+iref 0 ibin 10u
+xbias ibin ib vdd vdd 0 bias
+
+* clocks, p1 and p2 with 7 ns dead time; the dc levels hold a state for op and ac
+vp1 p1 0 dc 0 pulse(0 {vdd} 5n 0.5n 0.5n 90n 195.3125n)
+vp1b p1b 0 dc {vdd} pulse({vdd} 0 5n 0.5n 0.5n 90n 195.3125n)
+vp2 p2 0 dc 0 pulse(0 {vdd} 102.65625n 0.5n 0.5n 90n 195.3125n)
+vp2b p2b 0 dc {vdd} pulse({vdd} 0 102.65625n 0.5n 0.5n 90n 195.3125n)
+.model swb sw vt={vdd/2} vh=0 ron=100 roff=1e12
+
+* device under test, outputs broken by the probes
+xdut vgp vgn oap oan vcm ib p1 p1b p2 p2b vddota 0 ota1
+vbrkp oap outp dc 0 ac 0
+vbrkn oan outn dc 0 ac 0
+iinjp 0 outp dc 0 ac 0
+iinjn 0 outn dc 0 ac 0
+
+* integrating capacitors
+xcintp outp vgn sky130_fd_pr__cap_mim_m3_1 W={cu} L={cu} MF=111 m=111
+xcintn outn vgp sky130_fd_pr__cap_mim_m3_1 W={cu} L={cu} MF=111 m=111
+
+* input capacitors, charge the virtual grounds in p2
+xcinp tinn vcmi sky130_fd_pr__cap_mim_m3_1 W={cu} L={cu} MF=19 m=19
+xcinn tinp vcmi sky130_fd_pr__cap_mim_m3_1 W={cu} L={cu} MF=19 m=19
+s1p tinn vgn p2 0 swb
+s2p tinn vcmi p1 0 swb
+s1n tinp vgp p2 0 swb
+s2n tinp vcmi p1 0 swb
+
+* sampling load of the next stage in p1, reset to VCM in p2
+xclp lop vcmi sky130_fd_pr__cap_mim_m3_1 W={cu} L={cu} MF=18 m=18
+xcln lon vcmi sky130_fd_pr__cap_mim_m3_1 W={cu} L={cu} MF=18 m=18
+s3p lop outp p1 0 swb
+s4p lop vcm p2 0 swb
+s3n lon outn p1 0 swb
+s4n lon vcm p2 0 swb
+
+* wire loads on the virtual grounds
+cwgp vgp 0 30f
+cwgn vgn 0 30f
+
+* DC paths for the frozen states; their batteries take the settled values
+vbatp outp bfp dc 0.3
+rbatp bfp vgn {rfb}
+vbatn outn bfn dc 0.3
+rbatn bfn vgp {rfb}
+vbetadc betadc 0 dc 1
+
+* the input capacitors reset the input common mode every cycle; these paths carry common-mode current only
+vinpset inps 0 dc {vcmi}
+vinnset inns 0 dc {vcmi}
+bvgcmp acmp 0 v=(v(inps)+v(inns))/2 + (v(vgp)-v(vgn))/2
+bvgcmn acmn 0 v=(v(inps)+v(inns))/2 - (v(vgp)-v(vgn))/2
+rvgcmp acmp vgp {rvg}
+rvgcmn acmn vgn {rvg}
+bcm cmo 0 v=(v(outp)+v(outn))/2
+vbatcm cmo cmb dc 0
+rbatcm cmb xdut.vcmfb {rdc}
+vgpset gps 0 dc 1.2
+rgps gps xdut.gp {rdc}
+vgnset gns 0 dc 1.2
+rgns gns xdut.gn {rdc}
+
+* every operating point starts from the settled levels, away from the latched solutions
+.nodeset v(oap)={vcm} v(oan)={vcm} v(vgp)={vcmi} v(vgn)={vcmi}
+
+* CMFB sense moved beyond the break for the ac runs
+csxp outp xdut.vcmfb 1e-21
+csxn outn xdut.vcmfb 1e-21
+crxp outp xdut.vcmfb 1e-21
+crxn outn xdut.vcmfb 1e-21
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* start the CMFB and the level shifters near their references
+op
+let csense = @c.xdut.xcsp.c1[capacitance]
+let cramp = @c.xdut.xcrp.c1[capacitance]
+set csense = "$&csense"
+set cramp = "$&cramp"
+let vddv = v(vdd)
+set vddv = "$&vddv"
+let vsense = v(vcm) - v(xdut.vref)
+alter vbatcm dc = $&vsense
+let gstart = v(ib)
+alter vgpset dc = $&gstart
+alter vgnset dc = $&gstart
+
+* settle the stage with the clocks running
+save v(oap) v(oan) v(vgp) v(vgn) v(xdut.vcmfb) v(xdut.vcmfb) v(xdut.gp) v(xdut.gn) vddsense#branch
+tran 0.2n 7.8125u
+meas tran idd avg vddsense#branch from=7.421875u to=7.8125u
+let idd_ua = idd*1e6
+echo "idd_ua = $&idd_ua"
+
+* sample the end of p1 (holding) and of p2 (integrating)
+meas tran h_oap find v(oap) at=7.7116875u
+meas tran h_oan find v(oan) at=7.7116875u
+meas tran h_vgp find v(vgp) at=7.7116875u
+meas tran h_vgn find v(vgn) at=7.7116875u
+meas tran h_cmfb find v(xdut.vcmfb) at=7.7116875u
+meas tran h_cms find v(xdut.vcmfb) at=7.7116875u
+meas tran h_gp find v(xdut.gp) at=7.7116875u
+meas tran h_gn find v(xdut.gn) at=7.7116875u
+meas tran i_oap find v(oap) at=7.8091875u
+meas tran i_oan find v(oan) at=7.8091875u
+meas tran i_vgp find v(vgp) at=7.8091875u
+meas tran i_vgn find v(vgn) at=7.8091875u
+meas tran i_cmfb find v(xdut.vcmfb) at=7.8091875u
+meas tran i_cms find v(xdut.vcmfb) at=7.8091875u
+meas tran i_gp find v(xdut.gp) at=7.8091875u
+meas tran i_gn find v(xdut.gn) at=7.8091875u
+echo "outp = $&h_oap" > loop1_settled.hold
+echo "outn = $&h_oan" >> loop1_settled.hold
+echo "inp = $&h_vgp" >> loop1_settled.hold
+echo "inn = $&h_vgn" >> loop1_settled.hold
+echo "vcmfb = $&h_cmfb" >> loop1_settled.hold
+echo "outp = $&i_oap" > loop1_settled.int
+echo "outn = $&i_oan" >> loop1_settled.int
+echo "inp = $&i_vgp" >> loop1_settled.int
+echo "inn = $&i_vgn" >> loop1_settled.int
+echo "vcmfb = $&i_cmfb" >> loop1_settled.int
+
+* keep the samples across plots
+set h_oap = "$&h_oap"
+set h_oan = "$&h_oan"
+set h_vgp = "$&h_vgp"
+set h_vgn = "$&h_vgn"
+set h_cmfb = "$&h_cmfb"
+set h_cms = "$&h_cms"
+set h_gp = "$&h_gp"
+set h_gn = "$&h_gn"
+set i_oap = "$&i_oap"
+set i_oan = "$&i_oan"
+set i_vgp = "$&i_vgp"
+set i_vgn = "$&i_vgn"
+set i_cmfb = "$&i_cmfb"
+set i_cms = "$&i_cms"
+set i_gp = "$&i_gp"
+set i_gn = "$&i_gn"
+
+* freeze each state in turn (1 holding, 2 integrating) and measure both loops
+foreach k 1 2
+  if $k = 1
+    set state = hold
+    alter vp1 dc = $vddv
+    alter vp1b dc = 0
+    alter vp2 dc = 0
+    alter vp2b dc = $vddv
+    alter vinpset dc = $h_vgp
+    alter vinnset dc = $h_vgn
+    let b = $h_oap - $h_vgn
+    alter vbatp dc = $&b
+    let b = $h_oan - $h_vgp
+    alter vbatn dc = $&b
+    let b = ($h_oap + $h_oan)/2 - $h_cms
+    alter vbatcm dc = $&b
+    alter vgpset dc = $h_gp
+    alter vgnset dc = $h_gn
+  else
+    set state = int
+    alter vp1 dc = 0
+    alter vp1b dc = $vddv
+    alter vp2 dc = $vddv
+    alter vp2b dc = 0
+    alter vinpset dc = $i_vgp
+    alter vinnset dc = $i_vgn
+    let b = $i_oap - $i_vgn
+    alter vbatp dc = $&b
+    let b = $i_oan - $i_vgp
+    alter vbatn dc = $&b
+    let b = ($i_oap + $i_oan)/2 - $i_cms
+    alter vbatcm dc = $&b
+    alter vgpset dc = $i_gp
+    alter vgnset dc = $i_gn
+  end
+
+  * operating point of the frozen state
+  save all
+  op
+  let o_oap = v(oap)
+  let o_oan = v(oan)
+  let o_vgp = v(vgp)
+  let o_vgn = v(vgn)
+  let o_cmfb = v(xdut.vcmfb)
+  echo "outp = $&o_oap" > loop1_op.$state
+  echo "outn = $&o_oan" >> loop1_op.$state
+  echo "inp = $&o_vgp" >> loop1_op.$state
+  echo "inn = $&o_vgn" >> loop1_op.$state
+  echo "vcmfb = $&o_cmfb" >> loop1_op.$state
+  let o_beta = v(betadc)
+  echo "beta_dc = $&o_beta" >> loop1_op.$state
+
+
+  * move the CMFB sense capacitors to the far side of the break
+  * The sense capacitors sit on the output node inside the cell, so a probe at the pins
+  * would leave the CMFB loop closed. Their twins outside carry the same charge instead.
+  alter c.xdut.xcsp.c1 = 1e-21
+  alter c.xdut.xcsn.c1 = 1e-21
+  alter csxp = $csense
+  alter csxn = $csense
+  if $k = 2
+    alter c.xdut.xcrp.c1 = 1e-21
+    alter c.xdut.xcrn.c1 = 1e-21
+    alter crxp = $cramp
+    alter crxn = $cramp
+  end
+
+  * differential loop, voltage then current injection
+  alter @vbrkp[acmag] = 1
+  alter @vbrkn[acmag] = 1
+  alter @vbrkn[acphase] = 180
+  ac dec 20 1m 1g
+  let vr = (v(oap) - v(oan))/2
+  let vf = (v(outp) - v(outn))/2
+  wrdata loop1_dm_v.$state vr vf
+  alter @vbrkp[acmag] = 0
+  alter @vbrkn[acmag] = 0
+  alter @iinjp[acmag] = 1
+  alter @iinjn[acmag] = 1
+  alter @iinjn[acphase] = 180
+  ac dec 20 1m 1g
+  let ir = (i(vbrkp) - i(vbrkn))/2
+  wrdata loop1_dm_i.$state ir
+  alter @iinjp[acmag] = 0
+  alter @iinjn[acmag] = 0
+
+  * common-mode loop, the same probes driven in phase
+  alter @vbrkp[acmag] = 1
+  alter @vbrkn[acmag] = 1
+  alter @vbrkn[acphase] = 0
+  ac dec 20 1m 1g
+  let vr = (v(oap) + v(oan))/2
+  let vf = (v(outp) + v(outn))/2
+  wrdata loop1_cm_v.$state vr vf
+  alter @vbrkp[acmag] = 0
+  alter @vbrkn[acmag] = 0
+  alter @iinjp[acmag] = 1
+  alter @iinjn[acmag] = 1
+  alter @iinjn[acphase] = 0
+  ac dec 20 1m 1g
+  let ir = (i(vbrkp) + i(vbrkn))/2
+  wrdata loop1_cm_i.$state ir
+  alter @iinjp[acmag] = 0
+  alter @iinjn[acmag] = 0
+end
+.endc
+
+.end

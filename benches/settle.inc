@@ -1,0 +1,38 @@
+* Settling stimulus: a full-scale step inside the modulator clip, then two stretched phases
+
+* Supplies and references as in the channel benches, with the clock built below
+vdd vdd 0 {vdd}
+vss vss 0 0
+vrefp refp_src 0 1.4
+rrefp refp_src vrefp 10
+vrefn refn_src 0 0.2
+rrefn refn_src vrefn 10
+vcmsrc cm_src 0 {vcm}
+rcm cm_src vcm 10
+vcmisrc cmi_src 0 0.5
+rcmi cmi_src vcmi 10
+vbiassrc bias_src 0 {vdd}
+ibias bias_src ibias 10u
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+* Regular clock until cycle measured, then p1, a stretched p2 and a stretched p1
+.param t_measured={2n + measured*period}
+.param stretch=1u
+vregular clk_regular 0 pulse(0 {vdd} 2n 0.5n 0.5n {period/2-0.5n} {period})
+vlate clk_late 0 pwl(0 0 {t_measured} 0 {t_measured+0.5n} {vdd} {t_measured+period/2} {vdd}
++ {t_measured+period/2+0.5n} 0 {t_measured+period/2+stretch} 0 {t_measured+period/2+stretch+0.5n} {vdd}
++ {t_measured+period/2+2*stretch} {vdd} {t_measured+period/2+2*stretch+0.5n} 0)
+vhandover handover 0 pwl(0 0 {t_measured-period/4} 0 {t_measured-period/4+0.5n} 1)
+bclk clk_src 0 v=v(clk_regular)*(1-v(handover))+v(clk_late)*v(handover)
+rclk clk_src clk 1k
+
+* Bit density -0.6 (one 1 in five) for 60 cycles, then +0.6 (one 0 in five)
+.param t_step={2n + 60*period}
+vnegative bit_negative 0 pulse(0 {vdd} 3n 0.5n 0.5n {period-0.5n} {5*period})
+vpositive bit_positive 0 pulse({vdd} 0 3n 0.5n 0.5n {period-0.5n} {5*period})
+vswap swap 0 pwl(0 0 {t_step+0.5n} 0 {t_step+1n} 1)
+bbit bit_src 0 v=v(bit_negative)*(1-v(swap))+v(bit_positive)*v(swap)
+rbit bit_src bit 1k
+
+xdut vdd vss clk bit vrefp vrefn vcm vcmi ibias outp outn alcyra

@@ -1,0 +1,17 @@
+* Settling of first integrator OTA1 on its largest step
+
+.param vdd=1.8
+.param vcm=0.8
+.param period=195.3125n
+.param measured=61
+.include $ROOT/spice/alcyra.spice
+.include $ROOT/benches/settle.inc
+
+* Record the stage output through both stretched phases
+.control
+save v(xdut.v1p) v(xdut.v1n)
+tran 1n 14.0637u
+let vout = v(xdut.v1p) - v(xdut.v1n)
+wrdata settle.txt vout
+.endc
+.end

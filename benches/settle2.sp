@@ -1,0 +1,17 @@
+* Settling of biquad OTA2 on its largest step
+
+.param vdd=1.8
+.param vcm=0.8
+.param period=195.3125n
+.param measured=80
+.include $ROOT/spice/alcyra.spice
+.include $ROOT/benches/settle.inc
+
+* Record the stage output through both stretched phases
+.control
+save v(xdut.xfilter.v2p) v(xdut.xfilter.v2n)
+tran 1n 17.7747u
+let vout = v(xdut.xfilter.v2p) - v(xdut.xfilter.v2n)
+wrdata settle.txt vout
+.endc
+.end

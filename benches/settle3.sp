@@ -1,0 +1,17 @@
+* Settling of biquad OTA3 on its largest step
+
+.param vdd=1.8
+.param vcm=0.8
+.param period=195.3125n
+.param measured=84
+.include $ROOT/spice/alcyra.spice
+.include $ROOT/benches/settle.inc
+
+* Record the stage output through both stretched phases
+.control
+save v(xdut.xfilter.v3p) v(xdut.xfilter.v3n)
+tran 1n 18.5559u
+let vout = v(xdut.xfilter.v3p) - v(xdut.xfilter.v3n)
+wrdata settle.txt vout
+.endc
+.end

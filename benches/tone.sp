@@ -1,0 +1,21 @@
+* Whole channel with the co-simulated modulator, -6 dBFS tone
+
+.param vdd=1.8
+.param vcm=0.8
+.param period=195.3125n
+.include $ROOT/spice/alcyra.spice
+.include $ROOT/benches/sources.inc
+.include $ROOT/benches/modulator.inc
+.model modulator d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/tone.vvp"] delay=0.5n)
+
+xdut vdd vss clk bit vrefp vrefn vcm vcmi ibias outp outn alcyra
+
+* Let the filter settle for 256 cycles, then record 1024
+.control
+save v(outp) v(outn) v(overload)
+tran 1n 250.1u
+let vd = v(outp) - v(outn)
+wrdata tone.txt vd
+meas tran overloads max v(overload) from=50u to=250u
+.endc
+.end

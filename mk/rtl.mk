@@ -1,0 +1,41 @@
+# Modulator RTL and co-simulation images
+
+RTL_SOURCES := rtl/alcyra_ntf_pkg.sv rtl/alcyra_modulator.sv
+COSIM_SOURCES := $(RTL_SOURCES) benches/rtl/alcyra_cosim.sv
+COSIM_IMAGES := build/rtl/tone.vvp build/rtl/idle.vvp build/rtl/dc.vvp build/rtl/full.vvp
+IVERILOG ?= iverilog
+PYTHON ?= python3
+
+# Tone defaults give 5 kHz at -6 dBFS, coherent in 1024 clocks at 5.12 MHz
+TONE_BIN ?= 1
+RECORD ?= 1024
+AMPLITUDE_DB ?= -6
+DC_LEVEL ?= 4194304
+
+.PHONY: rtl
+all: rtl
+rtl: $(COSIM_IMAGES)
+
+rtl/alcyra_ntf_pkg.sv: scripts/ntf_synth.py
+	$(PYTHON) scripts/ntf_synth.py --output $@
+
+build/rtl/tone.vvp: $(COSIM_SOURCES)
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -s alcyra_cosim -o $@ \
+	  -Palcyra_cosim.SOURCE='"tone"' -Palcyra_cosim.TONE_BIN=$(TONE_BIN) \
+	  -Palcyra_cosim.RECORD=$(RECORD) -Palcyra_cosim.AMPLITUDE_DB=$(AMPLITUDE_DB) $(COSIM_SOURCES)
+
+build/rtl/idle.vvp: $(COSIM_SOURCES)
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -s alcyra_cosim -o $@ -Palcyra_cosim.SOURCE='"idle"' $(COSIM_SOURCES)
+
+build/rtl/dc.vvp: $(COSIM_SOURCES)
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -s alcyra_cosim -o $@ \
+	  -Palcyra_cosim.SOURCE='"dc"' -Palcyra_cosim.DC_LEVEL=$(DC_LEVEL) $(COSIM_SOURCES)
+
+# Positive full scale, for the channel gain
+build/rtl/full.vvp: $(COSIM_SOURCES)
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -s alcyra_cosim -o $@ \
+	  -Palcyra_cosim.SOURCE='"dc"' -Palcyra_cosim.DC_LEVEL=8388607 $(COSIM_SOURCES)
