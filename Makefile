@@ -25,13 +25,13 @@ channel: all
 
 netlists: $(NETLISTS)
 
-# Run xschem without a display; several runs at once need their own undo store.
+# Run xschem without a display, with its own home folder; several runs at once need their own undo store.
 # Its exit code is not used because -q returns nonzero for some clean schematics,
 # so the netlist itself is checked for the subcircuit header and its devices.
 build/netlists/%.spice: xschem/%.sch
-	@mkdir -p build/netlists $(HOME)/.xschem
+	@mkdir -p build/netlists build/xschem-home/.xschem
 	@rm -f $@
-	-xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlists -N $*.spice $< >/dev/null 2>&1
+	-HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlists -N $*.spice $< >/dev/null 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ && grep -q '^\*\*\.ends' $@ && grep -qi '^[xmc]' $@ || { echo "netlist of $* is missing or empty"; rm -f $@; exit 1; }
 
 -include mk/*.mk

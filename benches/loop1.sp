@@ -3,7 +3,7 @@ Loop gain of OTA1 in its integrating and holding states
 * unit capacitor Cu
 .param cu=14.76
 .param vcmi=0.5
-.param rdc=1e9 rfb=1e9 rvg=1e7
+.param rdc=1e8 rfb=1e9 rvg=1e7
 
 * supplies, references and bias
 vdd vdd 0 {vdd}
@@ -47,6 +47,16 @@ s4p lop vcm p2 0 swb
 s3n lon outn p1 0 swb
 s4n lon vcm p2 0 swb
 
+* the sw model stays open in ac, so each switch has a resistor that the frozen states set
+rs1p tinn vgn 1e12
+rs2p tinn vcmi 1e12
+rs1n tinp vgp 1e12
+rs2n tinp vcmi 1e12
+rs3p lop outp 1e12
+rs4p lop vcm 1e12
+rs3n lon outn 1e12
+rs4n lon vcm 1e12
+
 * wire loads on the virtual grounds
 cwgp vgp 0 30f
 cwgn vgn 0 30f
@@ -68,9 +78,13 @@ rvgcmn acmn vgn {rvg}
 bcm cmo 0 v=(v(outp)+v(outn))/2
 vbatcm cmo cmb dc 0
 rbatcm cmb xdut.vcmfb {rdc}
-vgpset gps 0 dc 1.2
+
+* the level shifts follow xp and xn at DC, as their refresh in p1 makes them
+egpx gpx 0 xdut.xp 0 1
+vgpset gps gpx dc 0.7
 rgps gps xdut.gp {rdc}
-vgnset gns 0 dc 1.2
+egnx gnx 0 xdut.xn 0 1
+vgnset gns gnx dc 0.7
 rgns gns xdut.gn {rdc}
 
 * every operating point starts from the settled levels, away from the latched solutions
@@ -96,12 +110,12 @@ let vddv = v(vdd)
 set vddv = "$&vddv"
 let vsense = v(vcm) - v(xdut.vref)
 alter vbatcm dc = $&vsense
-let gstart = v(ib)
+let gstart = v(ib) - v(xdut.vx)
 alter vgpset dc = $&gstart
 alter vgnset dc = $&gstart
 
 * settle the stage with the clocks running
-save v(oap) v(oan) v(vgp) v(vgn) v(xdut.vcmfb) v(xdut.vcmfb) v(xdut.gp) v(xdut.gn) vddsense#branch
+save v(oap) v(oan) v(vgp) v(vgn) v(xdut.vcmfb) v(xdut.gp) v(xdut.gn) v(xdut.xp) v(xdut.xn) vddsense#branch
 tran 0.2n 7.8125u
 meas tran idd avg vddsense#branch from=7.421875u to=7.8125u
 let idd_ua = idd*1e6
@@ -116,6 +130,8 @@ meas tran h_cmfb find v(xdut.vcmfb) at=7.7116875u
 meas tran h_cms find v(xdut.vcmfb) at=7.7116875u
 meas tran h_gp find v(xdut.gp) at=7.7116875u
 meas tran h_gn find v(xdut.gn) at=7.7116875u
+meas tran h_xp find v(xdut.xp) at=7.7116875u
+meas tran h_xn find v(xdut.xn) at=7.7116875u
 meas tran i_oap find v(oap) at=7.8091875u
 meas tran i_oan find v(oan) at=7.8091875u
 meas tran i_vgp find v(vgp) at=7.8091875u
@@ -124,6 +140,8 @@ meas tran i_cmfb find v(xdut.vcmfb) at=7.8091875u
 meas tran i_cms find v(xdut.vcmfb) at=7.8091875u
 meas tran i_gp find v(xdut.gp) at=7.8091875u
 meas tran i_gn find v(xdut.gn) at=7.8091875u
+meas tran i_xp find v(xdut.xp) at=7.8091875u
+meas tran i_xn find v(xdut.xn) at=7.8091875u
 echo "outp = $&h_oap" > loop1_settled.hold
 echo "outn = $&h_oan" >> loop1_settled.hold
 echo "inp = $&h_vgp" >> loop1_settled.hold
@@ -144,6 +162,8 @@ set h_cmfb = "$&h_cmfb"
 set h_cms = "$&h_cms"
 set h_gp = "$&h_gp"
 set h_gn = "$&h_gn"
+set h_xp = "$&h_xp"
+set h_xn = "$&h_xn"
 set i_oap = "$&i_oap"
 set i_oan = "$&i_oan"
 set i_vgp = "$&i_vgp"
@@ -152,6 +172,8 @@ set i_cmfb = "$&i_cmfb"
 set i_cms = "$&i_cms"
 set i_gp = "$&i_gp"
 set i_gn = "$&i_gn"
+set i_xp = "$&i_xp"
+set i_xn = "$&i_xn"
 
 * freeze each state in turn (1 holding, 2 integrating) and measure both loops
 foreach k 1 2
@@ -161,6 +183,8 @@ foreach k 1 2
     alter vp1b dc = 0
     alter vp2 dc = 0
     alter vp2b dc = $vddv
+    set r_p1 = 100
+    set r_p2 = 1e12
     alter vinpset dc = $h_vgp
     alter vinnset dc = $h_vgn
     let b = $h_oap - $h_vgn
@@ -169,14 +193,18 @@ foreach k 1 2
     alter vbatn dc = $&b
     let b = ($h_oap + $h_oan)/2 - $h_cms
     alter vbatcm dc = $&b
-    alter vgpset dc = $h_gp
-    alter vgnset dc = $h_gn
+    let b = $h_gp - $h_xp
+    alter vgpset dc = $&b
+    let b = $h_gn - $h_xn
+    alter vgnset dc = $&b
   else
     set state = int
     alter vp1 dc = 0
     alter vp1b dc = $vddv
     alter vp2 dc = $vddv
     alter vp2b dc = 0
+    set r_p1 = 1e12
+    set r_p2 = 100
     alter vinpset dc = $i_vgp
     alter vinnset dc = $i_vgn
     let b = $i_oap - $i_vgn
@@ -185,9 +213,21 @@ foreach k 1 2
     alter vbatn dc = $&b
     let b = ($i_oap + $i_oan)/2 - $i_cms
     alter vbatcm dc = $&b
-    alter vgpset dc = $i_gp
-    alter vgnset dc = $i_gn
+    let b = $i_gp - $i_xp
+    alter vgpset dc = $&b
+    let b = $i_gn - $i_xn
+    alter vgnset dc = $&b
   end
+
+  * close the switches of the frozen state
+  alter rs1p = $r_p2
+  alter rs2p = $r_p1
+  alter rs1n = $r_p2
+  alter rs2n = $r_p1
+  alter rs3p = $r_p1
+  alter rs4p = $r_p2
+  alter rs3n = $r_p1
+  alter rs4n = $r_p2
 
   * operating point of the frozen state
   save all
@@ -209,6 +249,7 @@ foreach k 1 2
   * move the CMFB sense capacitors to the far side of the break
   * The sense capacitors sit on the output node inside the cell, so a probe at the pins
   * would leave the CMFB loop closed. Their twins outside carry the same charge instead.
+  * CR joins them only while p2 connects it to the output.
   alter c.xdut.xcsp.c1 = 1e-21
   alter c.xdut.xcsn.c1 = 1e-21
   alter csxp = $csense

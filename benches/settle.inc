@@ -32,7 +32,10 @@ rclk clk_src clk 1k
 vnegative bit_negative 0 pulse(0 {vdd} 3n 0.5n 0.5n {period-0.5n} {5*period})
 vpositive bit_positive 0 pulse({vdd} 0 3n 0.5n 0.5n {period-0.5n} {5*period})
 vswap swap 0 pwl(0 0 {t_step+0.5n} 0 {t_step+1n} 1)
-bbit bit_src 0 v=v(bit_negative)*(1-v(swap))+v(bit_positive)*v(swap)
+
+* Hold the measured cycle's bit through the stretched phases, as the modulator would
+vhold hold 0 pwl(0 0 {t_measured+period/2} 0 {t_measured+period/2+0.5n} 1)
+bbit bit_src 0 v=(v(bit_negative)*(1-v(swap))+v(bit_positive)*v(swap))*(1-v(hold))+{bit_hold*vdd}*v(hold)
 rbit bit_src bit 1k
 
 xdut vdd vss clk bit vrefp vrefn vcm vcmi ibias outp outn alcyra

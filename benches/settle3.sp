@@ -3,6 +3,7 @@
 .param vdd=1.8
 .param vcm=0.8
 .param period=195.3125n
+.param bit_hold=1
 .param measured=84
 .include $ROOT/spice/alcyra.spice
 .include $ROOT/benches/settle.inc

@@ -10,12 +10,12 @@
 
 xdut vdd vss clk bit vrefp vrefn vcm vcmi ibias outp outn alcyra
 
-* Let the filter settle for 256 cycles, then record 1024
+* Let the filter settle for 128 cycles, then record 640
 .control
 save v(outp) v(outn) v(overload)
-tran 1n 250.1u
+tran 1n 150.05u
 let vd = v(outp) - v(outn)
 wrdata tone.txt vd
-meas tran overloads max v(overload) from=50u to=250u
+meas tran overloads max v(overload) from=25u to=150u
 .endc
 .end

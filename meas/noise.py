@@ -64,6 +64,17 @@ def _capacitor_of(rest):
     return None
 
 
+def logical_lines(text):
+    """Netlist lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
 def read_capacitors(text, area, growth, cells=None):
     """Capacitance per side of every named capacitor: {name: {"P": F, "N": F}}, plus layer counts.
 
@@ -71,12 +82,7 @@ def read_capacitors(text, area, growth, cells=None):
     case, each valued from its W and L (um) and multiplied by m. With cells given, only the
     instances inside those subcircuits count, and each of the cells must be present.
     """
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = logical_lines(text)
 
     values = {}
     layers = {}

@@ -6,9 +6,9 @@ COSIM_IMAGES := build/rtl/tone.vvp build/rtl/idle.vvp build/rtl/dc.vvp build/rtl
 IVERILOG ?= iverilog
 PYTHON ?= python3
 
-# Tone defaults give 5 kHz at -6 dBFS, coherent in 1024 clocks at 5.12 MHz
+# Tone defaults give 8 kHz at -6 dBFS, coherent in 640 clocks at 5.12 MHz
 TONE_BIN ?= 1
-RECORD ?= 1024
+RECORD ?= 640
 AMPLITUDE_DB ?= -6
 DC_LEVEL ?= 4194304
 

@@ -28,7 +28,6 @@ SWITCH_ON = 100.0
 BENCH_PATH = 1e9
 HOLD_PATH = 1e7
 PORTS = ("vgp", "vgn", "outp", "outn", "vcm", "ibias", "p1", "p1b", "p2", "p2b", "vdd", "0")
-CLOCKS = ("P1", "P1B", "P2", "P2B")
 KEY_NODES = ("outp", "outn", "vgp", "vgn")
 CAPACITOR_CELLS = ("dac_array", "integrator", "biquad")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
@@ -61,21 +60,12 @@ def progress(text):
     print(f"noise_bench: {text}", flush=True)
 
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
 
 def subcircuit(text, name):
     """Ports and element lines of one subcircuit of a netlist."""
     ports = None
     body = []
-    for line in logical_lines(text):
+    for line in noise.logical_lines(text):
         words = line.split()
         if not words:
             continue
@@ -232,10 +222,9 @@ def network(stage, caps, layers, area, growth, frozen):
         elif phase == closed:
             lines.append(f"r{name} {a} {b} {SWITCH_ON:g} noisy=0")
 
-    # integrating capacitors
     lines.append("* integrating capacitors")
-    lines.append(mim(f"xfbp", "outp", "vgn", caps[stage.feedback], layers[stage.feedback], area, growth))
-    lines.append(mim(f"xfbn", "outn", "vgp", caps[stage.feedback], layers[stage.feedback], area, growth))
+    lines.append(mim("xfbp", "outp", "vgn", caps[stage.feedback], layers[stage.feedback], area, growth))
+    lines.append(mim("xfbn", "outn", "vgp", caps[stage.feedback], layers[stage.feedback], area, growth))
 
     lines.append("* input capacitors, on the virtual grounds while integrating and reset otherwise")
     for name in stage.inputs:

@@ -163,3 +163,16 @@ def test_read_figures():
         noise.read_figures(text + "onoise_ota1 = 1e-4\n", ["onoise_ota1"])
     with pytest.raises(ValueError, match="nan"):
         noise.read_figures("onoise_ota1 = nan\n", ["onoise_ota1"])
+
+
+def test_cells_limit_the_capacitors_read():
+    # An OTA's own XCBN would otherwise count as the biquad's CB
+    ota = ".subckt ota1 a b\nXCBN a b sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1\n.ends\n"
+    filter_cells = mim_netlist({"CB": 2, "Cd": 1})
+    with pytest.raises(ValueError, match="twice"):
+        noise.read_capacitors(ota + ota.replace("ota1", "ota2") + filter_cells, 2e-15, 0.15)
+    values, layers = noise.read_capacitors(ota + filter_cells, 2e-15, 0.15, cells=["filter"])
+    assert values["CB"]["N"] == pytest.approx(4 * 2e-15 * 10.54 ** 2)
+    assert layers["CB"] == {"P": 4, "N": 4}
+    with pytest.raises(ValueError, match="no subcircuit biquad"):
+        noise.read_capacitors(ota + filter_cells, 2e-15, 0.15, cells=["filter", "biquad"])

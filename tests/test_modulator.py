@@ -220,6 +220,17 @@ def crossings(time, value, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def make_tone():
+    """Tone bin and record length that mk/rtl.mk builds into tone.vvp."""
+    text = (ROOT / "mk" / "rtl.mk").read_text()
+    values = {}
+    for name in ("TONE_BIN", "RECORD"):
+        found = re.search(rf"^{name} \?= (\d+)$", text, re.M)
+        assert found, f"mk/rtl.mk sets no default {name}"
+        values[name] = int(found.group(1))
+    return values["TONE_BIN"], values["RECORD"]
+
+
 @pytest.fixture(scope="module")
 def images():
     # Keep make from rewriting the package, which would hide a stale one from test_ntf
@@ -255,6 +266,6 @@ def test_cosim_smoke(tmp_path, images, shifts, image):
     release = crossings(time, reset, 0.9, True)[0]
     edges = clock_edges[clock_edges > release]
     sampled = (np.interp(edges + 50e-9, time, bit) > 0.9).astype(np.int8)
-    pcm = wrapper_pcm(edges.size) if image == "tone" else np.zeros(edges.size, dtype=np.int64)
+    pcm = wrapper_pcm(edges.size, *make_tone()) if image == "tone" else np.zeros(edges.size, dtype=np.int64)
     model_bits, _, _ = ntf_synth.run_loop(shifts, pcm)
     assert np.array_equal(sampled, model_bits), f"first mismatch at clock {np.argmax(sampled != model_bits)}"

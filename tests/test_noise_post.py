@@ -103,3 +103,14 @@ def test_command_line_run(bench):
     print(done.stdout)
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["inband_uv"] == pytest.approx(expected_uv(300.15, UNIT), rel=1e-4)
+
+
+def test_cells_option_skips_other_subcircuits(bench, capsys):
+    netlist = bench / "cells.spice"
+    ota = ".subckt ota1 a b\nXCdN1 a b sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1\n.ends\n"
+    netlist.write_text(ota + netlist.read_text())
+    code, _, error = run([], capsys)
+    assert code != 0 and "differs between sides" in error
+    code, found, error = run(["--cells", "filter"], capsys)
+    assert code == 0, error
+    assert found["inband_uv"] == pytest.approx(expected_uv(300.15, UNIT), rel=1e-4)

@@ -13,15 +13,18 @@ C {iopin.sym} -400 -620 0 0 {name=p5 lab=MP_A}
 C {iopin.sym} -400 -600 0 0 {name=p6 lab=MP_B}
 C {iopin.sym} -400 -580 0 0 {name=p7 lab=MN_A}
 C {iopin.sym} -400 -560 0 0 {name=p8 lab=MN_B}
-C {iopin.sym} -400 -540 0 0 {name=p9 lab=VCMI}
-C {ipin.sym} -400 -520 0 0 {name=p10 lab=P1}
-C {ipin.sym} -400 -500 0 0 {name=p11 lab=P1D}
-C {ipin.sym} -400 -480 0 0 {name=p12 lab=P1DB}
-C {ipin.sym} -400 -460 0 0 {name=p13 lab=P2}
-C {ipin.sym} -400 -440 0 0 {name=p14 lab=P2D}
-C {ipin.sym} -400 -420 0 0 {name=p15 lab=P2DB}
-C {iopin.sym} -400 -400 0 0 {name=p16 lab=VDD}
-C {iopin.sym} -400 -380 0 0 {name=p17 lab=VSS}
+C {iopin.sym} -400 -540 0 0 {name=p9 lab=VCM}
+C {iopin.sym} -400 -520 0 0 {name=p10 lab=VCMI}
+C {ipin.sym} -400 -500 0 0 {name=p11 lab=P1}
+C {ipin.sym} -400 -480 0 0 {name=p12 lab=P1B}
+C {ipin.sym} -400 -460 0 0 {name=p13 lab=P1D}
+C {ipin.sym} -400 -440 0 0 {name=p14 lab=P1DB}
+C {ipin.sym} -400 -420 0 0 {name=p15 lab=P2}
+C {ipin.sym} -400 -400 0 0 {name=p16 lab=P2B}
+C {ipin.sym} -400 -380 0 0 {name=p17 lab=P2D}
+C {ipin.sym} -400 -360 0 0 {name=p18 lab=P2DB}
+C {iopin.sym} -400 -340 0 0 {name=p19 lab=VDD}
+C {iopin.sym} -400 -320 0 0 {name=p20 lab=VSS}
 T {Cint1 = 111 Cu = 49.3 pF, Cdamp/Cint1 sets the 66.1 kHz pole. Top plate (M4) on the virtual ground} -20 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=Cint1Pa W=10.39 L=10.39 MF=111 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l1 lab=VGP}
@@ -121,6 +124,23 @@ C {lab_pin.sym} 1420 130 0 0 {name=l45 lab=MN_A}
 C {lab_pin.sym} 1420 190 0 0 {name=l46 lab=MP_A}
 C {lab_pin.sym} 1380 160 0 0 {name=l47 lab=P2DB}
 C {lab_pin.sym} 1420 160 0 0 {name=l48 lab=VDD}
+T {holds the short at VCM, so the virtual grounds settle at VCMI} 1630 115 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 160 0 0 {name=MNCM L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 130 0 0 {name=l65 lab=MP_A}
+C {lab_pin.sym} 1620 190 0 0 {name=l66 lab=VCM}
+C {lab_pin.sym} 1580 160 0 0 {name=l67 lab=P2D}
+C {lab_pin.sym} 1620 160 0 0 {name=l68 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 160 0 0 {name=MPCM L=0.35 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 130 0 0 {name=l69 lab=VCM}
+C {lab_pin.sym} 1820 190 0 0 {name=l70 lab=MP_A}
+C {lab_pin.sym} 1780 160 0 0 {name=l71 lab=P2DB}
+C {lab_pin.sym} 1820 160 0 0 {name=l72 lab=VDD}
 T {Wire loads: Cint1 bottom plate at 1% on each output, routing on the rest} -20 300 0 0 0.2 0.2 {}
 C {capa.sym} 200 320 0 0 {name=CWOP m=1 value=510f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 200 290 0 0 {name=l49 lab=OUTP}

@@ -27,15 +27,15 @@ C {lab_pin.sym} -220 -1200 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} -180 -1230 2 0 {name=l3 lab=VDD}
 C {lab_pin.sym} -180 -1200 2 0 {name=l4 lab=VDD}
 T {4 uA diode, 4 um fingers in every mirror} -140 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1200 0 0 {name=MPT L=1 W=72 nf=18 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1200 0 0 {name=MPT L=1.05 W=64 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 -1170 2 0 {name=l5 lab=tails}
+C {lab_pin.sym} 320 -1170 2 0 {name=l5 lab=tail}
 C {lab_pin.sym} 280 -1200 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 320 -1230 2 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 320 -1200 2 0 {name=l8 lab=VDD}
-T {fixed half of the 72 uA tail} 360 -1210 0 0 0.2 0.2 {}
+T {fixed half of the tail, 8 x MPB, L = 1.05 offsets its larger Vds so vcmfb settles at vref} 360 -1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -1200 0 0 {name=MPZ L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -72,7 +72,7 @@ C {lab_pin.sym} 780 -920 0 0 {name=l22 lab=vx}
 C {lab_pin.sym} 820 -890 2 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 820 -920 2 0 {name=l24 lab=VSS}
 T {output NMOS at its idle density, gives the idle level of xp and xn} 860 -930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -1050 0 0 {name=MNREF L=2 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -1050 0 0 {name=MNREF L=2 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -80,9 +80,9 @@ C {lab_pin.sym} 1320 -1080 2 0 {name=l25 lab=vref}
 C {lab_pin.sym} 1280 -1050 0 0 {name=l26 lab=vref}
 C {lab_pin.sym} 1320 -1020 2 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 1320 -1050 2 0 {name=l28 lab=VSS}
-T {load replica at 1/18, also the CMFB reference} 1360 -1060 0 0 0.2 0.2 {}
+T {load replica at 1/16, also the CMFB reference} 1360 -1060 0 0 0.2 0.2 {}
 T {CMFB steers half of the tail} 1800 -1320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -1050 0 0 {name=MNC L=2 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -1050 0 0 {name=MNC L=2 W=3.0 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -90,8 +90,8 @@ C {lab_pin.sym} 1820 -1080 2 0 {name=l29 lab=vc}
 C {lab_pin.sym} 1780 -1050 0 0 {name=l30 lab=vcmfb}
 C {lab_pin.sym} 1820 -1020 2 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 1820 -1050 2 0 {name=l32 lab=VSS}
-T {copy of MNREF, so the loop settles with vcmfb at vref} 1860 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -1200 0 0 {name=MPC L=1 W=4 nf=1 mult=1
+T {2 x MNREF, so the loop settles with vcmfb at vref} 1860 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -1200 0 0 {name=MPC L=1 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -100,34 +100,35 @@ C {lab_pin.sym} 1780 -1200 0 0 {name=l34 lab=vc}
 C {lab_pin.sym} 1820 -1230 2 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 1820 -1200 2 0 {name=l36 lab=VDD}
 T {inverts the CMFB sense for the two-stage loop} 1860 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -1200 0 0 {name=MPTC L=1 W=72 nf=18 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -1200 0 0 {name=MPTC L=1 W=64 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2320 -1170 2 0 {name=l37 lab=tails}
+C {lab_pin.sym} 2320 -1170 2 0 {name=l37 lab=tail}
 C {lab_pin.sym} 2280 -1200 0 0 {name=l38 lab=vc}
 C {lab_pin.sym} 2320 -1230 2 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 2320 -1200 2 0 {name=l40 lab=VDD}
-T {18 x MPC} 2360 -1210 0 0 0.2 0.2 {}
+T {8 x MPC, tail and loads balance with vcmfb at vref} 2360 -1210 0 0 0.2 0.2 {}
 T {Input pair in weak inversion and mirrored loads} -200 -800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -700 0 0 {name=MIN L=1 W=960 nf=96 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -700 0 0 {name=MIN L=2 W=960 nf=96 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -180 -670 2 0 {name=l41 lab=xn}
 C {lab_pin.sym} -220 -700 0 0 {name=l42 lab=INN}
 C {lab_pin.sym} -180 -730 2 0 {name=l43 lab=tail}
-C {lab_pin.sym} -180 -700 2 0 {name=l44 lab=tail}
-T {gm/ID 17.5 at 36 uA, L = 1 for an intrinsic gain of 30} -140 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -700 0 0 {name=MIP L=1 W=960 nf=96 mult=1
+C {lab_pin.sym} -180 -700 2 0 {name=l44 lab=VDD}
+T {gm/ID 17.5 at 36 uA, L = 2 for the DC gain} -140 -710 0 0 0.2 0.2 {}
+T {Wells at VDD, so no drain junction couples the input common mode into xp and xn} -200 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -700 0 0 {name=MIP L=2 W=960 nf=96 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -670 2 0 {name=l45 lab=xp}
 C {lab_pin.sym} 480 -700 0 0 {name=l46 lab=INP}
 C {lab_pin.sym} 520 -730 2 0 {name=l47 lab=tail}
-C {lab_pin.sym} 520 -700 2 0 {name=l48 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -550 0 0 {name=MLN L=2 W=9 nf=3 mult=1
+C {lab_pin.sym} 520 -700 2 0 {name=l48 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -550 0 0 {name=MLN L=2 W=24.0 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -135,8 +136,8 @@ C {lab_pin.sym} -180 -580 2 0 {name=l49 lab=xn}
 C {lab_pin.sym} -220 -550 0 0 {name=l50 lab=vref}
 C {lab_pin.sym} -180 -520 2 0 {name=l51 lab=VSS}
 C {lab_pin.sym} -180 -550 2 0 {name=l52 lab=VSS}
-T {long loads keep their noise and the offset low} -140 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -550 0 0 {name=MLP L=2 W=9 nf=3 mult=1
+T {16 x MNREF, long loads keep their noise and the offset low} -140 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -550 0 0 {name=MLP L=2 W=24.0 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -171,7 +172,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -20 0 0 {name=CMN model=cap_mim_m3_1 W=28
 C {lab_pin.sym} -300 -50 0 0 {name=l67 lab=mn}
 C {lab_pin.sym} -300 10 0 0 {name=l68 lab=OUTN}
 T {4.9 pF, set by the noise budget} -260 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 50 -20 0 0 {name=MZN L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 50 -20 0 0 {name=MZN L=0.5 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -179,7 +180,7 @@ C {lab_pin.sym} 70 -50 2 0 {name=l69 lab=mn}
 C {lab_pin.sym} 30 -20 0 0 {name=l70 lab=vz}
 C {lab_pin.sym} 70 10 2 0 {name=l71 lab=xn}
 C {lab_pin.sym} 70 -20 2 0 {name=l72 lab=VSS}
-T {nulling resistor, triode, tracks 1/gm of the output pair} 110 -30 0 0 0.2 0.2 {}
+T {nulling resistor in triode, its width puts the zero on the second pole} 110 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 250 120 0 0 {name=CBRN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 250 90 0 0 {name=l73 lab=ban}
 C {lab_pin.sym} 250 150 0 0 {name=l74 lab=bbn}
@@ -270,7 +271,7 @@ C {lab_pin.sym} 850 -290 0 0 {name=l116 lab=gp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -20 0 0 {name=CMP model=cap_mim_m3_1 W=28.5 L=28.5 MF=3 spiceprefix=X}
 C {lab_pin.sym} 500 -50 0 0 {name=l117 lab=mp}
 C {lab_pin.sym} 500 10 0 0 {name=l118 lab=OUTP}
-C {sky130_fd_pr/nfet_01v8.sym} 850 -20 0 0 {name=MZP L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 850 -20 0 0 {name=MZP L=0.5 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -346,186 +347,182 @@ C {lab_pin.sym} 720 620 0 0 {name=l154 lab=P2B}
 C {lab_pin.sym} 760 590 2 0 {name=l155 lab=gp}
 C {lab_pin.sym} 760 620 2 0 {name=l156 lab=VDD}
 T {Switched-capacitor CMFB} -200 760 0 0 0.3 0.3 {}
-C {vsource.sym} 1400 900 0 0 {name=VCMBRK value=0 savecurrent=false}
-C {lab_pin.sym} 1400 870 0 0 {name=l157 lab=tails}
-C {lab_pin.sym} 1400 930 0 0 {name=l158 lab=tail}
-T {0 V break of the common-mode loops at the tail, where the loop benches inject} 1440 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 900 0 0 {name=CSN model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {lab_pin.sym} -200 870 0 0 {name=l159 lab=OUTN}
-C {lab_pin.sym} -200 930 0 0 {name=l160 lab=vcmfb}
+C {lab_pin.sym} -200 870 0 0 {name=l157 lab=OUTN}
+C {lab_pin.sym} -200 930 0 0 {name=l158 lab=vcmfb}
 T {0.25 pF sense} -160 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 50 900 0 0 {name=CRN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 50 870 0 0 {name=l161 lab=can}
-C {lab_pin.sym} 50 930 0 0 {name=l162 lab=cbn}
+C {lab_pin.sym} 50 870 0 0 {name=l159 lab=can}
+C {lab_pin.sym} 50 930 0 0 {name=l160 lab=cbn}
 T {0.1 pF, corrects a third of the error per cycle} 90 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 1040 0 0 {name=MNC1N L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 1010 2 0 {name=l163 lab=can}
-C {lab_pin.sym} -220 1040 0 0 {name=l164 lab=P1}
-C {lab_pin.sym} -180 1070 2 0 {name=l165 lab=VCM}
-C {lab_pin.sym} -180 1040 2 0 {name=l166 lab=VSS}
+C {lab_pin.sym} -180 1010 2 0 {name=l161 lab=can}
+C {lab_pin.sym} -220 1040 0 0 {name=l162 lab=P1}
+C {lab_pin.sym} -180 1070 2 0 {name=l163 lab=VCM}
+C {lab_pin.sym} -180 1040 2 0 {name=l164 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -60 1040 0 0 {name=MPC1N L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -40 1070 2 0 {name=l167 lab=can}
-C {lab_pin.sym} -80 1040 0 0 {name=l168 lab=P1B}
-C {lab_pin.sym} -40 1010 2 0 {name=l169 lab=VCM}
-C {lab_pin.sym} -40 1040 2 0 {name=l170 lab=VDD}
+C {lab_pin.sym} -40 1070 2 0 {name=l165 lab=can}
+C {lab_pin.sym} -80 1040 0 0 {name=l166 lab=P1B}
+C {lab_pin.sym} -40 1010 2 0 {name=l167 lab=VCM}
+C {lab_pin.sym} -40 1040 2 0 {name=l168 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -200 1160 0 0 {name=MNC2N L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 1130 2 0 {name=l171 lab=cbn}
-C {lab_pin.sym} -220 1160 0 0 {name=l172 lab=P1}
-C {lab_pin.sym} -180 1190 2 0 {name=l173 lab=vref}
-C {lab_pin.sym} -180 1160 2 0 {name=l174 lab=VSS}
+C {lab_pin.sym} -180 1130 2 0 {name=l169 lab=cbn}
+C {lab_pin.sym} -220 1160 0 0 {name=l170 lab=P1}
+C {lab_pin.sym} -180 1190 2 0 {name=l171 lab=vref}
+C {lab_pin.sym} -180 1160 2 0 {name=l172 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -60 1160 0 0 {name=MPC2N L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -40 1190 2 0 {name=l175 lab=cbn}
-C {lab_pin.sym} -80 1160 0 0 {name=l176 lab=P1B}
-C {lab_pin.sym} -40 1130 2 0 {name=l177 lab=vref}
-C {lab_pin.sym} -40 1160 2 0 {name=l178 lab=VDD}
+C {lab_pin.sym} -40 1190 2 0 {name=l173 lab=cbn}
+C {lab_pin.sym} -80 1160 0 0 {name=l174 lab=P1B}
+C {lab_pin.sym} -40 1130 2 0 {name=l175 lab=vref}
+C {lab_pin.sym} -40 1160 2 0 {name=l176 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -200 1280 0 0 {name=MNC3N L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 1250 2 0 {name=l179 lab=can}
-C {lab_pin.sym} -220 1280 0 0 {name=l180 lab=P2}
-C {lab_pin.sym} -180 1310 2 0 {name=l181 lab=OUTN}
-C {lab_pin.sym} -180 1280 2 0 {name=l182 lab=VSS}
+C {lab_pin.sym} -180 1250 2 0 {name=l177 lab=can}
+C {lab_pin.sym} -220 1280 0 0 {name=l178 lab=P2}
+C {lab_pin.sym} -180 1310 2 0 {name=l179 lab=OUTN}
+C {lab_pin.sym} -180 1280 2 0 {name=l180 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -60 1280 0 0 {name=MPC3N L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -40 1310 2 0 {name=l183 lab=can}
-C {lab_pin.sym} -80 1280 0 0 {name=l184 lab=P2B}
-C {lab_pin.sym} -40 1250 2 0 {name=l185 lab=OUTN}
-C {lab_pin.sym} -40 1280 2 0 {name=l186 lab=VDD}
+C {lab_pin.sym} -40 1310 2 0 {name=l181 lab=can}
+C {lab_pin.sym} -80 1280 0 0 {name=l182 lab=P2B}
+C {lab_pin.sym} -40 1250 2 0 {name=l183 lab=OUTN}
+C {lab_pin.sym} -40 1280 2 0 {name=l184 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -200 1400 0 0 {name=MNC4N L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 1370 2 0 {name=l187 lab=cbn}
-C {lab_pin.sym} -220 1400 0 0 {name=l188 lab=P2}
-C {lab_pin.sym} -180 1430 2 0 {name=l189 lab=vcmfb}
-C {lab_pin.sym} -180 1400 2 0 {name=l190 lab=VSS}
+C {lab_pin.sym} -180 1370 2 0 {name=l185 lab=cbn}
+C {lab_pin.sym} -220 1400 0 0 {name=l186 lab=P2}
+C {lab_pin.sym} -180 1430 2 0 {name=l187 lab=vcmfb}
+C {lab_pin.sym} -180 1400 2 0 {name=l188 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -60 1400 0 0 {name=MPC4N L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -40 1430 2 0 {name=l191 lab=cbn}
-C {lab_pin.sym} -80 1400 0 0 {name=l192 lab=P2B}
-C {lab_pin.sym} -40 1370 2 0 {name=l193 lab=vcmfb}
-C {lab_pin.sym} -40 1400 2 0 {name=l194 lab=VDD}
+C {lab_pin.sym} -40 1430 2 0 {name=l189 lab=cbn}
+C {lab_pin.sym} -80 1400 0 0 {name=l190 lab=P2B}
+C {lab_pin.sym} -40 1370 2 0 {name=l191 lab=vcmfb}
+C {lab_pin.sym} -40 1400 2 0 {name=l192 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 900 0 0 {name=CSP model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 870 0 0 {name=l195 lab=OUTP}
-C {lab_pin.sym} 600 930 0 0 {name=l196 lab=vcmfb}
+C {lab_pin.sym} 600 870 0 0 {name=l193 lab=OUTP}
+C {lab_pin.sym} 600 930 0 0 {name=l194 lab=vcmfb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 850 900 0 0 {name=CRP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 850 870 0 0 {name=l197 lab=cap}
-C {lab_pin.sym} 850 930 0 0 {name=l198 lab=cbp}
+C {lab_pin.sym} 850 870 0 0 {name=l195 lab=cap}
+C {lab_pin.sym} 850 930 0 0 {name=l196 lab=cbp}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1040 0 0 {name=MNC1P L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1010 2 0 {name=l199 lab=cap}
-C {lab_pin.sym} 580 1040 0 0 {name=l200 lab=P1}
-C {lab_pin.sym} 620 1070 2 0 {name=l201 lab=VCM}
-C {lab_pin.sym} 620 1040 2 0 {name=l202 lab=VSS}
+C {lab_pin.sym} 620 1010 2 0 {name=l197 lab=cap}
+C {lab_pin.sym} 580 1040 0 0 {name=l198 lab=P1}
+C {lab_pin.sym} 620 1070 2 0 {name=l199 lab=VCM}
+C {lab_pin.sym} 620 1040 2 0 {name=l200 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 740 1040 0 0 {name=MPC1P L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 760 1070 2 0 {name=l203 lab=cap}
-C {lab_pin.sym} 720 1040 0 0 {name=l204 lab=P1B}
-C {lab_pin.sym} 760 1010 2 0 {name=l205 lab=VCM}
-C {lab_pin.sym} 760 1040 2 0 {name=l206 lab=VDD}
+C {lab_pin.sym} 760 1070 2 0 {name=l201 lab=cap}
+C {lab_pin.sym} 720 1040 0 0 {name=l202 lab=P1B}
+C {lab_pin.sym} 760 1010 2 0 {name=l203 lab=VCM}
+C {lab_pin.sym} 760 1040 2 0 {name=l204 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1160 0 0 {name=MNC2P L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1130 2 0 {name=l207 lab=cbp}
-C {lab_pin.sym} 580 1160 0 0 {name=l208 lab=P1}
-C {lab_pin.sym} 620 1190 2 0 {name=l209 lab=vref}
-C {lab_pin.sym} 620 1160 2 0 {name=l210 lab=VSS}
+C {lab_pin.sym} 620 1130 2 0 {name=l205 lab=cbp}
+C {lab_pin.sym} 580 1160 0 0 {name=l206 lab=P1}
+C {lab_pin.sym} 620 1190 2 0 {name=l207 lab=vref}
+C {lab_pin.sym} 620 1160 2 0 {name=l208 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 740 1160 0 0 {name=MPC2P L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 760 1190 2 0 {name=l211 lab=cbp}
-C {lab_pin.sym} 720 1160 0 0 {name=l212 lab=P1B}
-C {lab_pin.sym} 760 1130 2 0 {name=l213 lab=vref}
-C {lab_pin.sym} 760 1160 2 0 {name=l214 lab=VDD}
+C {lab_pin.sym} 760 1190 2 0 {name=l209 lab=cbp}
+C {lab_pin.sym} 720 1160 0 0 {name=l210 lab=P1B}
+C {lab_pin.sym} 760 1130 2 0 {name=l211 lab=vref}
+C {lab_pin.sym} 760 1160 2 0 {name=l212 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1280 0 0 {name=MNC3P L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1250 2 0 {name=l215 lab=cap}
-C {lab_pin.sym} 580 1280 0 0 {name=l216 lab=P2}
-C {lab_pin.sym} 620 1310 2 0 {name=l217 lab=OUTP}
-C {lab_pin.sym} 620 1280 2 0 {name=l218 lab=VSS}
+C {lab_pin.sym} 620 1250 2 0 {name=l213 lab=cap}
+C {lab_pin.sym} 580 1280 0 0 {name=l214 lab=P2}
+C {lab_pin.sym} 620 1310 2 0 {name=l215 lab=OUTP}
+C {lab_pin.sym} 620 1280 2 0 {name=l216 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 740 1280 0 0 {name=MPC3P L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 760 1310 2 0 {name=l219 lab=cap}
-C {lab_pin.sym} 720 1280 0 0 {name=l220 lab=P2B}
-C {lab_pin.sym} 760 1250 2 0 {name=l221 lab=OUTP}
-C {lab_pin.sym} 760 1280 2 0 {name=l222 lab=VDD}
+C {lab_pin.sym} 760 1310 2 0 {name=l217 lab=cap}
+C {lab_pin.sym} 720 1280 0 0 {name=l218 lab=P2B}
+C {lab_pin.sym} 760 1250 2 0 {name=l219 lab=OUTP}
+C {lab_pin.sym} 760 1280 2 0 {name=l220 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=MNC4P L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1370 2 0 {name=l223 lab=cbp}
-C {lab_pin.sym} 580 1400 0 0 {name=l224 lab=P2}
-C {lab_pin.sym} 620 1430 2 0 {name=l225 lab=vcmfb}
-C {lab_pin.sym} 620 1400 2 0 {name=l226 lab=VSS}
+C {lab_pin.sym} 620 1370 2 0 {name=l221 lab=cbp}
+C {lab_pin.sym} 580 1400 0 0 {name=l222 lab=P2}
+C {lab_pin.sym} 620 1430 2 0 {name=l223 lab=vcmfb}
+C {lab_pin.sym} 620 1400 2 0 {name=l224 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 740 1400 0 0 {name=MPC4P L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 760 1430 2 0 {name=l227 lab=cbp}
-C {lab_pin.sym} 720 1400 0 0 {name=l228 lab=P2B}
-C {lab_pin.sym} 760 1370 2 0 {name=l229 lab=vcmfb}
-C {lab_pin.sym} 760 1400 2 0 {name=l230 lab=VDD}
+C {lab_pin.sym} 760 1430 2 0 {name=l225 lab=cbp}
+C {lab_pin.sym} 720 1400 0 0 {name=l226 lab=P2B}
+C {lab_pin.sym} 760 1370 2 0 {name=l227 lab=vcmfb}
+C {lab_pin.sym} 760 1400 2 0 {name=l228 lab=VDD}
 T {Estimated wire loads} 1400 -800 0 0 0.3 0.3 {}
 C {capa.sym} 1400 -650 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 -680 0 0 {name=l231 lab=xp}
-C {lab_pin.sym} 1400 -620 0 0 {name=l232 lab=VSS}
+C {lab_pin.sym} 1400 -680 0 0 {name=l229 lab=xp}
+C {lab_pin.sym} 1400 -620 0 0 {name=l230 lab=VSS}
 C {capa.sym} 1520 -650 0 0 {name=CW2 m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1520 -680 0 0 {name=l233 lab=xn}
-C {lab_pin.sym} 1520 -620 0 0 {name=l234 lab=VSS}
+C {lab_pin.sym} 1520 -680 0 0 {name=l231 lab=xn}
+C {lab_pin.sym} 1520 -620 0 0 {name=l232 lab=VSS}
 C {capa.sym} 1640 -650 0 0 {name=CW3 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1640 -680 0 0 {name=l235 lab=gp}
-C {lab_pin.sym} 1640 -620 0 0 {name=l236 lab=VSS}
+C {lab_pin.sym} 1640 -680 0 0 {name=l233 lab=gp}
+C {lab_pin.sym} 1640 -620 0 0 {name=l234 lab=VSS}
 C {capa.sym} 1760 -650 0 0 {name=CW4 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1760 -680 0 0 {name=l237 lab=gn}
-C {lab_pin.sym} 1760 -620 0 0 {name=l238 lab=VSS}
+C {lab_pin.sym} 1760 -680 0 0 {name=l235 lab=gn}
+C {lab_pin.sym} 1760 -620 0 0 {name=l236 lab=VSS}
 C {capa.sym} 1880 -650 0 0 {name=CW5 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1880 -680 0 0 {name=l239 lab=mp}
-C {lab_pin.sym} 1880 -620 0 0 {name=l240 lab=VSS}
+C {lab_pin.sym} 1880 -680 0 0 {name=l237 lab=mp}
+C {lab_pin.sym} 1880 -620 0 0 {name=l238 lab=VSS}
 C {capa.sym} 2000 -650 0 0 {name=CW6 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2000 -680 0 0 {name=l241 lab=mn}
-C {lab_pin.sym} 2000 -620 0 0 {name=l242 lab=VSS}
+C {lab_pin.sym} 2000 -680 0 0 {name=l239 lab=mn}
+C {lab_pin.sym} 2000 -620 0 0 {name=l240 lab=VSS}
 C {capa.sym} 1400 -500 0 0 {name=CW7 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 -530 0 0 {name=l243 lab=vcmfb}
-C {lab_pin.sym} 1400 -470 0 0 {name=l244 lab=VSS}
+C {lab_pin.sym} 1400 -530 0 0 {name=l241 lab=vcmfb}
+C {lab_pin.sym} 1400 -470 0 0 {name=l242 lab=VSS}
 C {capa.sym} 1520 -500 0 0 {name=CW8 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1520 -530 0 0 {name=l245 lab=vc}
-C {lab_pin.sym} 1520 -470 0 0 {name=l246 lab=VSS}
+C {lab_pin.sym} 1520 -530 0 0 {name=l243 lab=vc}
+C {lab_pin.sym} 1520 -470 0 0 {name=l244 lab=VSS}
 C {capa.sym} 1640 -500 0 0 {name=CW9 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1640 -530 0 0 {name=l247 lab=vcmfb}
-C {lab_pin.sym} 1640 -470 0 0 {name=l248 lab=VSS}
+C {lab_pin.sym} 1640 -530 0 0 {name=l245 lab=vref}
+C {lab_pin.sym} 1640 -470 0 0 {name=l246 lab=VSS}
 C {capa.sym} 1760 -500 0 0 {name=CW10 m=1 value=30f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1760 -530 0 0 {name=l249 lab=tail}
-C {lab_pin.sym} 1760 -470 0 0 {name=l250 lab=VSS}
+C {lab_pin.sym} 1760 -530 0 0 {name=l247 lab=tail}
+C {lab_pin.sym} 1760 -470 0 0 {name=l248 lab=VSS}
 C {capa.sym} 1880 -500 0 0 {name=CW11 m=1 value=40f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1880 -530 0 0 {name=l251 lab=OUTP}
-C {lab_pin.sym} 1880 -470 0 0 {name=l252 lab=VSS}
+C {lab_pin.sym} 1880 -530 0 0 {name=l249 lab=OUTP}
+C {lab_pin.sym} 1880 -470 0 0 {name=l250 lab=VSS}
 C {capa.sym} 2000 -500 0 0 {name=CW12 m=1 value=40f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2000 -530 0 0 {name=l253 lab=OUTN}
-C {lab_pin.sym} 2000 -470 0 0 {name=l254 lab=VSS}
+C {lab_pin.sym} 2000 -530 0 0 {name=l251 lab=OUTN}
+C {lab_pin.sym} 2000 -470 0 0 {name=l252 lab=VSS}

@@ -1,0 +1,184 @@
+"""Noise bench of the three OTAs"""
+
+import math
+import os
+import stat
+
+import numpy as np
+import pytest
+
+from conftest import load_script
+
+noise_bench = load_script("noise_bench")
+
+OTA = """\
+.subckt ota1 INP INN OUTP OUTN VCM IBIAS P1 P1B P2 P2B VDD VSS
+XM1 x INP tail VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' m=1
+XM2 tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 m=1
+XM3 x x VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 m=1
+XM4 OUTP x VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 m=1
+XM5 OUTP g VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 m=1
+XC1 x g sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+XS1 g P2 bb VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XS2 bb P1B IBIAS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 m=1
+XC2 bb OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=2 m=2
+CW1 g VSS 20f m=1
+XS3 OUTN P1 z VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+CZ z VSS 0.1p
+VBRK INN INN2 0
+.ends
+"""
+
+P1 = noise_bench.clock_levels("p1")
+P2 = noise_bench.clock_levels("p2")
+
+
+def test_clock_levels_of_each_state():
+    assert P1 == {"p1": True, "p1b": False, "p2": False, "p2b": True}
+    assert P2 == {"p1": False, "p1b": True, "p2": True, "p2b": False}
+
+
+def test_floating_groups_follow_the_switch_states():
+    # In p1 the pfet joins bb to IBIAS and g floats alone; in p2 g and bb float together
+    assert noise_bench.floating_groups(OTA, "ota1", P1) == [["g"]]
+    assert noise_bench.floating_groups(OTA, "ota1", P2) == [["bb", "g"], ["z"]]
+
+
+def test_analog_gates_count_as_conducting():
+    # tail reaches VDD through XM2 and x through the diode XM3, so neither floats
+    for levels in (P1, P2):
+        groups = [node for group in noise_bench.floating_groups(OTA, "ota1", levels) for node in group]
+        assert "x" not in groups and "tail" not in groups and "inn2" not in groups
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(noise_bench.BenchError, match="no subcircuit ota2"):
+        noise_bench.floating_groups(OTA, "ota2", P1)
+    with pytest.raises(noise_bench.BenchError, match="no .ends"):
+        noise_bench.floating_groups(OTA.replace(".ends", ""), "ota1", P1)
+
+
+def test_spice_numbers():
+    assert noise_bench.spice_number("20f") == pytest.approx(20e-15)
+    assert noise_bench.spice_number("0.1p") == pytest.approx(1e-13)
+    assert noise_bench.spice_number("2meg") == pytest.approx(2e6)
+    assert noise_bench.spice_number("{10.39}") == pytest.approx(10.39)
+    with pytest.raises(noise_bench.BenchError, match="cannot read"):
+        noise_bench.spice_number("w/2")
+
+
+def test_capacitors_and_coupling_weights():
+    _, body = noise_bench.subcircuit(OTA, "ota1")
+    caps = noise_bench.capacitors(body, 2e-15, 0.0)
+    assert ("x", "g", pytest.approx(200e-15)) in caps
+    assert ("bb", "outn", pytest.approx(100e-15)) in caps
+
+    # g alone: 200 fF to x and 20 fF to VSS
+    weights = noise_bench.coupling_weights(["g"], caps)
+    assert weights == {"vss": pytest.approx(1 / 11), "x": pytest.approx(10 / 11)}
+
+    # g with bb: 100 fF more to OUTN
+    weights = noise_bench.coupling_weights(["bb", "g"], caps)
+    assert weights["outn"] == pytest.approx(100 / 320)
+    assert weights["x"] == pytest.approx(200 / 320)
+    assert sum(weights.values()) == pytest.approx(1)
+
+    with pytest.raises(noise_bench.BenchError, match="no capacitor"):
+        noise_bench.coupling_weights(["nothing"], caps)
+
+
+def test_mim_instance_keeps_the_value():
+    line = noise_bench.mim("xfbp", "outp", "vgn", 222 * 2e-15 * 10.54 ** 2, 222, 2e-15, 0.15)
+    assert line.startswith("xfbp outp vgn sky130_fd_pr__cap_mim_m3_1 W=10.39 L=10.39 ")
+    assert line.endswith("MF=222 m=222")
+
+
+@pytest.fixture
+def stage_decks():
+    stage = noise_bench.STAGES["ota3"]
+    caps = {name: 1e-12 for name in ("CB", "Cc", "Cq", "Cfb")}
+    layers = {name: 2 for name in caps}
+    plan = [("xdut.g", ["bb", "g"], {"xdut.x": 0.75, "outn": 0.25})]
+    settled = {"outp": 0.81, "outn": 0.79, "vgp": 0.5, "vgn": 0.49, "xdut.g": 1.2, "xdut.x": 0.6}
+    settling = noise_bench.deck(stage, "cells.spice", "header.spice", caps, layers, 2e-15, 0.15, plan, cycles=40)
+    frozen = noise_bench.deck(stage, "cells.spice", "header.spice", caps, layers, 2e-15, 0.15, plan,
+                              settled=settled)
+    return settling, frozen
+
+
+def test_settling_deck_runs_the_clocks(stage_decks):
+    settling, _ = stage_decks
+    assert settling.startswith("Noise bench, ota3 settling\n")
+    assert "pulse(0 {vdd}" in settling and ".model swb sw" in settling
+    assert "xbias ibin vdd vdd ib3 0 bias" in settling
+    assert "xdut vgp vgn outp outn vcm ib3 p1 p1b p2 p2b vdd 0 ota3" in settling
+    # OTA3 integrates in p1, so its last sample sits 1 ns before p1 ends in cycle 39
+    assert f"at={39 * 195.3125e-9 + 94.5e-9:.9g}" in settling
+    assert "noise " not in settling and "bhold" not in settling
+
+
+def test_frozen_deck_holds_the_integrating_state(stage_decks):
+    _, frozen = stage_decks
+    lines = frozen.splitlines()
+    assert "vp1 p1 0 {vdd}" in lines and "vp2 p2 0 0" in lines
+    assert " sw" not in frozen and "klu" not in frozen.lower() and ".options sparse" in lines
+    # pins joined and the holding load left open while integrating
+    assert "rpinp outp pinp 100 noisy=0" in lines
+    assert not any(line.startswith("rldcfbp1 ") for line in lines)
+    # batteries take the settled differences
+    assert "vbatp outp batp 0.32" in lines and "vbatn outn batn 0.29" in lines
+    assert "bhold0 hold0 0 v = 1.2 + 0.75*(v(xdut.x) - 0.6) + 0.25*(v(outn) - 0.79)" in lines
+    # every bench resistor is noiseless
+    resistors = [line for line in lines if line.startswith("r")]
+    assert resistors and all(line.endswith("noisy=0") for line in resistors)
+    assert "noise v(outp,outn) vcmiref dec 20 1 1e+10" in lines
+
+
+def test_partial_noise_of_a_flat_spectrum(tmp_path):
+    frequency = np.logspace(0, 9, 181)
+    path = tmp_path / "spectrum.txt"
+    np.savetxt(path, np.column_stack([frequency, np.full_like(frequency, 10e-9)]))
+    found = dict(noise_bench.partial_noise(path))
+    assert found[1e6] == pytest.approx(10e-9 * math.sqrt(1e6 - 1), rel=1e-3)
+    assert found[1e9] == pytest.approx(10e-9 * math.sqrt(1e9 - 1), rel=1e-3)
+    assert 1e10 not in found
+
+
+def test_rails_fail():
+    values = {"outp": 0.8, "outn": 0.8, "vgp": 0.5, "vgn": 0.05}
+    with pytest.raises(noise_bench.BenchError, match="vgn is 0.0500 V"):
+        noise_bench.check_rails(values, 1.8, 0.1, "test")
+    values["vgn"] = 0.5
+    noise_bench.check_rails(values, 1.8, 0.1, "test")
+
+
+def fake_ngspice(folder, text, code=0):
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\nexit {code}\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+
+
+@pytest.mark.parametrize("output, code, message", [
+    ("Circuit: x", 3, "exited with 3"),
+    ("Error: singular matrix", 0, "an error"),
+    ("Using KLU as Direct Linear Solver", 0, "KLU"),
+    ("Warning: Transient op started", 0, "failed operating point"),
+])
+def test_failed_runs_raise(tmp_path, monkeypatch, output, code, message):
+    fake_ngspice(tmp_path, output, code)
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(noise_bench.BenchError, match=message):
+        noise_bench.run_ngspice(tmp_path, "deck", "Title\n.end\n")
+
+
+def test_missing_settings_fail(tmp_path, monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
+        monkeypatch.delenv(name, raising=False)
+    assert noise_bench.main(["--dir", str(tmp_path), "--vdd", "1.8"]) == 1
+    assert "no netlist" in capsys.readouterr().err
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(OTA)
+    assert noise_bench.main(["--dir", str(tmp_path), "--vdd", "1.8", "--netlist", str(netlist),
+                             "--header", str(netlist)]) == 1
+    assert "no subcircuit biquad, dac_array, integrator" in capsys.readouterr().err
