@@ -10,12 +10,12 @@
 
 xdut vdd vss clk bit vrefp vrefn vcm vcmi ibias outp outn alcyra
 
-* Let the filter settle for 128 cycles, then record 640
+* Let the filter settle for 128 cycles, then record 512
 .control
 save v(outp) v(outn) v(overload)
-tran 1n 150.05u
+tran 1n 125.05u
 let vd = v(outp) - v(outn)
 wrdata tone.txt vd
-meas tran overloads max v(overload) from=25u to=150u
+meas tran overloads max v(overload) from=25u to=125u
 .endc
 .end

@@ -6,9 +6,9 @@ COSIM_IMAGES := build/rtl/tone.vvp build/rtl/idle.vvp build/rtl/dc.vvp build/rtl
 IVERILOG ?= iverilog
 PYTHON ?= python3
 
-# Tone defaults give 8 kHz at -6 dBFS, coherent in 640 clocks at 5.12 MHz
-TONE_BIN ?= 1
-RECORD ?= 640
+# Tone defaults give 20 kHz at -6 dBFS, coherent in 512 clocks at 5.12 MHz; its harmonics fall above the band
+TONE_BIN ?= 2
+RECORD ?= 512
 AMPLITUDE_DB ?= -6
 DC_LEVEL ?= 4194304
 

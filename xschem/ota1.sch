@@ -27,7 +27,7 @@ C {lab_pin.sym} -220 -1200 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} -180 -1230 2 0 {name=l3 lab=VDD}
 C {lab_pin.sym} -180 -1200 2 0 {name=l4 lab=VDD}
 T {4 uA diode, 4 um fingers in every mirror} -140 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1200 0 0 {name=MPT L=1.05 W=44 nf=11 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1200 0 0 {name=MPT L=1.05 W=56 nf=14 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 320 -1170 2 0 {name=l5 lab=tail}
 C {lab_pin.sym} 280 -1200 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 320 -1230 2 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 320 -1200 2 0 {name=l8 lab=VDD}
-T {fixed half of the tail, 5.5 x MPB, L = 1.05 offsets its larger Vds so vcmfb settles at vref} 360 -1210 0 0 0.2 0.2 {}
+T {fixed part of the tail, 7 x MPB, L = 1.05 offsets its larger Vds so vcmfb settles at vref} 360 -1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -1200 0 0 {name=MPZ L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -81,7 +81,7 @@ C {lab_pin.sym} 1280 -1050 0 0 {name=l26 lab=vref}
 C {lab_pin.sym} 1320 -1020 2 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 1320 -1050 2 0 {name=l28 lab=VSS}
 T {load replica at 1/11, also the CMFB reference} 1360 -1060 0 0 0.2 0.2 {}
-T {CMFB steers half of the tail} 1800 -1320 0 0 0.3 0.3 {}
+T {CMFB steers 8 of the 22 tail fingers} 1800 -1320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -1050 0 0 {name=MNC L=2 W=3.0 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -100,7 +100,7 @@ C {lab_pin.sym} 1780 -1200 0 0 {name=l34 lab=vc}
 C {lab_pin.sym} 1820 -1230 2 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 1820 -1200 2 0 {name=l36 lab=VDD}
 T {inverts the CMFB sense for the two-stage loop} 1860 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -1200 0 0 {name=MPTC L=1 W=44 nf=11 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -1200 0 0 {name=MPTC L=1 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 2320 -1170 2 0 {name=l37 lab=tail}
 C {lab_pin.sym} 2280 -1200 0 0 {name=l38 lab=vc}
 C {lab_pin.sym} 2320 -1230 2 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 2320 -1200 2 0 {name=l40 lab=VDD}
-T {5.5 x MPC, tail and loads balance with vcmfb at vref} 2360 -1210 0 0 0.2 0.2 {}
+T {4 x MPC, less steering keeps the common-mode margin at ff_hot with the wider MZP and MZN} 2360 -1210 0 0 0.2 0.2 {}
 T {Input pair in weak inversion and mirrored loads} -200 -800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -700 0 0 {name=MIN L=2 W=640 nf=64 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -172,7 +172,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -20 0 0 {name=CMN model=cap_mim_m3_1 W=29
 C {lab_pin.sym} -300 -50 0 0 {name=l67 lab=mn}
 C {lab_pin.sym} -300 10 0 0 {name=l68 lab=OUTN}
 T {3.5 pF, set by the noise budget} -260 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 50 -20 0 0 {name=MZN L=0.5 W=3.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 50 -20 0 0 {name=MZN L=0.5 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -180,7 +180,7 @@ C {lab_pin.sym} 70 -50 2 0 {name=l69 lab=mn}
 C {lab_pin.sym} 30 -20 0 0 {name=l70 lab=vz}
 C {lab_pin.sym} 70 10 2 0 {name=l71 lab=xn}
 C {lab_pin.sym} 70 -20 2 0 {name=l72 lab=VSS}
-T {nulling resistor in triode, its width puts the zero on the second pole} 110 -30 0 0 0.2 0.2 {}
+T {nulling resistor in triode, 4.5 um shrinks the slow doublet for a lower crossover} 110 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 250 120 0 0 {name=CBRN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 250 90 0 0 {name=l73 lab=ban}
 C {lab_pin.sym} 250 150 0 0 {name=l74 lab=bbn}
@@ -271,7 +271,7 @@ C {lab_pin.sym} 850 -290 0 0 {name=l116 lab=gp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -20 0 0 {name=CMP model=cap_mim_m3_1 W=29.5 L=29.5 MF=2 spiceprefix=X}
 C {lab_pin.sym} 500 -50 0 0 {name=l117 lab=mp}
 C {lab_pin.sym} 500 10 0 0 {name=l118 lab=OUTP}
-C {sky130_fd_pr/nfet_01v8.sym} 850 -20 0 0 {name=MZP L=0.5 W=3.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 850 -20 0 0 {name=MZP L=0.5 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

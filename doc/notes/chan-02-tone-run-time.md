@@ -12,14 +12,17 @@ points in the first 10 ns of each phase. Slower bridge edges (2 ns) changed noth
 separated pair of bridge thresholds is not an option because Verilog counts 0 to x and x to 1 as
 two rising edges.
 
-A first cut of the record at 800 cycles (928 cycles in all) still ran past the 30-minute limit
-with the transistor OTAs at tt on a loaded machine: the OTAs' internal nodes cost the solver about
-2.5 times as many points as ideal OTAs (about 10 s per simulated microsecond against 3.9 s).
+Records of 800 and then 640 cycles still ran for 25 to 30 minutes with the transistor OTAs at tt,
+even on an idle core: the OTAs' internal nodes cost the solver about 2.5 times as many points as
+ideal OTAs (about 10 s per simulated microsecond against 3.9 s).
 
-The tone bench therefore records 640 cycles after 128 cycles of settling (768 cycles, 150 us) at
-the default tolerance, with the tone in bin 1 (8 kHz). The band holds bins 1 and 2, so the second
-harmonic counts against the SNDR and the third (24 kHz) is reported as hd3_dbc and judged by the
-distortion row. The Hann window suppresses what is left of the filter's start-up transient (time
-constants near 3 us) at the start of the record. The network with ideal OTAs at the default
-tolerance measured 125 dB on a 2048-cycle record, so the tolerance does not limit the 80 dB
-judgement.
+The tone bench therefore records 512 cycles after 128 cycles of settling (640 cycles, 125 us) at
+the default tolerance, which is the shortest record that keeps a free bin in the band. The band
+then holds bins 1 and 2 (10 and 20 kHz). With the tone in bin 1, its second harmonic would fill the
+last in-band bin and leave the SNDR estimate no free bin (tone_post.py stopped with a math domain
+error on such a record), so the tone sits in bin 2, at 20 kHz. Its harmonics fall above the band,
+where hd2_dbc to hd5_dbc report them and the distortion row judges them, and the SNDR counts the
+in-band noise of bin 1 scaled to the band. The Hann window suppresses what is left of the filter's
+start-up transient (time constants near 3 us) at the start of the record. The network with ideal
+OTAs at the default tolerance measured 125 dB on a 2048-cycle record, so the tolerance does not
+limit the 80 dB judgement.
