@@ -18,7 +18,31 @@ CMFB) turns the packets into a differential output of 1.6 Vpp full scale. The ch
 
 ## Results
 
-RESULTS_TABLE
+The channel is built in first-cut transistors and runs as a whole at every corner, but it does
+not yet meet its main row. The stages slew and ring after each charge packet, so they settle in
+200 to 280 ns instead of 80 ns, and the tone comes out heavily distorted. Every figure below comes
+from `signoff sim signoff/alcyra.toml BENCH --corner CORNER` on the schematics (no layout exists
+yet), run on the commit that carries this table. `signoff/pending` lists every row that is not
+met and why.
+
+| Row | Limit | Figure | Corner | State |
+|---|---|---|---|---|
+| function_tt (tone.sndr_db) | at least 80 dB | 73.8 dB | tt | missed |
+| distortion (tone.hd_max_dbc) | at most -88 dBc | -41.3 dBc | tt | missed |
+| power (power.supply_uw) | at most 550 uW | 513 uW | tt | met |
+| deadtime (clocks.deadtime_ns) | at least 2.5 ns | 5.2 / 4.2 / 7.3 ns | tt / ff_hot / ss_cold | met |
+| pm_diff1, pm_cm1 (loop1) | at least 60 deg | 69.1 / 69.0 deg | tt | met |
+| pm_cm2, pm_cm3 (loop2, loop3) | at least 60 deg | 57.1 / 58.9 deg | ff_hot | missed |
+| settle1 to settle3 | at most 80 ns | 276 / 261 / 228 ns | tt | missed |
+| full_scale (fullscale.vout_v) | 0.78 to 0.82 V | 0.73 V | tt | missed |
+
+| noise (noise.inband_uv) | at most 20 uV | 28.3 uV | tt | missed |
+| startup (startup.settle_us) | at most 20 us | 7.4 / 14.8 us | tt / ss_hot | met there, missed at ss_cold and ff_hot |
+
+The tone is at 20 kHz, bin 2 of a 512-cycle record, so its harmonics fall above the band and the
+SNDR counts in-band noise only. The third harmonic at -41 dBc and the tone's 1.1 dB loss of level
+come from the stages' incomplete settling. The real-number model, the logic benches, the flow and
+the layout are not built yet.
 
 ## Ports
 
