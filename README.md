@@ -39,6 +39,10 @@ met and why.
 | noise (noise.inband_uv) | at most 20 uV | 28.3 uV | tt | missed |
 | startup (startup.settle_us) | at most 20 us | 7.4 / 14.8 us | tt / ss_hot | met there, missed at ss_cold and ff_hot |
 
+Under `.ci/run` on a clean clone (1415 s of wall time on 8 cores, ending SIGNOFF OPEN with every
+failure listed in `signoff/pending`) the same tone gave 73.8, 71.2, 81.1 and 79.8 dB at tt,
+ss_cold, ss_hot and ff_hot.
+
 The tone is at 20 kHz, bin 2 of a 512-cycle record, so its harmonics fall above the band and the
 SNDR counts in-band noise only. The third harmonic at -41 dBc and the tone's 1.1 dB loss of level
 come from the stages' incomplete settling. The real-number model, the logic benches, the flow and
