@@ -35,7 +35,6 @@ met and why.
 | pm_cm2, pm_cm3 (loop2, loop3) | at least 60 deg | 57.1 / 58.9 deg | ff_hot | missed |
 | settle1 to settle3 | at most 80 ns | 276 / 261 / 228 ns | tt | missed |
 | full_scale (fullscale.vout_v) | 0.78 to 0.82 V | 0.73 V | tt | missed |
-
 | noise (noise.inband_uv) | at most 20 uV | 28.3 uV | tt | missed |
 | startup (startup.settle_us) | at most 20 us | 7.4 / 14.8 us | tt / ss_hot | met there, missed at ss_cold and ff_hot |
 
