@@ -21,3 +21,9 @@ def worst(named_values, larger_is_worse):
         elif (number > chosen[1]) if larger_is_worse else (number < chosen[1]):
             chosen = (name, number)
     return chosen
+
+
+def print_figures(figures):
+    """Print each figure as the 'name = number' line that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -34,9 +34,7 @@ def settle_time(t, v, start, end, band=1e-3, tail=0.1, step=None):
 
     # Set the levels and the band
     tail_start = end - tail * (end - start)
-    initial = float(values[0])
-    area = integral_to(t, v, [tail_start, end])
-    final = float((area[1] - area[0]) / (end - tail_start))
+    initial, final = _levels(t, v, start, end, tail)
     width = band * abs(final - initial if step is None else step)
     if not width > 0:
         raise ValueError(f"the step is zero (initial = final = {final:.6g}); there is nothing to settle")
@@ -60,11 +58,17 @@ def settle_time(t, v, start, end, band=1e-3, tail=0.1, step=None):
     return float(crossing - start)
 
 
+def _levels(t, v, start, end, tail):
+    """v at start, and the time-weighted mean of v over the last `tail` fraction of the window."""
+    tail_start = end - tail * (end - start)
+    area = integral_to(t, v, [tail_start, end])
+    return float(np.interp(start, t, v)), float((area[1] - area[0]) / (end - tail_start))
+
+
 def step_size(t, v, start, end, tail=0.1):
     """final - initial of a window, with the levels that settle_time uses."""
     t, v = _check_record(t, v)
     if not end > start or start < t[0] or end > t[-1]:
         raise ValueError(f"the window {start!r} to {end!r} is empty or outside the record")
-    tail_start = end - tail * (end - start)
-    area = integral_to(t, v, [tail_start, end])
-    return float((area[1] - area[0]) / (end - tail_start)) - float(np.interp(start, t, v))
+    initial, final = _levels(t, v, start, end, tail)
+    return final - initial

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas import worst  # noqa: E402
+from meas import print_figures, worst  # noqa: E402
 from meas.loop import phase_margin  # noqa: E402
 from meas.oppoint import compare, read_values  # noqa: E402
 
@@ -135,8 +135,7 @@ def main(argv=None):
     except ValueError as error:
         print(f"loop_post: FAIL {args.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

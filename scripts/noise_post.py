@@ -9,7 +9,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from meas import noise  # noqa: E402
+from meas import noise, print_figures  # noqa: E402
 from meas.wrdata import locate  # noqa: E402
 
 OTAS = ("ota1", "ota2", "ota3")
@@ -74,8 +74,7 @@ def main(argv=None):
     except ValueError as error:
         print(f"noise_post: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -8,6 +8,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+from meas import print_figures  # noqa: E402
 from meas.cycles import cycle_means  # noqa: E402
 from meas.spectrum import analyse  # noqa: E402
 from meas.wrdata import locate, read_wave  # noqa: E402
@@ -74,8 +75,7 @@ def main(argv=None):
     if not all(math.isfinite(value) for value in figures.values()):
         print("tone_post: a figure came out infinite or NaN (a record without any noise, or a zero tone)", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
