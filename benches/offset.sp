@@ -5,6 +5,7 @@
 .param period=195.3125n
 .include $ROOT/spice/alcyra.spice
 .include $ROOT/benches/sources.inc
+.include $ROOT/benches/clock.inc
 
 * Alternating bits, changed 1 ns after each rising clock edge
 vbit bit_src 0 pulse(0 {vdd} 3n 0.5n 0.5n {period-0.5n} {2*period})

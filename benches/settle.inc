@@ -1,21 +1,5 @@
 * Settling stimulus: a full-scale step inside the modulator clip, then two stretched phases
 
-* Supplies and references as in the channel benches, with the clock built below
-vdd vdd 0 {vdd}
-vss vss 0 0
-vrefp refp_src 0 1.4
-rrefp refp_src vrefp 10
-vrefn refn_src 0 0.2
-rrefn refn_src vrefn 10
-vcmsrc cm_src 0 {vcm}
-rcm cm_src vcm 10
-vcmisrc cmi_src 0 0.5
-rcmi cmi_src vcmi 10
-vbiassrc bias_src 0 {vdd}
-ibias bias_src ibias 10u
-cloadp outp 0 2p
-cloadn outn 0 2p
-
 * Regular clock until cycle measured, then p1, a stretched p2 and a stretched p1
 .param t_measured={2n + measured*period}
 .param stretch=1u

@@ -6,6 +6,7 @@
 .param bit_hold=1
 .param measured=61
 .include $ROOT/spice/alcyra.spice
+.include $ROOT/benches/sources.inc
 .include $ROOT/benches/settle.inc
 
 * Record the stage output through both stretched phases

@@ -16,10 +16,6 @@ rcmi cmi_src vcmi 10
 vbiassrc bias_src 0 {vdd}
 ibias bias_src ibias 10u
 
-* Master clock through 1 kOhm to both the modulator and the clock generator
-vclk clk_src 0 pulse(0 {vdd} 2n 0.5n 0.5n {period/2-0.5n} {period})
-rclk clk_src clk 1k
-
 * Output load
 cloadp outp 0 2p
 cloadn outn 0 2p

@@ -5,6 +5,7 @@
 .param period=195.3125n
 .include $ROOT/spice/alcyra.spice
 .include $ROOT/benches/sources.inc
+.include $ROOT/benches/clock.inc
 .include $ROOT/benches/modulator.inc
 .model modulator d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/tone.vvp"] delay=0.5n)
 
