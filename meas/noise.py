@@ -5,9 +5,13 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
+
 BOLTZMANN = 1.380649e-23
 OSR = 128
 LOAD = 2e-12
+BAND = 20e3
+FS = 5.12e6
 CAPACITORS = ("Cd", "Cdamp", "Cint1", "Cin", "Cfb", "CA", "Cc", "Cq", "CB")
 MIM_MODELS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
 CAP_CORNERS = {"typ": "nom", "nom": "nom", "high": "high", "low": "low"}
@@ -172,26 +176,146 @@ def fold(variance, osr=OSR):
     return variance / osr
 
 
-def ota_gains(caps):
-    """In-band gain from each OTA's output to the channel output."""
+def _spectrum(frequency, power, what):
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(power, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != power.shape or len(frequency) < 2:
+        raise ValueError(f"{what}: frequency and density must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(power))):
+        raise ValueError(f"{what}: the spectrum holds a NaN or an infinity")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ValueError(f"{what}: frequencies must be positive and rising")
+    if np.any(power < 0):
+        raise ValueError(f"{what}: negative noise power")
+    return frequency, power
+
+
+def integrate(frequency, power, low, high, what="spectrum"):
+    """Integral of a power density (V^2/Hz) from low to high.
+
+    Each step is integrated as a power law between its end points, so a 1/f or a flat
+    spectrum comes out exact on any grid. The limits must lie inside the spectrum.
+    """
+    frequency, power = _spectrum(frequency, power, what)
+    if not frequency[0] <= low < high <= frequency[-1] * (1 + 1e-9):
+        raise ValueError(f"{what}: {low:g} to {high:g} Hz is not inside {frequency[0]:g} to {frequency[-1]:g} Hz")
+    high = min(high, frequency[-1])
+
+    # Cut the grid at the limits, interpolating on log scales
+    inside = (frequency > low) & (frequency < high)
+    edges = np.concatenate([[low], frequency[inside], [high]])
+    values = np.empty_like(edges)
+    with np.errstate(divide="ignore"):
+        logs = np.log(power)
+    for index, point in enumerate(edges):
+        values[index] = np.exp(np.interp(np.log(point), np.log(frequency), logs))
+
+    # Sum the power-law steps
+    total = 0.0
+    for f1, f2, s1, s2 in zip(edges[:-1], edges[1:], values[:-1], values[1:]):
+        if s1 <= 0 or s2 <= 0:
+            total += 0.5 * (s1 + s2) * (f2 - f1)
+            continue
+        slope = math.log(s2 / s1) / math.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += s1 * f1 * math.log(f2 / f1)
+        else:
+            total += s1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return total
+
+
+def loop_constants(caps):
+    """Capacitor ratios of the channel's difference equations."""
+    for name in ("Cd", "Cdamp", "Cint1", "Cin", "Cfb", "CA", "Cc", "Cq", "CB"):
+        value = caps.get(name)
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"capacitor {name} is {value!r}, expected a positive value in F")
     return {
-        "ota1": (caps["Cd"] + caps["Cdamp"]) / caps["Cdamp"],
-        "ota2": (caps["Cin"] + caps["Cfb"]) / caps["Cfb"],
-        "ota3": 1.0,
+        "d": caps["Cdamp"] / caps["Cint1"],
+        "e": (caps["Cd"] + caps["Cdamp"]) / caps["Cint1"],
+        "a": caps["Cq"] / caps["CB"],
+        "b": caps["Cc"] / caps["CB"],
+        "c": caps["Cfb"] / caps["CA"],
+        "i": caps["Cin"] / caps["CA"],
+        "j": (caps["Cin"] + caps["Cfb"]) / caps["CA"],
     }
 
 
-def inband(ota_rms, caps, temperature, osr=OSR, load=LOAD):
-    """In-band differential output noise contributions (V^2) and their sum under "total"."""
+def transfers(caps, frequency, fs=FS):
+    """Gain from a slow noise at each OTA input, present in both phases, to the output pins.
+
+    The OTA1 and OTA2 gains tend to ota_gains() at DC. OTA3 sits inside the biquad loop
+    behind the OTA2 integrator, so its gain is zero at DC and rises with frequency.
+    """
+    k = loop_constants(caps)
+    delay = np.exp(-2j * np.pi * np.asarray(frequency, dtype=float) / fs)
+    difference = 1 - delay
+    damped = 1 - (1 - k["a"]) * delay
+    loop = damped * difference + k["b"] * k["c"] * delay
+    front = 1 + (k["e"] - k["d"]) * delay / (1 - (1 - k["d"]) * delay)
+    return {
+        "ota1": np.abs(front * k["b"] * k["i"] * delay / loop),
+        "ota2": np.abs(k["b"] * (difference + k["j"] * delay) / loop),
+        "ota3": np.abs(difference * (damped + k["b"]) / loop),
+    }
+
+
+def ota_gains(caps):
+    """Low-frequency gain from each sampled OTA noise to the output pins.
+
+    OTA1 and OTA2 noise is sampled on their virtual grounds while integrating. OTA3 noise is
+    sampled by the output pins while it integrates, and by Cfb and Cq while it holds.
+    """
+    for name in ("Cd", "Cdamp", "Cin", "Cfb"):
+        if not caps.get(name, 0) > 0:
+            raise ValueError(f"capacitor {name} is {caps.get(name)!r}, expected a positive value in F")
+    return {
+        "ota1": (caps["Cd"] + caps["Cdamp"]) / caps["Cdamp"] * caps["Cin"] / caps["Cfb"],
+        "ota2": (caps["Cin"] + caps["Cfb"]) / caps["Cfb"],
+        "ota3": 1.0,
+        "ota3_hold": 1.0,
+    }
+
+
+def stage_terms(frequency, density, beta, dc_gain, fold_gain, band=BAND, osr=OSR, what="spectrum"):
+    """In-band (V^2) and folded (V^2) output noise of one OTA from its closed-loop output density.
+
+    The density (V/rtHz) is referred to the OTA input by beta. Below the band it reaches the
+    output with dc_gain, a number or an array over frequency. Above the band it is sampled and
+    spreads evenly up to fs/2, so only its variance over the OSR falls in band, with fold_gain.
+    """
+    if not 0 < beta <= 1:
+        raise ValueError(f"{what}: feedback factor {beta!r} is outside (0, 1]")
+    frequency, power = _spectrum(frequency, np.square(np.asarray(density, dtype=float)) * beta ** 2, what)
+    weight = np.broadcast_to(np.square(np.asarray(dc_gain, dtype=float)), frequency.shape)
+    direct = integrate(frequency, power * weight, frequency[0], band, what)
+    folded = integrate(frequency, power, band, frequency[-1], what) / osr * fold_gain ** 2
+    return direct, folded
+
+
+def inband(spectra, betas, caps, temperature, osr=OSR, load=LOAD, band=BAND, fs=FS):
+    """In-band differential output noise terms (V^2) and their sum under "total".
+
+    spectra maps ota1, ota2, ota3 (integrating) and ota3_hold to (frequency, density) of the
+    frozen closed-loop output noise; betas maps ota1 to ota3 to their integrating feedback factor.
+    """
     gains = ota_gains(caps)
     parts = {}
-    for name, gain in gains.items():
-        if name not in ota_rms:
-            raise ValueError(f"no wideband noise given for {name}")
-        rms = float(ota_rms[name])
-        if not math.isfinite(rms) or rms < 0:
-            raise ValueError(f"the wideband noise of {name} is {rms!r}")
-        parts[name] = fold(rms ** 2, osr) * gain ** 2
+    for name in ("ota1", "ota2", "ota3", "ota3_hold"):
+        if name not in spectra:
+            raise ValueError(f"no output noise spectrum given for {name}")
+    for name in ("ota1", "ota2", "ota3"):
+        if name not in betas:
+            raise ValueError(f"no feedback factor given for {name}")
+        frequency, density = spectra[name]
+        slow = transfers(caps, frequency, fs)[name]
+        parts[f"{name}_inband"], parts[f"{name}_folded"] = stage_terms(
+            frequency, density, float(betas[name]), slow, gains[name], band, osr, name)
+
+    # OTA3 holding, sampled by Cfb and Cq: its in-band part is the slow noise counted above
+    frequency, density = spectra["ota3_hold"]
+    _, parts["ota3_hold"] = stage_terms(frequency, density, 1.0, 0.0, gains["ota3_hold"], band, osr, "ota3_hold")
+
     parts["ktc"] = ktc_network(temperature, caps["Cd"], caps["Cdamp"], caps["Cin"], osr)
     parts["hold"] = ktc_hold(temperature, load, osr)
     parts["total"] = sum(parts.values())

@@ -24,7 +24,6 @@ PHASE = 90e-9
 EDGE = 0.5e-9
 # Sample 1 ns before the phase ends, where the stage has settled and no edge has started
 SAMPLE = {"p1": P1_RISE + EDGE + PHASE - 1e-9, "p2": P2_RISE + EDGE + PHASE - 1e-9}
-SWITCH_ON = 100.0
 BENCH_PATH = 1e9
 HOLD_PATH = 1e7
 PORTS = ("vgp", "vgn", "outp", "outn", "vcm", "ibias", "p1", "p1b", "p2", "p2b", "vdd", "0")
@@ -33,23 +32,71 @@ CAPACITOR_CELLS = ("dac_array", "integrator", "biquad")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
+class Element:
+    def __init__(self, cap, top, bottom, wires=()):
+        self.cap = cap
+        self.top = top
+        self.bottom = bottom
+        self.wires = wires
+
+
 class Stage:
-    def __init__(self, ota, bias, integrating, feedback, inputs, holding, pins):
+    def __init__(self, ota, bias, integrating, feedback, elements, output_wires, ground_wires, pins=None):
         self.ota = ota
         self.bias = bias
         self.integrating = integrating
         self.holding = "p1" if integrating == "p2" else "p2"
         self.feedback = feedback
-        self.inputs = inputs
-        self.holding_load = holding
+        self.elements = elements
+        self.output_wires = output_wires
+        self.ground_wires = ground_wires
         self.pins = pins
 
 
+# Each plate lists (phase, destination, (cell, switch instances)) for the P side of the channel.
+# The dac cell is not part of the bench's netlist, so the DAC switches take the integrator's
+# devices of the same role and size.
+TOP_SWITCH_G = ("integrator", ("XMTGP",))
+TOP_SWITCH_C = ("integrator", ("XMTCP",))
+SHORT = ("integrator", ("XMNSH", "XMPSH"))
 STAGES = {
-    "ota1": Stage("ota1", "ib1", "p2", "Cint1", ("Cd", "Cdamp"), ("Cdamp", "Cin"), False),
-    "ota2": Stage("ota2", "ib2", "p2", "CA", ("Cin", "Cfb"), ("Cc",), False),
-    "ota3": Stage("ota3", "ib3", "p1", "CB", ("Cc", "Cq"), ("Cfb", "Cq"), True),
+    "ota1": Stage("ota1", "ib1", "p2", "Cint1", [
+        Element("Cd", [("p2", "vg", TOP_SWITCH_G), ("p1", "vcmi", TOP_SWITCH_C)],
+                [("p2", "short", SHORT), ("p1", "vcm", SHORT)]),
+        Element("Cdamp", [("p2", "vg", TOP_SWITCH_G), ("p1", "vcmi", TOP_SWITCH_C)],
+                [("p2", "short", SHORT), ("p2", "vcm", ("integrator", ("XMNCM", "XMPCM"))),
+                 ("p1", "out", ("integrator", ("XMNSAP", "XMPSAP")))],
+                (("integrator", "mp_b"), ("integrator", "mp_a"))),
+        Element("Cin", [("p1", "vcmi", ("biquad", ("XMINCP",))), ("p2", "vcmi", ("biquad", ("XMINGP",)))],
+                [("p1", "out", ("biquad", ("XMNINSP", "XMPINSP"))), ("p2", "short", ("biquad", ("XMNINSH", "XMPINSH")))],
+                (("biquad", "cin_tp"), ("biquad", "cin_bp"))),
+    ], [("integrator", "outp"), ("biquad", "v1p")], [("integrator", "vgp")]),
+    "ota2": Stage("ota2", "ib2", "p2", "CA", [
+        Element("Cin", [("p2", "vg", ("biquad", ("XMINGP",))), ("p1", "vcmi", ("biquad", ("XMINCP",)))],
+                [("p2", "short", ("biquad", ("XMNINSH", "XMPINSH"))), ("p1", "vcm", ("biquad", ("XMNINSP", "XMPINSP")))],
+                (("biquad", "cin_tp"), ("biquad", "cin_bp"))),
+        Element("Cfb", [("p2", "vg", ("biquad", ("XMFBGP",))), ("p1", "vcmi", ("biquad", ("XMFBCP",)))],
+                [("p2", "vcm", ("biquad", ("XMNFBSP", "XMPFBSP"))), ("p1", "vcm", ("biquad", ("XMNFBRP", "XMPFBRP")))],
+                (("biquad", "cfb_tp"), ("biquad", "cfb_bp"))),
+        Element("Cc", [("p1", "vcmi", ("biquad", ("XMCCGP",))), ("p2", "vcmi", ("biquad", ("XMCCCP",)))],
+                [("p1", "out", ("biquad", ("XMNCCSP", "XMPCCSP"))), ("p2", "vcm", ("biquad", ("XMNCCRP", "XMPCCRP")))],
+                (("biquad", "cc_tp"), ("biquad", "cc_bp"))),
+    ], [("biquad", "v2p")], [("biquad", "vg2p")]),
+    "ota3": Stage("ota3", "ib3", "p1", "CB", [
+        Element("Cc", [("p1", "vg", ("biquad", ("XMCCGP",))), ("p2", "vcmi", ("biquad", ("XMCCCP",)))],
+                [("p1", "vcm", ("biquad", ("XMNCCSP", "XMPCCSP"))), ("p2", "vcm", ("biquad", ("XMNCCRP", "XMPCCRP")))],
+                (("biquad", "cc_tp"), ("biquad", "cc_bp"))),
+        Element("Cq", [("p1", "vg", ("biquad", ("XMQGP",))), ("p2", "vcmi", ("biquad", ("XMQCP",)))],
+                [("p1", "short", ("biquad", ("XMNQSH", "XMPQSH"))), ("p2", "out", ("biquad", ("XMNQSP", "XMPQSP")))],
+                (("biquad", "cq_tp"), ("biquad", "cq_bp"))),
+        Element("Cfb", [("p2", "vcmi", ("biquad", ("XMFBGP",))), ("p1", "vcmi", ("biquad", ("XMFBCP",)))],
+                [("p2", "out", ("biquad", ("XMNFBSP", "XMPFBSP"))), ("p1", "vcm", ("biquad", ("XMNFBRP", "XMPFBRP")))],
+                (("biquad", "cfb_tp"), ("biquad", "cfb_bp"))),
+    ], [("biquad", "v3p")], [("biquad", "vg3p")], pins=("biquad", ("XMNOUTP", "XMPOUTP"))),
 }
+# Runs of the bench: (name, stage, frozen phase)
+RUNS = (("ota1", "ota1", "integrating"), ("ota2", "ota2", "integrating"), ("ota3", "ota3", "integrating"),
+        ("ota3_hold", "ota3", "holding"))
 
 
 class BenchError(Exception):
@@ -211,46 +258,172 @@ def clock_levels(phase):
     return {"p1": phase == "p1", "p1b": phase != "p1", "p2": phase == "p2", "p2b": phase != "p2"}
 
 
-def network(stage, caps, layers, area, growth, frozen):
-    """Stage network around xdut. A switch closes in its phase, or is a noiseless resistor when frozen."""
-    lines = []
-    closed = stage.integrating
+def wire_loads(text, cell):
+    """Plain capacitors to ground of a cell, summed per node: {node: farads}."""
+    _, body = subcircuit(text, cell)
+    loads = {}
+    for words in body:
+        if words[0][0].lower() != "c":
+            continue
+        fields = [word.lower() for word in words[1:] if "=" not in word]
+        if len(fields) < 3:
+            raise BenchError(f"{cell}: capacitor {words[0]} has no value")
+        grounds = [node for node in fields[:2] if node in ("vss", "0", "gnd")]
+        if len(grounds) != 1:
+            continue
+        node = fields[0] if fields[1] in grounds else fields[1]
+        parameters = {key.lower(): value for key, _, value in (word.partition("=") for word in words if "=" in word)}
+        loads[node] = loads.get(node, 0.0) + spice_number(parameters.get("m", "1")) * spice_number(fields[2])
+    return loads
 
-    def switch(name, a, b, phase):
+
+def wire_value(loads, cell, node):
+    """Wire load of a P-side node, checked against its N-side twin where the cell has one."""
+    cell_loads = loads[cell]
+    if node not in cell_loads:
+        raise BenchError(f"{cell} has no wire capacitor on {node}")
+    value = cell_loads[node]
+    twin = node[:-1] + "n" if node.endswith("p") else None
+    if twin in cell_loads and abs(cell_loads[twin] - value) > 0.01 * value:
+        raise BenchError(f"{cell}: wire load of {node} ({value * 1e15:.1f} fF) differs from {twin} "
+                         f"({cell_loads[twin] * 1e15:.1f} fF)")
+    return value
+
+
+def instance_line(text, cell, name):
+    """Logical line of one instance inside a cell, as (nodes, model, parameters text)."""
+    current = None
+    for line in noise.logical_lines(text):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+        elif keyword == ".ends":
+            current = None
+        elif current == cell.lower() and keyword == name.lower():
+            fields = line.split(None, 6)
+            if len(fields) < 6:
+                raise BenchError(f"{cell}: instance {name} has fewer than four nodes")
+            return [field.lower() for field in fields[1:5]], fields[5], fields[6] if len(fields) > 6 else ""
+    raise BenchError(f"{cell} holds no switch {name}")
+
+
+def switch_groups(stages):
+    """Every distinct switch of the stages with the level its channel sits at."""
+    groups = []
+    for stage in stages:
+        plates = [(plate, "vcmi" if plate is element.top else "vcm")
+                  for element in stage.elements for plate in (element.top, element.bottom)]
+        if stage.pins:
+            plates.append(([(stage.integrating, "pin", stage.pins)], "vcm"))
+        for plate, level in plates:
+            for _, _, devices in plate:
+                key = (devices[0], tuple(devices[1]), level)
+                if key not in groups:
+                    groups.append(key)
+    return groups
+
+
+def resistance_deck(text, header, groups):
+    """Operating point of each switch with its gate at the on level and 1 mV across its channel."""
+    lines = ["Noise bench, switch on-resistance", f".include {header}", "", "vdd vdd 0 {vdd}"]
+    for index, (cell, names, level) in enumerate(groups):
+        centre = "0.5" if level == "vcmi" else "vcm"
+        lines.append(f"va{index} a{index} 0 {{{centre}+0.0005}}")
+        lines.append(f"vb{index} b{index} 0 {{{centre}-0.0005}}")
+        for name in names:
+            nodes, model, rest = instance_line(text, cell, name)
+            if "fet" not in model.lower():
+                raise BenchError(f"{cell}: switch {name} is a {model}, not a transistor")
+            gate = "0" if "pfet" in model.lower() else "vdd"
+            bulk = "vdd" if nodes[3] == "vdd" else "0"
+            lines.append(f"x{index}{name.lower()} a{index} {gate} b{index} {bulk} {model} {rest}")
+    lines += ["", ".control", "op"]
+    for index in range(len(groups)):
+        lines.append(f"let r{index} = 1e-3/abs(i(vb{index}))")
+        lines.append(f"echo \"r{index} = $&r{index}\" >> switches.txt")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def closed(plate, phase):
+    return [(destination, devices) for switch_phase, destination, devices in plate if switch_phase == phase]
+
+
+def beta(stage, caps, wires, phase):
+    """Feedback factor of the frozen network from its capacitors. The OTA's own input capacitance is
+    left out, which errs high."""
+    feedback = caps[stage.feedback]
+    grounded = sum(wires[node] for node in stage.ground_wires)
+    grounded += sum(caps[element.cap] for element in stage.elements
+                    if any(destination == "vg" for destination, _ in closed(element.top, phase)))
+    return feedback / (feedback + grounded)
+
+
+def network(stage, caps, layers, area, growth, wires, ron, phase, frozen):
+    """Stage network around xdut with its wire loads. A switch closes in its phase, or is a noiseless
+    resistor of its own on-resistance when frozen in that phase."""
+    lines = []
+    ground = {"p": "vgn", "n": "vgp"}
+
+    def target(destination, side):
+        other = "n" if side == "p" else "p"
+        return {"vg": ground[side], "out": f"out{side}", "pin": f"pin{side}", "vcm": "vcm",
+                "vcmi": "vcmi"}.get(destination, other)
+
+    def switch(name, a, b, switch_phase, devices, level):
+        key = (devices[0], tuple(devices[1]), level)
         if not frozen:
-            lines.append(f"s{name} {a} {b} {phase} 0 swb")
-        elif phase == closed:
-            lines.append(f"r{name} {a} {b} {SWITCH_ON:g} noisy=0")
+            lines.append(f"s{name} {a} {b} {switch_phase} 0 sw{switch_models.index(key)}")
+        elif switch_phase == phase:
+            lines.append(f"r{name} {a} {b} {ron[key]:.6g} noisy=0")
+
+    switch_models = list(ron)
 
     lines.append("* integrating capacitors")
     lines.append(mim("xfbp", "outp", "vgn", caps[stage.feedback], layers[stage.feedback], area, growth))
     lines.append(mim("xfbn", "outn", "vgp", caps[stage.feedback], layers[stage.feedback], area, growth))
 
-    lines.append("* input capacitors, on the virtual grounds while integrating and reset otherwise")
-    for name in stage.inputs:
-        key = name.lower()
-        for side, ground in (("p", "vgn"), ("n", "vgp")):
-            lines.append(mim(f"xin{key}{side}", f"in{key}{side}", "vcmi", caps[name], layers[name], area, growth))
-            switch(f"in{key}{side}1", f"in{key}{side}", ground, stage.integrating)
-            switch(f"in{key}{side}2", f"in{key}{side}", "vcmi", stage.holding)
+    lines.append("* wire loads of the output and the virtual ground")
+    output = sum(wires[node] for node in stage.output_wires)
+    grounded = sum(wires[node] for node in stage.ground_wires)
+    for side in "pn":
+        lines.append(f"cwout{side} out{side} 0 {output:.6g}")
+        lines.append(f"cwvg{side} {ground[side]} 0 {grounded:.6g}")
 
-    lines.append("* sampling load of the next stage while holding, reset to VCM otherwise")
-    for name in stage.holding_load:
-        key = name.lower()
+    lines.append("* switched capacitors with their plate wires")
+    for element in stage.elements:
+        key = element.cap.lower()
         for side in "pn":
-            lines.append(mim(f"xld{key}{side}", f"ld{key}{side}", "vcmi", caps[name], layers[name], area, growth))
-            switch(f"ld{key}{side}1", f"ld{key}{side}", f"out{side}", stage.holding)
-            switch(f"ld{key}{side}2", f"ld{key}{side}", "vcm", stage.integrating)
+            top, bottom = f"{key}t{side}", f"{key}b{side}"
+            lines.append(mim(f"x{key}{side}", top, bottom, caps[element.cap], layers[element.cap], area, growth))
+            for node, wire in zip((top, bottom), element.wires):
+                lines.append(f"cw{node} {node} 0 {wires[wire]:.6g}")
+            for plate, node, level in ((element.top, top, "vcmi"), (element.bottom, bottom, "vcm")):
+                for index, (switch_phase, destination, devices) in enumerate(plate):
+                    if destination == "short":
+                        if side == "p":
+                            switch(f"{node}{index}", f"{key}{node[-2]}p", f"{key}{node[-2]}n", switch_phase, devices, level)
+                        continue
+                    switch(f"{node}{index}", node, target(destination, side), switch_phase, devices, level)
+
+                # A plate that is only shorted to its twin keeps a common-mode path
+                if frozen and all(destination == "short" for destination, _ in closed(plate, phase)):
+                    lines.append(f"rdc{node} {node} {level} {BENCH_PATH:g} noisy=0")
 
     if stage.pins:
         lines.append("* output pins, joined while integrating")
         for side in "pn":
             lines.append(f"cpin{side} pin{side} 0 {noise.LOAD:g}")
-            switch(f"pin{side}", f"out{side}", f"pin{side}", stage.integrating)
+            switch(f"pin{side}", f"out{side}", f"pin{side}", stage.integrating, stage.pins, "vcm")
+            if frozen and phase != stage.integrating:
+                lines.append(f"rdcpin{side} pin{side} vcm {BENCH_PATH:g} noisy=0")
     return lines
 
 
-def hold_plan(text, stage, area, growth):
+def hold_plan(text, stage, area, growth, phase):
     """Floating groups of the OTA while frozen, each with its probe node and its coupling weights."""
     ports, body = subcircuit(text, stage.ota)
     if len(ports) != len(PORTS):
@@ -258,7 +431,7 @@ def hold_plan(text, stage, area, growth):
     outside = dict(zip(ports, [stage.bias if node == "ibias" else node for node in PORTS]))
     caps = capacitors(body, area, growth)
     plan = []
-    for group in floating_groups(text, stage.ota, clock_levels(stage.integrating)):
+    for group in floating_groups(text, stage.ota, clock_levels(phase)):
         weights = {outside.get(node, f"xdut.{node}"): weight for node, weight in coupling_weights(group, caps).items()}
         plan.append((f"xdut.{group[0]}", group, weights))
     return plan
@@ -272,12 +445,12 @@ def probes(plan):
     return [name for index, name in enumerate(names) if name not in names[:index] and name != "0"]
 
 
-def deck(stage, netlist, header, caps, layers, area, growth, plan, cycles=None, settled=None, points=20,
-         start=1.0, stop=10e9):
-    """Settling deck (cycles given) or frozen deck (settled values given) of one stage."""
+def deck(run, stage, netlist, header, caps, layers, area, growth, wires, ron, phase, plan, cycles=None,
+         settled=None, points=20, start=1.0, stop=10e9):
+    """Settling deck (cycles given) or deck frozen in one phase (settled values given) of one run."""
     frozen = settled is not None
-    title = "frozen" if frozen else "settling"
-    lines = [f"Noise bench, {stage.ota} {title}", f".include {header}", f".include {netlist}", ".options sparse", ""]
+    title = f"frozen in {phase}" if frozen else "settling"
+    lines = [f"Noise bench, {run} {title}", f".include {header}", f".include {netlist}", ".options sparse", ""]
 
     lines += ["* supplies, references and bias",
               "vdd vdd 0 {vdd}",
@@ -287,22 +460,23 @@ def deck(stage, netlist, header, caps, layers, area, growth, plan, cycles=None, 
               "xbias ibin " + " ".join(node if node == stage.bias else "vdd" for node in ("ib1", "ib2", "ib3"))
               + " 0 bias", ""]
 
-    # Run the clocks or hold the integrating state
+    # Run the clocks or hold one phase
     lines.append("* clocks")
     if frozen:
-        for port, high in clock_levels(stage.integrating).items():
+        for port, high in clock_levels(phase).items():
             lines.append(f"v{port} {port} 0 {'{vdd}' if high else 0}")
     else:
-        for phase, rise in (("p1", P1_RISE), ("p2", P2_RISE)):
-            lines.append(f"v{phase} {phase} 0 pulse(0 {{vdd}} {rise:.8g} {EDGE:g} {EDGE:g} {PHASE:g} {PERIOD:.8g})")
-            lines.append(f"v{phase}b {phase}b 0 pulse({{vdd}} 0 {rise:.8g} {EDGE:g} {EDGE:g} {PHASE:g} {PERIOD:.8g})")
-        lines.append(f".model swb sw vt={{vdd/2}} vh=0 ron={SWITCH_ON:g} roff=1e12")
+        for phase_name, rise in (("p1", P1_RISE), ("p2", P2_RISE)):
+            lines.append(f"v{phase_name} {phase_name} 0 pulse(0 {{vdd}} {rise:.8g} {EDGE:g} {EDGE:g} {PHASE:g} {PERIOD:.8g})")
+            lines.append(f"v{phase_name}b {phase_name}b 0 pulse({{vdd}} 0 {rise:.8g} {EDGE:g} {EDGE:g} {PHASE:g} {PERIOD:.8g})")
+        for index, key in enumerate(ron):
+            lines.append(f".model sw{index} sw vt={{vdd/2}} vh=0 ron={ron[key]:.6g} roff=1e12")
     lines.append("")
 
     lines.append("* device under test")
     lines.append(f"xdut {' '.join(stage.bias if node == 'ibias' else node for node in PORTS)} {stage.ota}")
     lines.append("")
-    lines += network(stage, caps, layers, area, growth, frozen)
+    lines += network(stage, caps, layers, area, growth, wires, ron, phase, frozen)
     lines.append("")
 
     # Tie the virtual grounds to the outputs through batteries
@@ -331,22 +505,22 @@ def deck(stage, netlist, header, caps, layers, area, growth, plan, cycles=None, 
         lines += ["* operating point of the frozen state", "op"]
         for index, name in enumerate(sampled):
             lines.append(f"let n{index} = v({name})")
-            lines.append(f"echo \"{name} = $&n{index}\" >> {stage.ota}_op.txt")
+            lines.append(f"echo \"{name} = $&n{index}\" >> {run}_op.txt")
         lines += ["", "* integrated differential output noise",
                   f"noise v(outp,outn) vcmiref dec {points} {start:g} {stop:g}",
                   "let total = onoise_total",
-                  f"echo \"onoise = $&total\" > {stage.ota}_onoise.txt",
-                  f"wrdata {stage.ota}_spectrum.txt noise1.onoise_spectrum"]
+                  f"echo \"onoise = $&total\" > {run}_onoise.txt",
+                  f"wrdata {run}_spectrum.txt noise1.onoise_spectrum"]
     else:
         stop_time = cycles * PERIOD
         lines += ["* run the clocks until the stage has settled",
                   "save " + " ".join(f"v({name})" for name in sampled),
                   f"tran 0.2n {stop_time:.9g}"]
         for label, cycle in (("last", cycles - 1), ("previous", cycles - 2)):
-            time = cycle * PERIOD + SAMPLE[stage.integrating]
+            time = cycle * PERIOD + SAMPLE[phase]
             for index, name in enumerate(sampled):
                 lines.append(f"meas tran {label[0]}{index} find v({name}) at={time:.9g}")
-                lines.append(f"echo \"{name} = $&{label[0]}{index}\" >> {stage.ota}_{label}.txt")
+                lines.append(f"echo \"{name} = $&{label[0]}{index}\" >> {run}_{label}.txt")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -397,58 +571,76 @@ def check_rails(values, vdd, margin, what):
             raise BenchError(f"{what}: {name} is {values[name]:.4f} V, within {margin * 1e3:.0f} mV of a rail")
 
 
-def measure_stage(stage, folder, netlist, header, caps, layers, area, growth, args):
-    plan = hold_plan(pathlib.Path(netlist).read_text(errors="replace"), stage, area, growth)
+def switch_resistances(folder, text, header, stages):
+    """On-resistance of every switch of the stages at the corner, in ohms."""
+    groups = switch_groups(stages)
+    (folder / "switches.txt").unlink(missing_ok=True)
+    run_ngspice(folder, "switches", resistance_deck(text, header, groups))
+    values = read_file(folder / "switches.txt", [f"r{index}" for index in range(len(groups))])
+    ron = {}
+    for index, key in enumerate(groups):
+        value = values[f"r{index}"]
+        if not math.isfinite(value) or not 1.0 < value < 1e6:
+            raise BenchError(f"{key[0]} switch {'+'.join(key[1])} has an on-resistance of {value} ohm")
+        ron[key] = value
+    progress("switch on-resistance: " + ", ".join(f"{'+'.join(names)} {value:.0f} ohm at {level}"
+                                                  for (_, names, level), value in ron.items()))
+    return ron
+
+
+def measure_stage(run, stage, phase, folder, netlist, header, caps, layers, area, growth, wires, ron, args):
+    state = stage.integrating if phase == "integrating" else stage.holding
+    plan = hold_plan(pathlib.Path(netlist).read_text(errors="replace"), stage, area, growth, state)
     names = probes(plan)
     checked = list(KEY_NODES) + [node for node, _, _ in plan]
-    progress(f"{stage.ota}: floating inner nodes while frozen: "
+    progress(f"{run}: floating inner nodes while frozen in {state}: "
              + (", ".join("/".join(group) for _, group, _ in plan) or "none"))
+    common = (stage, netlist, header, caps, layers, area, growth, wires, ron, state, plan)
 
     # Settle the stage with the clocks running
     for label in ("last", "previous"):
-        (folder / f"{stage.ota}_{label}.txt").unlink(missing_ok=True)
-    progress(f"{stage.ota}: settling transient of {args.cycles} cycles")
-    run_ngspice(folder, f"{stage.ota}_settle",
-                deck(stage, netlist, header, caps, layers, area, growth, plan, cycles=args.cycles))
-    last = read_file(folder / f"{stage.ota}_last.txt", names)
-    previous = read_file(folder / f"{stage.ota}_previous.txt", names)
+        (folder / f"{run}_{label}.txt").unlink(missing_ok=True)
+    progress(f"{run}: settling transient of {args.cycles} cycles")
+    run_ngspice(folder, f"{run}_settle", deck(run, *common, cycles=args.cycles))
+    last = read_file(folder / f"{run}_last.txt", names)
+    previous = read_file(folder / f"{run}_previous.txt", names)
     drift = max(abs(last[name] - previous[name]) for name in checked)
     if drift > args.drift_mv * 1e-3:
-        raise BenchError(f"{stage.ota}: the transient has not settled, its last cycle moves {drift * 1e3:.3f} mV")
-    check_rails(last, args.vdd, args.rail_mv * 1e-3, f"{stage.ota} settled")
+        raise BenchError(f"{run}: the transient has not settled, its last cycle moves {drift * 1e3:.3f} mV")
+    check_rails(last, args.vdd, args.rail_mv * 1e-3, f"{run} settled")
 
-    # Freeze the integrating state, compare and run .noise
-    for suffix in ("op", "onoise"):
-        (folder / f"{stage.ota}_{suffix}.txt").unlink(missing_ok=True)
-    progress(f"{stage.ota}: frozen operating point and .noise")
-    run_ngspice(folder, f"{stage.ota}_frozen",
-                deck(stage, netlist, header, caps, layers, area, growth, plan, settled=last,
-                     points=args.points, start=args.start, stop=args.stop))
-    op = read_file(folder / f"{stage.ota}_op.txt", names)
-    check_rails(op, args.vdd, args.rail_mv * 1e-3, f"{stage.ota} operating point")
+    # Freeze the phase, compare and run .noise
+    for suffix in ("op", "onoise", "spectrum"):
+        (folder / f"{run}_{suffix}.txt").unlink(missing_ok=True)
+    progress(f"{run}: frozen operating point and .noise")
+    run_ngspice(folder, f"{run}_frozen", deck(run, *common, settled=last, points=args.points, start=args.start,
+                                              stop=args.stop))
+    op = read_file(folder / f"{run}_op.txt", names)
+    check_rails(op, args.vdd, args.rail_mv * 1e-3, f"{run} operating point")
     try:
         error = compare({name: op[name] for name in checked}, {name: last[name] for name in checked},
                         args.tolerance_mv * 1e-3)
     except ValueError as failure:
-        raise BenchError(f"{stage.ota}: {failure}") from None
-    onoise = read_file(folder / f"{stage.ota}_onoise.txt", ["onoise"])["onoise"]
+        raise BenchError(f"{run}: {failure}") from None
+    onoise = read_file(folder / f"{run}_onoise.txt", ["onoise"])["onoise"]
     if not math.isfinite(onoise) or onoise <= 0:
-        raise BenchError(f"{stage.ota}: integrated output noise is {onoise}")
-    progress(f"{stage.ota}: {onoise * 1e6:.2f} uV rms wideband, operating point within {error * 1e3:.3f} mV, "
-             f"drift {drift * 1e3:.3f} mV per cycle")
-    progress(f"{stage.ota}: " + ", ".join(f"{rms * 1e6:.2f} uV up to {frequency:.0e} Hz"
-                                          for frequency, rms in partial_noise(folder / f"{stage.ota}_spectrum.txt")))
-    return {f"onoise_{stage.ota}": onoise, f"op_error_{stage.ota}_mv": error * 1e3}
+        raise BenchError(f"{run}: integrated output noise is {onoise}")
+    feedback = beta(stage, caps, wires, state)
+    progress(f"{run}: {onoise * 1e6:.2f} uV rms wideband, beta {feedback:.4f}, operating point within "
+             f"{error * 1e3:.3f} mV, drift {drift * 1e3:.3f} mV per cycle")
+    progress(f"{run}: " + ", ".join(f"{rms * 1e6:.2f} uV up to {frequency:.0e} Hz"
+                                    for frequency, rms in partial_noise(folder / f"{run}_spectrum.txt")))
+    return {f"onoise_{run}": onoise, f"beta_{run}": feedback, f"op_error_{run}_mv": error * 1e3}
 
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(description="Closed-loop .noise of each OTA in its frozen integrating state.")
-    parser.add_argument("--otas", nargs="+", default=list(STAGES), choices=list(STAGES))
+    parser = argparse.ArgumentParser(description="Closed-loop .noise of each OTA in its frozen phases.")
+    parser.add_argument("--runs", nargs="+", default=[run for run, _, _ in RUNS], choices=[run for run, _, _ in RUNS])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    parser.add_argument("--cycles", type=int, default=50)
+    parser.add_argument("--cycles", type=int, default=100)
     parser.add_argument("--points", type=int, default=20, help="points per decade")
     parser.add_argument("--start", type=float, default=1.0)
     parser.add_argument("--stop", type=float, default=10e9)
@@ -475,30 +667,45 @@ def main(argv=None):
         text = pathlib.Path(args.netlist).read_text(errors="replace")
         values, counts = noise.read_capacitors(text, area, growth, CAPACITOR_CELLS)
         used = sorted({name for stage in STAGES.values()
-                       for name in (stage.feedback, *stage.inputs, *stage.holding_load)})
+                       for name in (stage.feedback, *(element.cap for element in stage.elements))})
         caps = noise.per_side(values, used)
         layers = {name: counts[name]["P"] for name in used}
         progress("stage capacitors per side: "
                  + ", ".join(f"{name} {caps[name] * 1e12:.3f} pF" for name in used))
 
+        # Read the wire loads the cells carry
+        loads = {cell: wire_loads(text, cell) for cell in ("integrator", "biquad")}
+        wires = {}
+        for stage in STAGES.values():
+            for cell, node in (*stage.output_wires, *stage.ground_wires,
+                               *(wire for element in stage.elements for wire in element.wires)):
+                wires[(cell, node)] = wire_value(loads, cell, node)
+        progress("wire loads per side: " + ", ".join(f"{cell}.{node} {value * 1e15:.0f} fF"
+                                                    for (cell, node), value in wires.items()))
+
+        stages = {stage for run, stage, _ in RUNS if run in args.runs}
+        ron = switch_resistances(folder, text, args.header, [STAGES[name] for name in sorted(stages)])
+
         figures = {}
-        for ota in args.otas:
-            figures.update(measure_stage(STAGES[ota], folder, args.netlist, args.header, caps, layers, area,
-                                         growth, args))
+        for run, stage, phase in RUNS:
+            if run in args.runs:
+                figures.update(measure_stage(run, STAGES[stage], phase, folder, args.netlist, args.header, caps,
+                                             layers, area, growth, wires, ron, args))
     except (BenchError, ValueError) as error:
         print(f"noise_bench: FAIL {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
-    if set(args.otas) != set(STAGES):
+    if set(args.runs) != {run for run, _, _ in RUNS}:
         return 0
 
-    # Fold the wideband noise into the band and add kT/C
+    # Split, fold and sum the spectra with kT/C
     log = folder / "noise.log"
-    log.write_text("".join(f"onoise_{ota} = {figures[f'onoise_{ota}']:.9g}\n" for ota in STAGES))
+    log.write_text("".join(f"{name} = {value:.9g}\n" for name, value in figures.items()))
     post = pathlib.Path(__file__).resolve().parent / "noise_post.py"
-    result = subprocess.run([sys.executable, str(post), "--log", str(log), "--netlist", args.netlist, "--cells", *CAPACITOR_CELLS])
+    result = subprocess.run([sys.executable, str(post), "--log", str(log), "--spectra", str(folder),
+                             "--netlist", args.netlist, "--cells", *CAPACITOR_CELLS])
     return result.returncode
 
 

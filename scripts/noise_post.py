@@ -10,15 +10,17 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from meas import noise, print_figures  # noqa: E402
-from meas.wrdata import locate  # noqa: E402
+from meas.wrdata import locate, read_wave  # noqa: E402
 
 OTAS = ("ota1", "ota2", "ota3")
-NEEDED = ("Cd", "Cdamp", "Cin", "Cfb")
+RUNS = ("ota1", "ota2", "ota3", "ota3_hold")
+NEEDED = ("Cd", "Cdamp", "Cint1", "Cin", "Cfb", "CA", "Cc", "Cq", "CB")
 
 
 def arguments(argv):
     parser = argparse.ArgumentParser(description="In-band output noise from OTA .noise runs and the netlist's capacitors.")
-    parser.add_argument("--log", default="run.log", help="bench output with onoise_ota1..3 in V rms; relative to $SIGNOFF_DIR when set")
+    parser.add_argument("--log", default="run.log", help="bench output with beta_ota1..3; relative to $SIGNOFF_DIR when set")
+    parser.add_argument("--spectra", default=os.environ.get("SIGNOFF_DIR", "."), help="folder of the RUN_spectrum.txt files (default $SIGNOFF_DIR)")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="netlist with the MIM capacitors (default $SIGNOFF_NETLIST)")
     parser.add_argument("--temp", type=float, default=None, help="temperature in C (default $SIGNOFF_TEMP)")
     parser.add_argument("--cap-corner", default=os.environ.get("SIGNOFF_CAP", "typ"), help="typ, high or low (default $SIGNOFF_CAP)")
@@ -52,16 +54,28 @@ def measure(args):
         print(f"noise_post: {name} {caps[name] * 1e12:.4f} pF per side from {layers[name]['P']} and "
               f"{layers[name]['N']} MIM layers", flush=True)
 
-    # Read the OTA noise
+    # Read the feedback factors and the spectra
     log = locate(args.log)
     if not log.is_file():
         raise ValueError(f"{log}: bench output not found")
-    rms = noise.read_figures(log.read_text(errors="replace"), [f"onoise_{ota}" for ota in OTAS])
-    parts = noise.inband({ota: rms[f"onoise_{ota}"] for ota in OTAS}, caps, temperature, args.osr, args.load)
-    print(f"noise_post: {temperature:.2f} K, OSR {args.osr:g}", flush=True)
+    betas = noise.read_figures(log.read_text(errors="replace"), [f"beta_{ota}" for ota in OTAS])
+    spectra = {}
+    for run in RUNS:
+        path = pathlib.Path(args.spectra) / f"{run}_spectrum.txt"
+        if not path.is_file():
+            raise ValueError(f"{path}: output noise spectrum not found")
+        spectra[run] = read_wave(path)
 
+    # Split, fold and sum
+    parts = noise.inband(spectra, {ota: betas[f"beta_{ota}"] for ota in OTAS}, caps, temperature, args.osr,
+                         args.load)
+    print(f"noise_post: {temperature:.2f} K, OSR {args.osr:g}, band {noise.BAND:g} Hz", flush=True)
     figures = {f"{name.lower()}_pf": caps[name] * 1e12 for name in NEEDED}
-    figures.update({f"{ota}_wideband_uv": 1e6 * rms[f"onoise_{ota}"] for ota in OTAS})
+    for run in RUNS:
+        frequency, density = spectra[run]
+        figures[f"{run}_wideband_uv"] = 1e6 * math.sqrt(noise.integrate(frequency, density ** 2, frequency[0],
+                                                                        frequency[-1], run))
+    figures.update({f"beta_{ota}": betas[f"beta_{ota}"] for ota in OTAS})
     figures.update({f"{name}_uv": 1e6 * math.sqrt(power) for name, power in parts.items() if name != "total"})
     figures["inband_uv"] = 1e6 * math.sqrt(parts["total"])
     return figures

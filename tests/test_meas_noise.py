@@ -3,6 +3,7 @@
 import math
 import os
 
+import numpy as np
 import pytest
 
 from meas import noise
@@ -51,22 +52,135 @@ def test_hold_and_fold():
     assert noise.fold(1.0, osr=64) == pytest.approx(1 / 64)
 
 
+CHANNEL = {"Cd": 10, "Cdamp": 9, "Cint1": 111, "Cin": 9, "Cfb": 9, "CA": 146, "CB": 101, "Cc": 13, "Cq": 13}
+
+
+def channel_caps(scale=444e-15, **changes):
+    return {name: scale * changes.get(name, units) for name, units in CHANNEL.items()}
+
+
 def test_gains_follow_the_capacitors():
     caps = {"Cd": 10.0, "Cdamp": 9.0, "Cin": 9.0, "Cfb": 3.0}
-    assert noise.ota_gains(caps) == pytest.approx({"ota1": 19 / 9, "ota2": 4.0, "ota3": 1.0})
+    assert noise.ota_gains(caps) == pytest.approx({"ota1": 19 / 9 * 3, "ota2": 4.0, "ota3": 1.0, "ota3_hold": 1.0})
+    with pytest.raises(ValueError, match="Cfb"):
+        noise.ota_gains({"Cd": 10.0, "Cdamp": 9.0, "Cin": 9.0})
+
+
+def cycle_response(caps, source, frequency, cycles=6000, fs=noise.FS):
+    """Amplitude at the pins of a slow sine at one OTA input, from the channel's charge equations."""
+    k = noise.loop_constants(caps)
+    w = x = y = 0.0
+    held = 0.0
+    pins = []
+    for cycle in range(cycles):
+        u = math.sin(2 * math.pi * frequency * cycle / fs)
+        g1, g2, g3 = (u if source == name else 0.0 for name in ("ota1", "ota2", "ota3"))
+
+        # p1: OTA1 holds and Cin and Cdamp sample it, OTA2 holds, OTA3 integrates
+        v1 = g1 + w
+        x_new = x + k["b"] * (g2 + y) + (k["a"] + k["b"]) * g3 - k["a"] * held
+        x = x_new
+        pins.append(g3 + x)
+
+        # p2: OTA1 and OTA2 integrate, OTA3 holds and Cfb and Cq sample it
+        w = w + (k["e"]) * g1 - k["d"] * v1
+        held = g3 + x
+        y = y + k["i"] * v1 + k["j"] * g2 - k["c"] * held
+    tail = np.array(pins[cycles // 2:])
+    return (tail.max() - tail.min()) / 2
+
+
+@pytest.mark.parametrize("source", ["ota1", "ota2", "ota3"])
+@pytest.mark.parametrize("frequency", [2e3, 20e3])
+def test_transfers_match_the_charge_equations(source, frequency):
+    caps = channel_caps(Cq=20, Cin=12)
+    expected = cycle_response(caps, source, frequency)
+    assert noise.transfers(caps, [frequency])[source][0] == pytest.approx(expected, rel=0.01)
+
+
+def test_transfers_at_dc_and_in_band():
+    caps = channel_caps(Cfb=6)
+    gains = noise.transfers(caps, [0.01, 20e3])
+    assert gains["ota1"][0] == pytest.approx(19 / 9 * 9 / 6, rel=1e-6)
+    assert gains["ota2"][0] == pytest.approx(15 / 6, rel=1e-6)
+    assert gains["ota3"][0] == pytest.approx(0, abs=1e-6)
+
+    # OTA3 rises as 2 pi f T (Cc + Cq)/Cc CA/Cfb at low frequency
+    low = noise.transfers(caps, [100.0])["ota3"][0]
+    assert low == pytest.approx(2 * math.pi * 100 / noise.FS * 2 * 146 / 6, rel=0.01)
+    with pytest.raises(ValueError, match="capacitor CB"):
+        noise.transfers({name: value for name, value in caps.items() if name != "CB"}, [1.0])
+
+
+def test_integral_of_flat_and_flicker_spectra():
+    frequency = np.logspace(0, 10, 201)
+    flat = np.full_like(frequency, 4e-16)
+    assert noise.integrate(frequency, flat, 1.0, 20e3) == pytest.approx(4e-16 * (20e3 - 1), rel=1e-9)
+    flicker = 1e-12 / frequency
+    assert noise.integrate(frequency, flicker, 1.0, 20e3) == pytest.approx(1e-12 * math.log(20e3), rel=1e-9)
+    assert noise.integrate(frequency, flicker, 20e3, 1e10) == pytest.approx(1e-12 * math.log(1e10 / 20e3), rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency, power, low, high, message", [
+    ([1.0, 10.0], [1.0], 1.0, 5.0, "equal 1-D arrays"),
+    ([1.0, 10.0], [1.0, math.nan], 1.0, 5.0, "NaN"),
+    ([10.0, 1.0], [1.0, 1.0], 1.0, 5.0, "rising"),
+    ([1.0, 10.0], [1.0, -1.0], 1.0, 5.0, "negative"),
+    ([1.0, 10.0], [1.0, 1.0], 1.0, 50.0, "not inside"),
+])
+def test_garbled_spectra_fail(frequency, power, low, high, message):
+    with pytest.raises(ValueError, match=message):
+        noise.integrate(frequency, power, low, high)
+
+
+def test_stage_terms_split_flicker_and_white():
+    # 100 nV/rtHz at 1 kHz falling as 1/f in power, on 10 nV/rtHz white, seen at beta 0.5
+    frequency = np.logspace(0, 10, 201)
+    density = np.sqrt((100e-9) ** 2 * 1e3 / frequency + (10e-9) ** 2)
+    direct, folded = noise.stage_terms(frequency, density, 0.5, 2.0, 3.0, band=20e3, osr=128)
+    flicker = (100e-9) ** 2 * 1e3
+    white = (10e-9) ** 2
+    assert direct == pytest.approx(0.25 * 4 * (flicker * math.log(20e3) + white * (20e3 - 1)), rel=1e-3)
+    above = flicker * math.log(1e10 / 20e3) + white * (1e10 - 20e3)
+    assert folded == pytest.approx(0.25 * 9 * above / 128, rel=1e-3)
+
+    # A gain over frequency weights the in-band part alone
+    ramp = frequency / 20e3
+    direct, again = noise.stage_terms(frequency, density, 1.0, ramp, 1.0, band=20e3, osr=128)
+    assert direct == pytest.approx(flicker * 0.5 + white * 20e3 / 3, rel=1e-3)
+    assert again == pytest.approx(above / 128, rel=1e-3)
+    with pytest.raises(ValueError, match="feedback factor"):
+        noise.stage_terms(frequency, density, 1.2, 1.0, 1.0)
+
+
+def spectra_of(levels, frequency=np.logspace(0, 10, 201)):
+    return {name: (frequency, np.full_like(frequency, level)) for name, level in levels.items()}
 
 
 def test_contributions_sum_in_power():
-    caps = {"Cd": 4e-12, "Cdamp": 4e-12, "Cin": 4e-12, "Cfb": 2e-12}
-    parts = noise.inband({"ota1": 128e-6, "ota2": 64e-6, "ota3": 32e-6}, caps, 300.0)
-    assert parts["ota1"] == pytest.approx((128e-6) ** 2 / 128 * 4)
-    assert parts["ota2"] == pytest.approx((64e-6) ** 2 / 128 * 9)
-    assert parts["ota3"] == pytest.approx((32e-6) ** 2 / 128)
+    caps = channel_caps(Cfb=6)
+    levels = {"ota1": 10e-9, "ota2": 20e-9, "ota3": 30e-9, "ota3_hold": 40e-9}
+    betas = {"ota1": 0.8, "ota2": 0.5, "ota3": 0.25}
+    parts = noise.inband(spectra_of(levels), betas, caps, 300.0)
+    above = 1e10 - 20e3
+    assert parts["ota1_folded"] == pytest.approx((0.8 * 10e-9) ** 2 * above / 128 * (19 / 9 * 9 / 6) ** 2, rel=1e-6)
+    assert parts["ota2_folded"] == pytest.approx((0.5 * 20e-9) ** 2 * above / 128 * (15 / 6) ** 2, rel=1e-6)
+    assert parts["ota3_folded"] == pytest.approx((0.25 * 30e-9) ** 2 * above / 128, rel=1e-6)
+    assert parts["ota3_hold"] == pytest.approx((40e-9) ** 2 * above / 128, rel=1e-6)
+    assert parts["ota2_inband"] == pytest.approx((0.5 * 20e-9) ** 2 * 20e3 * 2.5 ** 2, rel=0.01)
+    grid = np.linspace(1.0, 20e3, 20001)
+    weight = np.trapezoid(noise.transfers(caps, grid)["ota3"] ** 2, grid)
+    assert parts["ota3_inband"] == pytest.approx((0.25 * 30e-9) ** 2 * weight, rel=0.01)
     assert parts["total"] == pytest.approx(sum(value for name, value in parts.items() if name != "total"))
-    with pytest.raises(ValueError, match="ota3"):
-        noise.inband({"ota1": 1e-6, "ota2": 1e-6}, caps, 300.0)
-    with pytest.raises(ValueError, match="ota2"):
-        noise.inband({"ota1": 1e-6, "ota2": math.nan, "ota3": 1e-6}, caps, 300.0)
+
+    # Swapping the OTA1 and OTA2 spectra swaps their shares in proportion
+    swapped = noise.inband(spectra_of({**levels, "ota1": 20e-9, "ota2": 10e-9}), betas, caps, 300.0)
+    assert swapped["ota1_folded"] == pytest.approx(4 * parts["ota1_folded"])
+    assert swapped["ota2_folded"] == pytest.approx(parts["ota2_folded"] / 4)
+    with pytest.raises(ValueError, match="ota3_hold"):
+        noise.inband(spectra_of({name: 1e-9 for name in ("ota1", "ota2", "ota3")}), betas, caps, 300.0)
+    with pytest.raises(ValueError, match="feedback factor given for ota2"):
+        noise.inband(spectra_of(levels), {"ota1": 0.8, "ota3": 0.3}, caps, 300.0)
 
 
 def test_kit_mim_parameters_give_the_unit_capacitor():

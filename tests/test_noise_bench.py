@@ -94,23 +94,87 @@ def test_mim_instance_keeps_the_value():
     assert line.endswith("MF=222 m=222")
 
 
+BIQUAD = """\
+.subckt biquad V3P V3N VG3P VCMI VSS
+XMQGP cq_tp P1 VG3P VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' m=1
+XMPQSP cq_bp P2DB V3N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 m=1
+CWV3P V3P VSS 470f m=1
+CWV3N V3N VSS 470f m=1
+CWVG3P VG3P VSS 20f m=1
+CWVG3N VG3N VSS 10f m=1
+CWX a b 5f
+CWcq_bp cq_bp VSS 30f m=2
+.ends
+"""
+
+
+def test_wire_loads_of_a_cell():
+    loads = noise_bench.wire_loads(BIQUAD, "biquad")
+    assert loads["v3p"] == pytest.approx(470e-15)
+    assert loads["cq_bp"] == pytest.approx(60e-15)
+    assert "a" not in loads and "b" not in loads
+    assert noise_bench.wire_value({"biquad": loads}, "biquad", "v3p") == pytest.approx(470e-15)
+    with pytest.raises(noise_bench.BenchError, match="differs from vg3n"):
+        noise_bench.wire_value({"biquad": loads}, "biquad", "vg3p")
+    with pytest.raises(noise_bench.BenchError, match="no wire capacitor on v2p"):
+        noise_bench.wire_value({"biquad": loads}, "biquad", "v2p")
+
+
+def test_switch_instances_keep_their_parameters():
+    nodes, model, rest = noise_bench.instance_line(BIQUAD, "biquad", "xmqgp")
+    assert nodes == ["cq_tp", "p1", "vg3p", "vss"] and model == "sky130_fd_pr__nfet_01v8"
+    assert rest.startswith("L=0.15 W=4") and "as='int((nf+2)/2) * W/nf * 0.29'" in rest
+    with pytest.raises(noise_bench.BenchError, match="no switch XMZZ"):
+        noise_bench.instance_line(BIQUAD, "biquad", "XMZZ")
+
+
+def test_resistance_deck_drives_each_gate_on():
+    groups = [("biquad", ("XMQGP",), "vcmi"), ("biquad", ("XMPQSP",), "vcm")]
+    text = noise_bench.resistance_deck(BIQUAD, "header.spice", groups)
+    lines = text.splitlines()
+    assert "va0 a0 0 {0.5+0.0005}" in lines and "vb1 b1 0 {vcm-0.0005}" in lines
+    assert any(line.startswith("x0xmqgp a0 vdd b0 0 sky130_fd_pr__nfet_01v8 L=0.15") for line in lines)
+    assert any(line.startswith("x1xmpqsp a1 0 b1 vdd sky130_fd_pr__pfet_01v8_lvt") for line in lines)
+    assert "let r1 = 1e-3/abs(i(vb1))" in lines
+
+
+def test_switch_groups_and_beta():
+    stage = noise_bench.STAGES["ota3"]
+    groups = noise_bench.switch_groups([stage])
+    assert ("biquad", ("XMCCGP",), "vcmi") in groups
+    assert ("biquad", ("XMNOUTP", "XMPOUTP"), "vcm") in groups
+    assert len(groups) == len(set(groups))
+    caps = {"CB": 10e-12, "Cc": 2e-12, "Cq": 3e-12, "Cfb": 4e-12}
+    wires = {("biquad", "vg3p"): 1e-12}
+    # Cc and Cq join the virtual ground while integrating, nothing while holding
+    assert noise_bench.beta(stage, caps, wires, "p1") == pytest.approx(10 / 16)
+    assert noise_bench.beta(stage, caps, wires, "p2") == pytest.approx(10 / 11)
+
+
 @pytest.fixture
 def stage_decks():
     stage = noise_bench.STAGES["ota3"]
     caps = {name: 1e-12 for name in ("CB", "Cc", "Cq", "Cfb")}
     layers = {name: 2 for name in caps}
+    wires = {wire: 10e-15 for wire in (*stage.output_wires, *stage.ground_wires,
+                                      *(wire for element in stage.elements for wire in element.wires))}
+    wires[("biquad", "v3p")] = 470e-15
+    ron = {key: 300.0 + 10 * index for index, key in enumerate(noise_bench.switch_groups([stage]))}
     plan = [("xdut.g", ["bb", "g"], {"xdut.x": 0.75, "outn": 0.25})]
     settled = {"outp": 0.81, "outn": 0.79, "vgp": 0.5, "vgn": 0.49, "xdut.g": 1.2, "xdut.x": 0.6}
-    settling = noise_bench.deck(stage, "cells.spice", "header.spice", caps, layers, 2e-15, 0.15, plan, cycles=40)
-    frozen = noise_bench.deck(stage, "cells.spice", "header.spice", caps, layers, 2e-15, 0.15, plan,
-                              settled=settled)
-    return settling, frozen
+    common = (stage, "cells.spice", "header.spice", caps, layers, 2e-15, 0.15, wires, ron)
+    settling = noise_bench.deck("ota3", *common, "p1", plan, cycles=40)
+    frozen = noise_bench.deck("ota3", *common, "p1", plan, settled=settled)
+    holding = noise_bench.deck("ota3_hold", *common, "p2", plan, settled=settled)
+    return settling, frozen, holding, ron
 
 
 def test_settling_deck_runs_the_clocks(stage_decks):
-    settling, _ = stage_decks
+    settling, _, _, ron = stage_decks
     assert settling.startswith("Noise bench, ota3 settling\n")
-    assert "pulse(0 {vdd}" in settling and ".model swb sw" in settling
+    assert "pulse(0 {vdd}" in settling
+    assert ".model sw0 sw vt={vdd/2} vh=0 ron=300 roff=1e12" in settling
     assert "xbias ibin vdd vdd ib3 0 bias" in settling
     assert "xdut vgp vgn outp outn vcm ib3 p1 p1b p2 p2b vdd 0 ota3" in settling
     # OTA3 integrates in p1, so its last sample sits 1 ns before p1 ends in cycle 39
@@ -119,13 +183,17 @@ def test_settling_deck_runs_the_clocks(stage_decks):
 
 
 def test_frozen_deck_holds_the_integrating_state(stage_decks):
-    _, frozen = stage_decks
+    _, frozen, _, ron = stage_decks
     lines = frozen.splitlines()
     assert "vp1 p1 0 {vdd}" in lines and "vp2 p2 0 0" in lines
-    assert " sw" not in frozen and "klu" not in frozen.lower() and ".options sparse" in lines
-    # pins joined and the holding load left open while integrating
-    assert "rpinp outp pinp 100 noisy=0" in lines
-    assert not any(line.startswith("rldcfbp1 ") for line in lines)
+    assert not any(line.startswith("s") for line in lines) and "klu" not in frozen.lower() and ".options sparse" in lines
+    pin = ron[("biquad", ("XMNOUTP", "XMPOUTP"), "vcm")]
+    # pins joined through their own switch, Cc and Cq on the virtual ground, Cq's bottoms shorted
+    assert f"rpinp outp pinp {pin:g} noisy=0" in lines
+    assert any(line.startswith("rcctp0 cctp vgn ") for line in lines)
+    assert any(line.startswith("rcqbp0 cqbp cqbn ") for line in lines)
+    assert not any(line.startswith("rcfbbp0 ") for line in lines)
+    assert "cwoutp outp 0 4.7e-13" in lines
     # batteries take the settled differences
     assert "vbatp outp batp 0.32" in lines and "vbatn outn batn 0.29" in lines
     assert "bhold0 hold0 0 v = 1.2 + 0.75*(v(xdut.x) - 0.6) + 0.25*(v(outn) - 0.79)" in lines
@@ -133,6 +201,20 @@ def test_frozen_deck_holds_the_integrating_state(stage_decks):
     resistors = [line for line in lines if line.startswith("r")]
     assert resistors and all(line.endswith("noisy=0") for line in resistors)
     assert "noise v(outp,outn) vcmiref dec 20 1 1e+10" in lines
+
+
+def test_holding_deck_loads_the_output(stage_decks):
+    _, _, holding, _ = stage_decks
+    lines = holding.splitlines()
+    assert holding.startswith("Noise bench, ota3_hold frozen in p2\n")
+    assert "vp1 p1 0 0" in lines and "vp2 p2 0 {vdd}" in lines
+    # Cfb and Cq sample the output, Cc and Cq tops reset, pins open with a DC path
+    assert any(line.startswith("rcfbbp0 cfbbp outp ") for line in lines)
+    assert any(line.startswith("rcqbp1 cqbp outp ") for line in lines)
+    assert any(line.startswith("rcctp1 cctp vcmi ") for line in lines)
+    assert not any(line.startswith("rpinp ") for line in lines)
+    assert "rdcpinp pinp vcm 1e+09 noisy=0" in lines
+    assert "wrdata ota3_hold_spectrum.txt noise1.onoise_spectrum" in lines
 
 
 def test_partial_noise_of_a_flat_spectrum(tmp_path):

@@ -5,27 +5,39 @@ import re
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from conftest import ROOT, load_script
+from meas import noise
 from test_meas_noise import mim_netlist
 
 noise_post = load_script("noise_post")
 
 K = 1.380649e-23
 UNIT = 444.3664e-15
-LOG = "Circuit: noise bench\nonoise_ota1 = 1.2e-04\nonoise_ota2 = 9.0e-05\nonoise_ota3 = 8.0e-05\n"
+UNITS = {"Cd": 10, "Cdamp": 9, "Cint1": 111, "Cin": 9, "Cfb": 9, "CA": 146, "CB": 101, "Cc": 13, "Cq": 13}
+LOG = "Circuit: noise bench\nbeta_ota1 = 0.85\nbeta_ota2 = 0.8\nbeta_ota3 = 0.75\nonoise_ota1 = 1e-4\n"
+WHITE = {"ota1": 2e-9, "ota2": 1.5e-9, "ota3": 1e-9, "ota3_hold": 1.2e-9}
+FREQUENCY = np.logspace(0, 10, 201)
 
 
 def figures(text):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
 
 
+def write_spectrum(path, level, flicker=0.0):
+    density = np.sqrt(level ** 2 + flicker ** 2 * 1e3 / FREQUENCY)
+    np.savetxt(path, np.column_stack([FREQUENCY, density]))
+
+
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(mim_netlist({"Cd": 10, "Cdamp": 9, "Cint1": 111, "Cin": 9, "Cfb": 9, "Cq": 13}))
+    netlist.write_text(mim_netlist(UNITS))
     (tmp_path / "run.log").write_text(LOG)
+    for run, level in WHITE.items():
+        write_spectrum(tmp_path / f"{run}_spectrum.txt", level)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
@@ -33,12 +45,10 @@ def bench(tmp_path, monkeypatch):
     return tmp_path
 
 
-def expected_uv(temperature, unit):
-    cd, cdamp, cin, cf = 10 * unit, 9 * unit, 9 * unit, 9 * unit
-    kt = K * temperature
-    power = ((1.2e-4 * (cd + cdamp) / cdamp) ** 2 + (9e-5 * (cin + cf) / cf) ** 2 + 8e-5 ** 2) / 128
-    power += 4 * kt / 128 * ((cd + cdamp) / cdamp ** 2 + 2 / cin) + 2 * kt / 2e-12 / 128
-    return 1e6 * math.sqrt(power)
+def expected_folded_uv(run, unit=UNIT):
+    gain = {"ota1": 19 / 9, "ota2": 2.0, "ota3": 1.0, "ota3_hold": 1.0}[run]
+    beta = {"ota1": 0.85, "ota2": 0.8, "ota3": 0.75, "ota3_hold": 1.0}[run]
+    return 1e6 * beta * gain * WHITE[run] * math.sqrt((1e10 - 20e3) / 128)
 
 
 def run(argv, capsys):
@@ -51,12 +61,29 @@ def test_total_and_contributions(bench, capsys):
     code, found, error = run([], capsys)
     assert code == 0, error
     assert found["cd_pf"] == pytest.approx(10 * UNIT * 1e12, rel=1e-5)
-    assert found["cfb_pf"] == pytest.approx(9 * UNIT * 1e12, rel=1e-5)
-    assert found["inband_uv"] == pytest.approx(expected_uv(300.15, UNIT), rel=1e-4)
+    assert found["cb_pf"] == pytest.approx(101 * UNIT * 1e12, rel=1e-5)
+    for name in ("ota1", "ota2", "ota3"):
+        assert found[f"{name}_folded_uv"] == pytest.approx(expected_folded_uv(name), rel=1e-5)
+    assert found["ota3_hold_uv"] == pytest.approx(expected_folded_uv("ota3_hold"), rel=1e-5)
+    assert found["ota2_inband_uv"] == pytest.approx(1e6 * 0.8 * 2 * 1.5e-9 * math.sqrt(20e3), rel=0.01)
     assert found["hold_uv"] == pytest.approx(1e6 * math.sqrt(2 * K * 300.15 / 2e-12 / 128), rel=1e-6)
-    assert found["ota3_uv"] == pytest.approx(80 / math.sqrt(128), rel=1e-6)
-    parts = ("ota1_uv", "ota2_uv", "ota3_uv", "ktc_uv", "hold_uv")
+    assert found["ota3_hold_wideband_uv"] == pytest.approx(1e6 * 1.2e-9 * math.sqrt(1e10 - 1), rel=1e-6)
+    parts = [name for name in found if name.endswith("_uv") and "wideband" not in name and name != "inband_uv"]
+    assert len(parts) == 9
     assert math.sqrt(sum(found[name] ** 2 for name in parts)) == pytest.approx(found["inband_uv"], rel=1e-6)
+
+
+def test_flicker_counts_undivided(bench, capsys):
+    # 100 nV/rtHz of 1/f at 1 kHz at OTA2's output adds beta*2 times its in-band rms, not over the OSR
+    _, before, _ = run([], capsys)
+    write_spectrum(bench / "ota2_spectrum.txt", 1.5e-9, flicker=100e-9)
+    code, after, error = run([], capsys)
+    assert code == 0, error
+    flicker = (100e-9) ** 2 * 1e3 * math.log(20e3)
+    added = (after["ota2_inband_uv"] * 1e-6) ** 2 - (before["ota2_inband_uv"] * 1e-6) ** 2
+    assert added == pytest.approx(0.8 ** 2 * 4 * flicker, rel=0.01)
+    folded = (after["ota2_folded_uv"] * 1e-6) ** 2 - (before["ota2_folded_uv"] * 1e-6) ** 2
+    assert folded == pytest.approx(0.8 ** 2 * 4 * (100e-9) ** 2 * 1e3 * math.log(1e10 / 20e3) / 128, rel=0.01)
 
 
 def test_hot_corner_with_high_capacitance(bench, capsys, monkeypatch):
@@ -64,16 +91,19 @@ def test_hot_corner_with_high_capacitance(bench, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CAP", "high")
     code, found, _ = run([], capsys)
     assert code == 0
-    assert found["inband_uv"] == pytest.approx(expected_uv(358.15, 504.4404e-15), rel=1e-4)
+    assert found["ktc_uv"] ** 2 * 1e-12 == pytest.approx(
+        noise.ktc_network(358.15, 10 * 504.4404e-15, 9 * 504.4404e-15, 9 * 504.4404e-15), rel=1e-4)
 
 
 @pytest.mark.parametrize("change, message", [
     ("no netlist file", "netlist not found"),
     ("no netlist variable", "no netlist"),
-    ("no capacitor", "capacitor Cfb is missing"),
+    ("no capacitor", "capacitor Cq is missing"),
     ("no log", "bench output not found"),
-    ("no figure", "onoise_ota3"),
-    ("nan figure", "onoise_ota2 is nan"),
+    ("no figure", "beta_ota3"),
+    ("nan figure", "beta_ota2 is nan"),
+    ("no spectrum", "ota3_hold_spectrum.txt: output noise spectrum not found"),
+    ("garbled spectrum", "NaN"),
     ("no temperature", "no temperature"),
 ])
 def test_missing_input_fails(bench, capsys, monkeypatch, change, message):
@@ -82,13 +112,17 @@ def test_missing_input_fails(bench, capsys, monkeypatch, change, message):
     elif change == "no netlist variable":
         monkeypatch.delenv("SIGNOFF_NETLIST")
     elif change == "no capacitor":
-        (bench / "cells.spice").write_text(mim_netlist({"Cd": 10, "Cdamp": 9, "Cin": 9}))
+        (bench / "cells.spice").write_text(mim_netlist({**UNITS, "Cq": 0}))
     elif change == "no log":
         (bench / "run.log").unlink()
     elif change == "no figure":
-        (bench / "run.log").write_text(LOG.replace("onoise_ota3", "onoise_other"))
+        (bench / "run.log").write_text(LOG.replace("beta_ota3", "beta_other"))
     elif change == "nan figure":
-        (bench / "run.log").write_text(LOG.replace("9.0e-05", "nan"))
+        (bench / "run.log").write_text(LOG.replace("= 0.8\n", "= nan\n"))
+    elif change == "no spectrum":
+        (bench / "ota3_hold_spectrum.txt").unlink()
+    elif change == "garbled spectrum":
+        write_spectrum(bench / "ota1_spectrum.txt", math.nan)
     elif change == "no temperature":
         monkeypatch.delenv("SIGNOFF_TEMP")
     code, found, error = run([], capsys)
@@ -102,7 +136,7 @@ def test_command_line_run(bench):
                           capture_output=True, text=True, timeout=60)
     print(done.stdout)
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout)["inband_uv"] == pytest.approx(expected_uv(300.15, UNIT), rel=1e-4)
+    assert figures(done.stdout)["ota1_folded_uv"] == pytest.approx(expected_folded_uv("ota1"), rel=1e-5)
 
 
 def test_cells_option_skips_other_subcircuits(bench, capsys):
@@ -113,4 +147,4 @@ def test_cells_option_skips_other_subcircuits(bench, capsys):
     assert code != 0 and "differs between sides" in error
     code, found, error = run(["--cells", "filter"], capsys)
     assert code == 0, error
-    assert found["inband_uv"] == pytest.approx(expected_uv(300.15, UNIT), rel=1e-4)
+    assert found["ota1_folded_uv"] == pytest.approx(expected_folded_uv("ota1"), rel=1e-5)
