@@ -149,7 +149,7 @@ C {lab_pin.sym} 320 130 0 0 {name=l72 lab=P1}
 C {lab_pin.sym} 280 100 0 0 {name=l73 lab=P1B}
 C {lab_pin.sym} 320 70 0 0 {name=l74 lab=VDD}
 C {lab_pin.sym} 320 100 0 0 {name=l75 lab=VDD}
-T {1 ns delay to the bottom-plate phase} 0 260 0 0 0.2 0.2 {}
+T {Bottom-plate delay, 1.2 to 2.4 ns over the corners} 0 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 360 0 0 {name=MNE1 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -215,7 +215,10 @@ C {lab_pin.sym} 880 300 0 0 {name=l105 lab=P1DB}
 C {lab_pin.sym} 920 270 0 0 {name=l106 lab=VDD}
 C {lab_pin.sym} 920 300 0 0 {name=l107 lab=VDD}
 T {Dead-time line, long channels so the delay tracks the switches' corner} 0 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 560 0 0 {name=MNT10 L=1.6 W=0.42 nf=1 mult=1
+T {L = 1.9 um holds 5.6 ns of dead time at ff_hot, 0.6 ns above the row} 0 440 0 0 0.2 0.2 {}
+T {no longer, because ss_hot already gives 10.2 ns out of its transfer phase} 0 420 0 0 0.2 0.2 {}
+T {PMOS twice the NMOS for even edges} 60 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 560 0 0 {name=MNT10 L=1.9 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -223,7 +226,7 @@ C {lab_pin.sym} 20 530 0 0 {name=l108 lab=t10}
 C {lab_pin.sym} -20 560 0 0 {name=l109 lab=P1D}
 C {lab_pin.sym} 20 590 0 0 {name=l110 lab=VSS}
 C {lab_pin.sym} 20 560 0 0 {name=l111 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MPT10 L=1.6 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MPT10 L=1.9 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -231,7 +234,7 @@ C {lab_pin.sym} 20 530 0 0 {name=l112 lab=t10}
 C {lab_pin.sym} -20 500 0 0 {name=l113 lab=P1D}
 C {lab_pin.sym} 20 470 0 0 {name=l114 lab=VDD}
 C {lab_pin.sym} 20 500 0 0 {name=l115 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 300 560 0 0 {name=MNT11 L=1.6 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 560 0 0 {name=MNT11 L=1.9 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -239,7 +242,7 @@ C {lab_pin.sym} 320 530 0 0 {name=l116 lab=t11}
 C {lab_pin.sym} 280 560 0 0 {name=l117 lab=t10}
 C {lab_pin.sym} 320 590 0 0 {name=l118 lab=VSS}
 C {lab_pin.sym} 320 560 0 0 {name=l119 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 500 0 0 {name=MPT11 L=1.6 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 500 0 0 {name=MPT11 L=1.9 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -247,7 +250,7 @@ C {lab_pin.sym} 320 530 0 0 {name=l120 lab=t11}
 C {lab_pin.sym} 280 500 0 0 {name=l121 lab=t10}
 C {lab_pin.sym} 320 470 0 0 {name=l122 lab=VDD}
 C {lab_pin.sym} 320 500 0 0 {name=l123 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 560 0 0 {name=MNT12 L=1.6 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 560 0 0 {name=MNT12 L=1.9 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -255,7 +258,7 @@ C {lab_pin.sym} 620 530 0 0 {name=l124 lab=t12}
 C {lab_pin.sym} 580 560 0 0 {name=l125 lab=t11}
 C {lab_pin.sym} 620 590 0 0 {name=l126 lab=VSS}
 C {lab_pin.sym} 620 560 0 0 {name=l127 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=MPT12 L=1.6 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=MPT12 L=1.9 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -263,7 +266,7 @@ C {lab_pin.sym} 620 530 0 0 {name=l128 lab=t12}
 C {lab_pin.sym} 580 500 0 0 {name=l129 lab=t11}
 C {lab_pin.sym} 620 470 0 0 {name=l130 lab=VDD}
 C {lab_pin.sym} 620 500 0 0 {name=l131 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 900 560 0 0 {name=MNT13 L=1.6 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 560 0 0 {name=MNT13 L=1.9 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -271,7 +274,7 @@ C {lab_pin.sym} 920 530 0 0 {name=l132 lab=f1}
 C {lab_pin.sym} 880 560 0 0 {name=l133 lab=t12}
 C {lab_pin.sym} 920 590 0 0 {name=l134 lab=VSS}
 C {lab_pin.sym} 920 560 0 0 {name=l135 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=MPT13 L=1.6 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=MPT13 L=1.9 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -312,7 +315,7 @@ C {lab_pin.sym} 1720 130 0 0 {name=l152 lab=P2}
 C {lab_pin.sym} 1680 100 0 0 {name=l153 lab=P2B}
 C {lab_pin.sym} 1720 70 0 0 {name=l154 lab=VDD}
 C {lab_pin.sym} 1720 100 0 0 {name=l155 lab=VDD}
-T {1 ns delay to the bottom-plate phase} 1400 260 0 0 0.2 0.2 {}
+T {Bottom-plate delay, 1.2 to 2.4 ns over the corners} 1400 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 360 0 0 {name=MNE2 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -378,7 +381,10 @@ C {lab_pin.sym} 2280 300 0 0 {name=l185 lab=P2DB}
 C {lab_pin.sym} 2320 270 0 0 {name=l186 lab=VDD}
 C {lab_pin.sym} 2320 300 0 0 {name=l187 lab=VDD}
 T {Dead-time line, long channels so the delay tracks the switches' corner} 1400 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 560 0 0 {name=MNT20 L=1.6 W=0.42 nf=1 mult=1
+T {L = 1.9 um holds 5.6 ns of dead time at ff_hot, 0.6 ns above the row} 1400 440 0 0 0.2 0.2 {}
+T {no longer, because ss_hot already gives 10.2 ns out of its transfer phase} 1400 420 0 0 0.2 0.2 {}
+T {PMOS twice the NMOS for even edges} 1460 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 560 0 0 {name=MNT20 L=1.9 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -386,7 +392,7 @@ C {lab_pin.sym} 1420 530 0 0 {name=l188 lab=t20}
 C {lab_pin.sym} 1380 560 0 0 {name=l189 lab=P2D}
 C {lab_pin.sym} 1420 590 0 0 {name=l190 lab=VSS}
 C {lab_pin.sym} 1420 560 0 0 {name=l191 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 500 0 0 {name=MPT20 L=1.6 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1400 500 0 0 {name=MPT20 L=1.9 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -394,7 +400,7 @@ C {lab_pin.sym} 1420 530 0 0 {name=l192 lab=t20}
 C {lab_pin.sym} 1380 500 0 0 {name=l193 lab=P2D}
 C {lab_pin.sym} 1420 470 0 0 {name=l194 lab=VDD}
 C {lab_pin.sym} 1420 500 0 0 {name=l195 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 560 0 0 {name=MNT21 L=1.6 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1700 560 0 0 {name=MNT21 L=1.9 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -402,7 +408,7 @@ C {lab_pin.sym} 1720 530 0 0 {name=l196 lab=t21}
 C {lab_pin.sym} 1680 560 0 0 {name=l197 lab=t20}
 C {lab_pin.sym} 1720 590 0 0 {name=l198 lab=VSS}
 C {lab_pin.sym} 1720 560 0 0 {name=l199 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 500 0 0 {name=MPT21 L=1.6 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1700 500 0 0 {name=MPT21 L=1.9 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -410,7 +416,7 @@ C {lab_pin.sym} 1720 530 0 0 {name=l200 lab=t21}
 C {lab_pin.sym} 1680 500 0 0 {name=l201 lab=t20}
 C {lab_pin.sym} 1720 470 0 0 {name=l202 lab=VDD}
 C {lab_pin.sym} 1720 500 0 0 {name=l203 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 560 0 0 {name=MNT22 L=1.6 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2000 560 0 0 {name=MNT22 L=1.9 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -418,7 +424,7 @@ C {lab_pin.sym} 2020 530 0 0 {name=l204 lab=t22}
 C {lab_pin.sym} 1980 560 0 0 {name=l205 lab=t21}
 C {lab_pin.sym} 2020 590 0 0 {name=l206 lab=VSS}
 C {lab_pin.sym} 2020 560 0 0 {name=l207 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 500 0 0 {name=MPT22 L=1.6 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2000 500 0 0 {name=MPT22 L=1.9 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -426,7 +432,7 @@ C {lab_pin.sym} 2020 530 0 0 {name=l208 lab=t22}
 C {lab_pin.sym} 1980 500 0 0 {name=l209 lab=t21}
 C {lab_pin.sym} 2020 470 0 0 {name=l210 lab=VDD}
 C {lab_pin.sym} 2020 500 0 0 {name=l211 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 560 0 0 {name=MNT23 L=1.6 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2300 560 0 0 {name=MNT23 L=1.9 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -434,7 +440,7 @@ C {lab_pin.sym} 2320 530 0 0 {name=l212 lab=f2}
 C {lab_pin.sym} 2280 560 0 0 {name=l213 lab=t22}
 C {lab_pin.sym} 2320 590 0 0 {name=l214 lab=VSS}
 C {lab_pin.sym} 2320 560 0 0 {name=l215 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 500 0 0 {name=MPT23 L=1.6 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2300 500 0 0 {name=MPT23 L=1.9 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
