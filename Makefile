@@ -19,9 +19,12 @@ signoff: all
 	  echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 # Main job: the channel's tone at the typical corner, with its table
+# The table is printed even when a row misses, and the exit status stays that of signoff.
 channel: all
-	signoff sim signoff/alcyra.toml tone --corner tt
-	@cat build/signoff/alcyra.sim.tone/spec/table.md
+	@echo "signoff sim signoff/alcyra.toml tone --corner tt"; \
+	  status=0; signoff sim signoff/alcyra.toml tone --corner tt || status=$$?; \
+	  cat build/signoff/alcyra.sim.tone/spec/table.md || [ $$status -ne 0 ] || status=1; \
+	  exit $$status
 
 netlists: $(NETLISTS)
 
