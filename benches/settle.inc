@@ -1,12 +1,14 @@
-* Settling stimulus: a full-scale step inside the modulator clip, then two stretched phases
+* Settling stimulus: a full-scale step inside the modulator clip, then three stretched phases
 
-* Regular clock until cycle measured, then p1, a stretched p2 and a stretched p1
+* Regular clock until cycle measured, then a stretched p1, p2 and p1
+* The first stretched phase lets every stage settle, so the step of the next phase runs between
+* two settled levels. The edges fall at t_measured + 1, 2 and 3 times stretch.
 .param t_measured={2n + measured*period}
 .param stretch=1u
 vregular clk_regular 0 pulse(0 {vdd} 2n 0.5n 0.5n {period/2-0.5n} {period})
-vlate clk_late 0 pwl(0 0 {t_measured} 0 {t_measured+0.5n} {vdd} {t_measured+period/2} {vdd}
-+ {t_measured+period/2+0.5n} 0 {t_measured+period/2+stretch} 0 {t_measured+period/2+stretch+0.5n} {vdd}
-+ {t_measured+period/2+2*stretch} {vdd} {t_measured+period/2+2*stretch+0.5n} 0)
+vlate clk_late 0 pwl(0 0 {t_measured} 0 {t_measured+0.5n} {vdd} {t_measured+stretch} {vdd}
++ {t_measured+stretch+0.5n} 0 {t_measured+2*stretch} 0 {t_measured+2*stretch+0.5n} {vdd}
++ {t_measured+3*stretch} {vdd} {t_measured+3*stretch+0.5n} 0)
 vhandover handover 0 pwl(0 0 {t_measured-period/4} 0 {t_measured-period/4+0.5n} 1)
 bclk clk_src 0 v=v(clk_regular)*(1-v(handover))+v(clk_late)*v(handover)
 rclk clk_src clk 1k

@@ -12,7 +12,7 @@
 * Record the stage output through both stretched phases
 .control
 save v(xdut.v1p) v(xdut.v1n)
-tran 1n 14.0637u
+tran 1n 14.9661u
 let vout = v(xdut.v1p) - v(xdut.v1n)
 wrdata settle.txt vout
 .endc

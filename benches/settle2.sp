@@ -12,7 +12,7 @@
 * Record the stage output through both stretched phases
 .control
 save v(xdut.xfilter.v2p) v(xdut.xfilter.v2n)
-tran 1n 17.7747u
+tran 1n 18.677u
 let vout = v(xdut.xfilter.v2p) - v(xdut.xfilter.v2n)
 wrdata settle.txt vout
 .endc

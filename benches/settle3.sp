@@ -12,7 +12,7 @@
 * Record the stage output through both stretched phases
 .control
 save v(xdut.xfilter.v3p) v(xdut.xfilter.v3n)
-tran 1n 18.5559u
+tran 1n 19.4583u
 let vout = v(xdut.xfilter.v3p) - v(xdut.xfilter.v3n)
 wrdata settle.txt vout
 .endc

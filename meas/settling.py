@@ -65,10 +65,32 @@ def _levels(t, v, start, end, tail):
     return float(np.interp(start, t, v)), float((area[1] - area[0]) / (end - tail_start))
 
 
-def step_size(t, v, start, end, tail=0.1):
-    """final - initial of a window, with the levels that settle_time uses."""
+def settled_level(t, v, start, end, tail=0.1):
+    """(level, spread) of a phase: the time-weighted mean of its last `tail` fraction, and how far v strays from it there."""
+    t, v = _check_record(t, v)
+    if not end > start or start < t[0] or end > t[-1]:
+        raise ValueError(f"the phase {start!r} to {end!r} is empty or outside the record")
+    if not 0 < tail < 1:
+        raise ValueError(f"tail must be a fraction between 0 and 1, got {tail!r}")
+
+    # Take the tail with interpolated points at both edges
+    tail_start = end - tail * (end - start)
+    _, level = _levels(t, v, start, end, tail)
+    inside = (t > tail_start) & (t < end)
+    values = np.concatenate(([np.interp(tail_start, t, v)], v[inside], [np.interp(end, t, v)]))
+    return level, float(np.max(np.abs(values - level)))
+
+
+def step_size(t, v, start, end, tail=0.1, initial=None):
+    """final - initial of a window, with the levels that settle_time uses.
+
+    A given initial replaces v at start, for a window whose start still moves. Take it from
+    settled_level() of the phase before, so that the step runs between two settled levels.
+    """
     t, v = _check_record(t, v)
     if not end > start or start < t[0] or end > t[-1]:
         raise ValueError(f"the window {start!r} to {end!r} is empty or outside the record")
-    initial, final = _levels(t, v, start, end, tail)
-    return final - initial
+    if initial is not None and not np.isfinite(initial):
+        raise ValueError(f"the initial level must be a finite number, got {initial!r}")
+    at_start, final = _levels(t, v, start, end, tail)
+    return final - (at_start if initial is None else float(initial))
