@@ -27,7 +27,7 @@ C {lab_pin.sym} -220 -1200 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} -180 -1230 2 0 {name=l3 lab=VDD}
 C {lab_pin.sym} -180 -1200 2 0 {name=l4 lab=VDD}
 T {4 uA diode, 4 um fingers in every mirror} -140 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1200 0 0 {name=MPT L=1.05 W=64 nf=16 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1200 0 0 {name=MPT L=1.05 W=72 nf=18 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -35,16 +35,16 @@ C {lab_pin.sym} 320 -1170 2 0 {name=l5 lab=tail}
 C {lab_pin.sym} 280 -1200 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 320 -1230 2 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 320 -1200 2 0 {name=l8 lab=VDD}
-T {fixed half of the tail, 8 x MPB, L = 1.05 offsets its larger Vds so vcmfb settles at vref} 360 -1210 0 0 0.2 0.2 {}
+T {tail 28 uA fixed part, 9 x MPB, L = 1.05 offsets its larger Vds so vcmfb settles at vref} 360 -1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -1200 0 0 {name=MPZ L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 -1170 2 0 {name=l9 lab=vz}
+C {lab_pin.sym} 820 -1170 2 0 {name=l9 lab=vx}
 C {lab_pin.sym} 780 -1200 0 0 {name=l10 lab=IBIAS}
 C {lab_pin.sym} 820 -1230 2 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 820 -1200 2 0 {name=l12 lab=VDD}
-T {2 uA into the nulling replica} 860 -1210 0 0 0.2 0.2 {}
+T {2 uA into MNR1} 860 -1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -1200 0 0 {name=MPR L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -54,24 +54,15 @@ C {lab_pin.sym} 1280 -1200 0 0 {name=l14 lab=IBIAS}
 C {lab_pin.sym} 1320 -1230 2 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 1320 -1200 2 0 {name=l16 lab=VDD}
 T {2 uA into the load replica} 1360 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -1050 0 0 {name=MNR2 L=0.5 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -1080 2 0 {name=l17 lab=vz}
-C {lab_pin.sym} 780 -1050 0 0 {name=l18 lab=vz}
-C {lab_pin.sym} 820 -1020 2 0 {name=l19 lab=vx}
-C {lab_pin.sym} 820 -1050 2 0 {name=l20 lab=VSS}
-T {sets the triode bias of MZP and MZN} 860 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -920 0 0 {name=MNR1 L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -1050 0 0 {name=MNR1 L=0.5 W=4.7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 -950 2 0 {name=l21 lab=vx}
-C {lab_pin.sym} 780 -920 0 0 {name=l22 lab=vx}
-C {lab_pin.sym} 820 -890 2 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 820 -920 2 0 {name=l24 lab=VSS}
-T {output NMOS at its idle density, gives the idle level of xp and xn} 860 -930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -1080 2 0 {name=l21 lab=vx}
+C {lab_pin.sym} 780 -1050 0 0 {name=l22 lab=vx}
+C {lab_pin.sym} 820 -1020 2 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 820 -1050 2 0 {name=l24 lab=VSS}
+T {output NMOS at its idle density, gives the idle level of xp and xn} 860 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -1050 0 0 {name=MNREF L=2 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -80,73 +71,126 @@ C {lab_pin.sym} 1320 -1080 2 0 {name=l25 lab=vref}
 C {lab_pin.sym} 1280 -1050 0 0 {name=l26 lab=vref}
 C {lab_pin.sym} 1320 -1020 2 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 1320 -1050 2 0 {name=l28 lab=VSS}
-T {load replica at 1/16, also the CMFB reference} 1360 -1060 0 0 0.2 0.2 {}
-T {CMFB steers half of the tail} 1800 -1320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -1050 0 0 {name=MNC L=2 W=3.0 nf=2 mult=1
+T {load replica at 1/15, also the CMFB reference} 1360 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -1200 0 0 {name=MPRD L=1 W=7.6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 -1170 2 0 {name=l253 lab=gr}
+C {lab_pin.sym} 1780 -1200 0 0 {name=l254 lab=gr}
+C {lab_pin.sym} 1820 -1230 2 0 {name=l255 lab=VDD}
+C {lab_pin.sym} 1820 -1200 2 0 {name=l256 lab=VDD}
+T {output PMOS replica at 1/8 width, gr sets the class-AB idle current} 1860 -1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -1050 0 0 {name=MNRP L=4 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -1080 2 0 {name=l29 lab=vc}
-C {lab_pin.sym} 1780 -1050 0 0 {name=l30 lab=vcmfb}
-C {lab_pin.sym} 1820 -1020 2 0 {name=l31 lab=VSS}
-C {lab_pin.sym} 1820 -1050 2 0 {name=l32 lab=VSS}
-T {2 x MNREF, so the loop settles with vcmfb at vref} 1860 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -1200 0 0 {name=MPC L=1 W=8 nf=2 mult=1
+C {lab_pin.sym} 1820 -1080 2 0 {name=l257 lab=gr}
+C {lab_pin.sym} 1780 -1050 0 0 {name=l258 lab=vref}
+C {lab_pin.sym} 1820 -1020 2 0 {name=l259 lab=VSS}
+C {lab_pin.sym} 1820 -1050 2 0 {name=l260 lab=VSS}
+T {long L halves the replica current} 1860 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -1200 0 0 {name=MPCS L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 -1170 2 0 {name=l33 lab=vc}
-C {lab_pin.sym} 1780 -1200 0 0 {name=l34 lab=vc}
-C {lab_pin.sym} 1820 -1230 2 0 {name=l35 lab=VDD}
-C {lab_pin.sym} 1820 -1200 2 0 {name=l36 lab=VDD}
-T {inverts the CMFB sense for the two-stage loop} 1860 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -1200 0 0 {name=MPTC L=1 W=64 nf=16 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2320 -1170 2 0 {name=l37 lab=tail}
-C {lab_pin.sym} 2280 -1200 0 0 {name=l38 lab=vc}
-C {lab_pin.sym} 2320 -1230 2 0 {name=l39 lab=VDD}
-C {lab_pin.sym} 2320 -1200 2 0 {name=l40 lab=VDD}
-T {8 x MPC, tail and loads balance with vcmfb at vref} 2360 -1210 0 0 0.2 0.2 {}
-T {Input pair in weak inversion and mirrored loads} -200 -800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -700 0 0 {name=MIN L=2 W=960 nf=96 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -180 -670 2 0 {name=l41 lab=xn}
-C {lab_pin.sym} -220 -700 0 0 {name=l42 lab=INN}
-C {lab_pin.sym} -180 -730 2 0 {name=l43 lab=tail}
-C {lab_pin.sym} -180 -700 2 0 {name=l44 lab=VDD}
-T {gm/ID 17.5 at 36 uA, L = 2 for the DC gain} -140 -710 0 0 0.2 0.2 {}
-T {Wells at VDD, so no drain junction couples the input common mode into xp and xn} -200 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -700 0 0 {name=MIP L=2 W=960 nf=96 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 520 -670 2 0 {name=l45 lab=xp}
-C {lab_pin.sym} 480 -700 0 0 {name=l46 lab=INP}
-C {lab_pin.sym} 520 -730 2 0 {name=l47 lab=tail}
-C {lab_pin.sym} 520 -700 2 0 {name=l48 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -550 0 0 {name=MLN L=2 W=24.0 nf=16 mult=1
+C {lab_pin.sym} 2320 -1170 2 0 {name=l261 lab=vcas}
+C {lab_pin.sym} 2280 -1200 0 0 {name=l262 lab=IBIAS}
+C {lab_pin.sym} 2320 -1230 2 0 {name=l263 lab=VDD}
+C {lab_pin.sym} 2320 -1200 2 0 {name=l264 lab=VDD}
+T {2 uA into the cascode bias} 2360 -1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -1050 0 0 {name=MNCS L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 -580 2 0 {name=l49 lab=xn}
-C {lab_pin.sym} -220 -550 0 0 {name=l50 lab=vref}
-C {lab_pin.sym} -180 -520 2 0 {name=l51 lab=VSS}
-C {lab_pin.sym} -180 -550 2 0 {name=l52 lab=VSS}
-T {16 x MNREF, long loads keep their noise and the offset low} -140 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -550 0 0 {name=MLP L=2 W=24.0 nf=16 mult=1
+C {lab_pin.sym} 2320 -1080 2 0 {name=l265 lab=vcas}
+C {lab_pin.sym} 2280 -1050 0 0 {name=l266 lab=vcas}
+C {lab_pin.sym} 2320 -1020 2 0 {name=l267 lab=VSS}
+C {lab_pin.sym} 2320 -1050 2 0 {name=l268 lab=VSS}
+T {narrow diode puts vcas near 0.76 V} 2360 -1060 0 0 0.2 0.2 {}
+T {CMFB steers a third of the tail} 2800 -1320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -1050 0 0 {name=MNC L=2 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 -580 2 0 {name=l53 lab=xp}
-C {lab_pin.sym} 480 -550 0 0 {name=l54 lab=vref}
-C {lab_pin.sym} 520 -520 2 0 {name=l55 lab=VSS}
-C {lab_pin.sym} 520 -550 2 0 {name=l56 lab=VSS}
+C {lab_pin.sym} 2820 -1080 2 0 {name=l29 lab=vc}
+C {lab_pin.sym} 2780 -1050 0 0 {name=l30 lab=vcmfb}
+C {lab_pin.sym} 2820 -1020 2 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 2820 -1050 2 0 {name=l32 lab=VSS}
+T {same as MNREF, so the loop settles with vcmfb at vref} 2860 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -1200 0 0 {name=MPC L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 -1170 2 0 {name=l33 lab=vc}
+C {lab_pin.sym} 2780 -1200 0 0 {name=l34 lab=vc}
+C {lab_pin.sym} 2820 -1230 2 0 {name=l35 lab=VDD}
+C {lab_pin.sym} 2820 -1200 2 0 {name=l36 lab=VDD}
+T {inverts the CMFB sense for the two-stage loop} 2860 -1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 -1200 0 0 {name=MPTC L=1 W=36 nf=9 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3320 -1170 2 0 {name=l37 lab=tail}
+C {lab_pin.sym} 3280 -1200 0 0 {name=l38 lab=vc}
+C {lab_pin.sym} 3320 -1230 2 0 {name=l39 lab=VDD}
+C {lab_pin.sym} 3320 -1200 2 0 {name=l40 lab=VDD}
+T {9 x MPC, tail and loads balance with vcmfb at vref} 3360 -1210 0 0 0.2 0.2 {}
+T {Input pair in weak inversion and cascoded loads} -200 -880 0 0 0.3 0.3 {}
+T {Wells at VDD, so no drain junction couples the input common mode into xp and xn} -200 -840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -760 0 0 {name=MIN L=1 W=960 nf=96 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -180 -730 2 0 {name=l41 lab=xn}
+C {lab_pin.sym} -220 -760 0 0 {name=l42 lab=INN}
+C {lab_pin.sym} -180 -790 2 0 {name=l43 lab=tail}
+C {lab_pin.sym} -180 -760 2 0 {name=l44 lab=VDD}
+T {gm/ID 18 at 33 uA, L = 1 is enough behind the cascodes} -140 -770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -760 0 0 {name=MIP L=1 W=960 nf=96 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 520 -730 2 0 {name=l45 lab=xp}
+C {lab_pin.sym} 480 -760 0 0 {name=l46 lab=INP}
+C {lab_pin.sym} 520 -790 2 0 {name=l47 lab=tail}
+C {lab_pin.sym} 520 -760 2 0 {name=l48 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -630 0 0 {name=MCN L=0.5 W=80 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 -660 2 0 {name=l269 lab=xn}
+C {lab_pin.sym} -220 -630 0 0 {name=l270 lab=vcas}
+C {lab_pin.sym} -180 -600 2 0 {name=l271 lab=sn}
+C {lab_pin.sym} -180 -630 2 0 {name=l272 lab=VSS}
+T {cascode, its source takes the compensation current} -140 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -630 0 0 {name=MCP L=0.5 W=80 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -660 2 0 {name=l273 lab=xp}
+C {lab_pin.sym} 480 -630 0 0 {name=l274 lab=vcas}
+C {lab_pin.sym} 520 -600 2 0 {name=l275 lab=sp}
+C {lab_pin.sym} 520 -630 2 0 {name=l276 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -500 0 0 {name=MLN L=2 W=22.5 nf=15 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 -530 2 0 {name=l49 lab=sn}
+C {lab_pin.sym} -220 -500 0 0 {name=l50 lab=vref}
+C {lab_pin.sym} -180 -470 2 0 {name=l51 lab=VSS}
+C {lab_pin.sym} -180 -500 2 0 {name=l52 lab=VSS}
+T {15 x MNREF, long loads keep their noise and the offset low} -140 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -500 0 0 {name=MLP L=2 W=22.5 nf=15 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -530 2 0 {name=l53 lab=sp}
+C {lab_pin.sym} 480 -500 0 0 {name=l54 lab=vref}
+C {lab_pin.sym} 520 -470 2 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 520 -500 2 0 {name=l56 lab=VSS}
 T {Class-AB output stage} -200 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -320 0 0 {name=MONP L=1 W=20 nf=5 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -320 0 0 {name=MONP L=1 W=60 nf=15 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -154,7 +198,7 @@ C {lab_pin.sym} -180 -290 2 0 {name=l57 lab=OUTN}
 C {lab_pin.sym} -220 -320 0 0 {name=l58 lab=gn}
 C {lab_pin.sym} -180 -350 2 0 {name=l59 lab=VDD}
 C {lab_pin.sym} -180 -320 2 0 {name=l60 lab=VDD}
-T {10 uA idle, 2.5 x MPB} -140 -330 0 0 0.2 0.2 {}
+T {PMOS output 3x wider so it sources as hard as the NMOS sinks after the charge packet} -140 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -180 0 0 {name=MONN L=0.5 W=20 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -167,24 +211,15 @@ T {LVT keeps xp and xn low, so the input pair stays saturated} -140 -190 0 0 0.2
 C {sky130_fd_pr/cap_mim_m3_1.sym} 50 -320 0 0 {name=CBN model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 50 -350 0 0 {name=l65 lab=xn}
 C {lab_pin.sym} 50 -290 0 0 {name=l66 lab=gn}
-T {0.5 pF level shift, 10 x the gate} 90 -330 0 0 0.2 0.2 {}
+T {0.5 pF level shift} 90 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -20 0 0 {name=CMN model=cap_mim_m3_1 W=28.5 L=28.5 MF=3 spiceprefix=X}
-C {lab_pin.sym} -300 -50 0 0 {name=l67 lab=mn}
+C {lab_pin.sym} -300 -50 0 0 {name=l67 lab=sn}
 C {lab_pin.sym} -300 10 0 0 {name=l68 lab=OUTN}
-T {4.9 pF, set by the noise budget} -260 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 50 -20 0 0 {name=MZN L=0.5 W=4.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 70 -50 2 0 {name=l69 lab=mn}
-C {lab_pin.sym} 30 -20 0 0 {name=l70 lab=vz}
-C {lab_pin.sym} 70 10 2 0 {name=l71 lab=xn}
-C {lab_pin.sym} 70 -20 2 0 {name=l72 lab=VSS}
-T {nulling resistor in triode, its width puts the zero on the second pole} 110 -30 0 0 0.2 0.2 {}
+T {4.9 pF on the cascode source, so no RHP zero and no nulling device} -260 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 250 120 0 0 {name=CBRN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 250 90 0 0 {name=l73 lab=ban}
 C {lab_pin.sym} 250 150 0 0 {name=l74 lab=bbn}
-T {refreshes CB to vx - IBIAS} 290 110 0 0 0.2 0.2 {}
+T {refreshes CB to vx - gr} 290 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 260 0 0 {name=MNB1N L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -207,7 +242,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 350 2 0 {name=l83 lab=bbn}
 C {lab_pin.sym} -220 380 0 0 {name=l84 lab=P1}
-C {lab_pin.sym} -180 410 2 0 {name=l85 lab=IBIAS}
+C {lab_pin.sym} -180 410 2 0 {name=l85 lab=gr}
 C {lab_pin.sym} -180 380 2 0 {name=l86 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -60 380 0 0 {name=MPB2N L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -215,7 +250,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -40 410 2 0 {name=l87 lab=bbn}
 C {lab_pin.sym} -80 380 0 0 {name=l88 lab=P1B}
-C {lab_pin.sym} -40 350 2 0 {name=l89 lab=IBIAS}
+C {lab_pin.sym} -40 350 2 0 {name=l89 lab=gr}
 C {lab_pin.sym} -40 380 2 0 {name=l90 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -200 500 0 0 {name=MNB3N L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -249,7 +284,7 @@ C {lab_pin.sym} -40 650 2 0 {name=l103 lab=bbn}
 C {lab_pin.sym} -80 620 0 0 {name=l104 lab=P2B}
 C {lab_pin.sym} -40 590 2 0 {name=l105 lab=gn}
 C {lab_pin.sym} -40 620 2 0 {name=l106 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -320 0 0 {name=MOPP L=1 W=20 nf=5 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -320 0 0 {name=MOPP L=1 W=60 nf=15 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -269,16 +304,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -320 0 0 {name=CBP model=cap_mim_m3_1 W=15
 C {lab_pin.sym} 850 -350 0 0 {name=l115 lab=xp}
 C {lab_pin.sym} 850 -290 0 0 {name=l116 lab=gp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -20 0 0 {name=CMP model=cap_mim_m3_1 W=28.5 L=28.5 MF=3 spiceprefix=X}
-C {lab_pin.sym} 500 -50 0 0 {name=l117 lab=mp}
+C {lab_pin.sym} 500 -50 0 0 {name=l117 lab=sp}
 C {lab_pin.sym} 500 10 0 0 {name=l118 lab=OUTP}
-C {sky130_fd_pr/nfet_01v8.sym} 850 -20 0 0 {name=MZP L=0.5 W=4.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 870 -50 2 0 {name=l119 lab=mp}
-C {lab_pin.sym} 830 -20 0 0 {name=l120 lab=vz}
-C {lab_pin.sym} 870 10 2 0 {name=l121 lab=xp}
-C {lab_pin.sym} 870 -20 2 0 {name=l122 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 120 0 0 {name=CBRP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1050 90 0 0 {name=l123 lab=bap}
 C {lab_pin.sym} 1050 150 0 0 {name=l124 lab=bbp}
@@ -304,7 +331,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 350 2 0 {name=l133 lab=bbp}
 C {lab_pin.sym} 580 380 0 0 {name=l134 lab=P1}
-C {lab_pin.sym} 620 410 2 0 {name=l135 lab=IBIAS}
+C {lab_pin.sym} 620 410 2 0 {name=l135 lab=gr}
 C {lab_pin.sym} 620 380 2 0 {name=l136 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 740 380 0 0 {name=MPB2P L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -312,7 +339,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 760 410 2 0 {name=l137 lab=bbp}
 C {lab_pin.sym} 720 380 0 0 {name=l138 lab=P1B}
-C {lab_pin.sym} 760 350 2 0 {name=l139 lab=IBIAS}
+C {lab_pin.sym} 760 350 2 0 {name=l139 lab=gr}
 C {lab_pin.sym} 760 380 2 0 {name=l140 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MNB3P L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -503,10 +530,10 @@ C {capa.sym} 1760 -650 0 0 {name=CW4 m=1 value=10f footprint=1206 device="wire l
 C {lab_pin.sym} 1760 -680 0 0 {name=l235 lab=gn}
 C {lab_pin.sym} 1760 -620 0 0 {name=l236 lab=VSS}
 C {capa.sym} 1880 -650 0 0 {name=CW5 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1880 -680 0 0 {name=l237 lab=mp}
+C {lab_pin.sym} 1880 -680 0 0 {name=l237 lab=sp}
 C {lab_pin.sym} 1880 -620 0 0 {name=l238 lab=VSS}
 C {capa.sym} 2000 -650 0 0 {name=CW6 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2000 -680 0 0 {name=l239 lab=mn}
+C {lab_pin.sym} 2000 -680 0 0 {name=l239 lab=sn}
 C {lab_pin.sym} 2000 -620 0 0 {name=l240 lab=VSS}
 C {capa.sym} 1400 -500 0 0 {name=CW7 m=1 value=10f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1400 -530 0 0 {name=l241 lab=vcmfb}
