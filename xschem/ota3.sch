@@ -27,7 +27,7 @@ C {lab_pin.sym} -220 -1200 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} -180 -1230 2 0 {name=l3 lab=VDD}
 C {lab_pin.sym} -180 -1200 2 0 {name=l4 lab=VDD}
 T {4 uA diode, 4 um fingers in every mirror} -140 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1200 0 0 {name=MPT L=1.05 W=36 nf=9 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1200 0 0 {name=MPT L=1.05 W=28 nf=7 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 320 -1170 2 0 {name=l5 lab=tail}
 C {lab_pin.sym} 280 -1200 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 320 -1230 2 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 320 -1200 2 0 {name=l8 lab=VDD}
-T {17 uA fixed half of the tail, L = 1.05 offsets its larger Vds} 360 -1210 0 0 0.2 0.2 {}
+T {14 uA fixed half of the tail, L = 1.05 offsets its larger Vds} 360 -1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -1200 0 0 {name=MPZ L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -91,7 +91,7 @@ C {lab_pin.sym} 1780 -1200 0 0 {name=l34 lab=vc}
 C {lab_pin.sym} 1820 -1230 2 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 1820 -1200 2 0 {name=l36 lab=VDD}
 T {inverts the CMFB sense for the two-stage loop} 1860 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -1200 0 0 {name=MPTC L=1 W=28 nf=7 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -1200 0 0 {name=MPTC L=1 W=24 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 2320 -1170 2 0 {name=l37 lab=tail}
 C {lab_pin.sym} 2280 -1200 0 0 {name=l38 lab=vc}
 C {lab_pin.sym} 2320 -1230 2 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 2320 -1200 2 0 {name=l40 lab=VDD}
-T {3.5 x MPC, tail and loads balance with vcmfb at vref} 2360 -1210 0 0 0.2 0.2 {}
+T {3 x MPC, tail and loads balance with the output common mode within 5 mV of VCM} 2360 -1210 0 0 0.2 0.2 {}
 T {Cascode bias and class-AB reference} 2900 -1320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -1200 0 0 {name=MPCS L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -146,7 +146,7 @@ C {lab_pin.sym} -180 -800 2 0 {name=l41 lab=xn}
 C {lab_pin.sym} -220 -830 0 0 {name=l42 lab=INN}
 C {lab_pin.sym} -180 -860 2 0 {name=l43 lab=tail}
 C {lab_pin.sym} -180 -830 2 0 {name=l44 lab=VDD}
-T {gm/ID 17.7 at 17 uA, L = 1 as the cascodes give the DC gain} -140 -840 0 0 0.2 0.2 {}
+T {weak inversion at 15 uA, L = 1 as the cascodes give the DC gain} -140 -840 0 0 0.2 0.2 {}
 T {Wells at VDD, so no drain junction couples the input common mode into xp and xn} -200 -890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -830 0 0 {name=MIP L=1 W=384 nf=48 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -173,7 +173,7 @@ C {lab_pin.sym} 520 -720 2 0 {name=l273 lab=xp}
 C {lab_pin.sym} 480 -690 0 0 {name=l274 lab=vcas}
 C {lab_pin.sym} 520 -660 2 0 {name=l275 lab=sp}
 C {lab_pin.sym} 520 -690 2 0 {name=l276 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -550 0 0 {name=MLN L=2 W=13.5 nf=9 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -200 -550 0 0 {name=MLN L=2 W=10.5 nf=7 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -181,8 +181,8 @@ C {lab_pin.sym} -180 -580 2 0 {name=l49 lab=sn}
 C {lab_pin.sym} -220 -550 0 0 {name=l50 lab=vref}
 C {lab_pin.sym} -180 -520 2 0 {name=l51 lab=VSS}
 C {lab_pin.sym} -180 -550 2 0 {name=l52 lab=VSS}
-T {9 x MNREF, long loads keep their noise and the offset low} -140 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -550 0 0 {name=MLP L=2 W=13.5 nf=9 mult=1
+T {7 x MNREF, 15 uA each, the lowest current that settles within the phase} -140 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -550 0 0 {name=MLP L=2 W=10.5 nf=7 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
