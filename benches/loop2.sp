@@ -18,7 +18,8 @@ vp1 p1 0 dc 0 pulse(0 {vdd} 5n 0.5n 0.5n 90n 195.3125n)
 vp1b p1b 0 dc {vdd} pulse({vdd} 0 5n 0.5n 0.5n 90n 195.3125n)
 vp2 p2 0 dc 0 pulse(0 {vdd} 102.65625n 0.5n 0.5n 90n 195.3125n)
 vp2b p2b 0 dc {vdd} pulse({vdd} 0 102.65625n 0.5n 0.5n 90n 195.3125n)
-.model swb sw vt={vdd/2} vh=0 ron=100 roff=1e12
+* 800 ohm is a top-plate switch in series with a bottom-plate gate at tt, as the noise bench measures them
+.model swb sw vt={vdd/2} vh=0 ron=800 roff=1e12
 
 * device under test, outputs broken by the probes
 xdut vgp vgn oap oan vcm ib p1 p1b p2 p2b vddota 0 ota2
@@ -56,6 +57,10 @@ rs3p lop outp 1e12
 rs4p lop vcm 1e12
 rs3n lon outn 1e12
 rs4n lon vcm 1e12
+
+* output wire loads of the biquad cell
+cwop outp 0 670f
+cwon outn 0 670f
 
 * wire loads on the virtual grounds
 cwgp vgp 0 30f
@@ -110,7 +115,7 @@ let vddv = v(vdd)
 set vddv = "$&vddv"
 let vsense = v(vcm) - v(xdut.vref)
 alter vbatcm dc = $&vsense
-let gstart = v(ib) - v(xdut.vx)
+let gstart = v(xdut.gr) - v(xdut.vx)
 alter vgpset dc = $&gstart
 alter vgnset dc = $&gstart
 
@@ -183,7 +188,7 @@ foreach k 1 2
     alter vp1b dc = 0
     alter vp2 dc = 0
     alter vp2b dc = $vddv
-    set r_p1 = 100
+    set r_p1 = 800
     set r_p2 = 1e12
     alter vinpset dc = $h_vgp
     alter vinnset dc = $h_vgn
@@ -204,7 +209,7 @@ foreach k 1 2
     alter vp2 dc = $vddv
     alter vp2b dc = 0
     set r_p1 = 1e12
-    set r_p2 = 100
+    set r_p2 = 800
     alter vinpset dc = $i_vgp
     alter vinnset dc = $i_vgn
     let b = $i_oap - $i_vgn
