@@ -1,5 +1,9 @@
 * Settling of biquad OTA3 on its largest step
 
+* Tighten the tolerance: at the default the last entry into a 50 to 180 uV band moves by up to 10 ns
+* with the order of the netlist lines.
+.options reltol=1e-4
+
 .param vdd=1.8
 .param vcm=0.8
 .param period=195.3125n
