@@ -496,7 +496,12 @@ def deck(run, stage, netlist, header, caps, layers, area, growth, wires, ron, ph
                             for neighbour, weight in weights.items() if neighbour != "0")
             lines.append(f"bhold{index} hold{index} 0 v = {settled[node]:.9g}{terms}")
             lines.append(f"rhold{index} hold{index} {node} {HOLD_PATH:g} noisy=0")
-    lines.append(".nodeset v(outp)={vcm} v(outn)={vcm} v(vgp)=0.5 v(vgn)=0.5")
+    # Start a frozen operating point from the settled levels, because a class-AB stage with its loop
+    # closed through held charge also has a solution with the virtual grounds near a rail.
+    if frozen:
+        lines.append(".nodeset " + " ".join(f"v({name})={settled[name]:.9g}" for name in probes(plan) if name in settled))
+    else:
+        lines.append(".nodeset v(outp)={vcm} v(outn)={vcm} v(vgp)=0.5 v(vgn)=0.5")
     lines.append("")
 
     lines.append(".control")

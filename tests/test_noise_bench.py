@@ -201,6 +201,8 @@ def test_frozen_deck_holds_the_integrating_state(stage_decks):
     resistors = [line for line in lines if line.startswith("r")]
     assert resistors and all(line.endswith("noisy=0") for line in resistors)
     assert "noise v(outp,outn) vcmiref dec 20 1 1e+10" in lines
+    # the operating point starts from every settled level it has
+    assert ".nodeset v(outp)=0.81 v(outn)=0.79 v(vgp)=0.5 v(vgn)=0.49 v(xdut.g)=1.2 v(xdut.x)=0.6" in lines
 
 
 def test_holding_deck_loads_the_output(stage_decks):
