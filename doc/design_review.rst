@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of the channel was reviewed by reading and calculation before any
-circuit was drawn, and again later against the specification alone. Each
+circuit was drawn, again later against the specification alone, and once
+more on the first channel in transistors (D1 to D10). Each
 finding below is a case that fails, worked through with numbers. The table
 gives the fix and the bench or run that covers it. A row whose cover is not
 built yet stands in ``signoff/pending`` until it is.
@@ -140,6 +141,101 @@ built yet stands in ``signoff/pending`` until it is.
        package, and refuses a set that resets. The in-band quantization
        noise rises by about 5 dB and stays far below the noise budget.
      - tests/test_ntf.py, tests/test_modulator.py
+   * - D1
+     - The noise estimate divided the in-band flicker by the OSR. The frozen
+       networks hold 17 to 24 µV below 20 kHz at the OTA outputs, which reach
+       the pins with the stages' DC noise gains of 2.1 and 2, so the channel
+       was near 40 µV, not 28 µV. OTA3's holding-phase noise was not
+       simulated.
+     - serious
+     - The noise post script integrates the in-band spectrum of each OTA
+       undivided, weighted by the gain of a slow input noise to the pins over
+       frequency, folds only what lies above 20 kHz, and adds OTA3 frozen in
+       p2. The circuit fix (quieter loads, or chopping) is not done, so the
+       row stays open.
+     - noise; tests/test_meas_noise.py, tests/test_noise_post.py;
+       doc/notes/noise-03-inband-flicker.md
+   * - D2
+     - Each OTA made three to four times the white input noise of its input
+       pair, mostly from the NMOS loads.
+     - serious
+     - Not fixed. The cascoded loads of the present OTAs cut the in-band
+       terms of OTA1 and OTA2 from 30.8 and 24.5 µV to about 20 and 18 µV at
+       tt, but the loads still dominate.
+     - noise (open, listed)
+   * - D3
+     - The estimate folded body-resistance noise above the switch bandwidth
+       and multiplied output noise, not input-referred noise, by the noise
+       gain.
+     - minor
+     - Output noise is referred to the input with β from the frozen network,
+       and closed switches are noiseless resistors of the kit devices' on-
+       resistance at the corner. The hand calculations stand in the noise
+       note.
+     - noise; doc/notes/noise-03-inband-flicker.md
+   * - D4
+     - The packets of 4.3 pC per side throw OTA1's output 0.47 V the wrong
+       way within 10 ns, and the stage slews at 5 to 7 V/µs for 55 to 60 ns.
+     - serious
+     - Current-buffer compensation lets the first-stage node swing freely,
+       and a three times wider output PMOS sources the packet back. The slew
+       now ends 25 to 35 ns after the edge. A ramped short and an adaptive
+       input stage were tried and did not help (doc/notes/ota-05-current-
+       buffer-compensation.md).
+     - settle1, settle2, settle3; tone (function_tt)
+   * - D5
+     - A pole-zero doublet of the nulling device and a slow common-mode loop
+       gave a 40 ns tail.
+     - serious
+     - The nulling device is gone, so no zero has to follow the load-
+       dependent second pole. A common-mode path through the output stage is
+       not built, and a common-mode recovery of 12 to 15 ns still leaks into
+       the settling tail.
+     - loop1, loop2, loop3; settle1, settle2, settle3 (open, listed)
+   * - D6
+     - The CMFB has no error gain, so the output common mode sat 13 mV off
+       VCM at tt and 46 to 61 mV off at ss_hot.
+     - serious
+     - The CMFB mirror ratios were trimmed so that every OTA holds its output
+       within 7 mV of VCM at tt in the loop benches. The loop benches give
+       0.78 to 0.825 V at the other corners, so a common-mode error amplifier
+       or a replica-set tail is still needed.
+     - loop1, loop2, loop3 (settled output levels); startup (open, listed)
+   * - D7
+     - No budget tied noise, power and settling together once the charges
+       grew.
+     - minor
+     - doc/budget.md holds the measured figures per OTA and the totals, with
+       the runs that made them.
+     - doc/budget.md
+   * - D8
+     - settle1 took its band from a start that still moved, so the band was
+       31% too wide. The loop and noise benches left out the output wire
+       loads and used 100 Ω switches.
+     - serious
+     - The settle benches stretch the phase before the measured one and take
+       the step between two settled levels, with a test that catches an
+       unsettled start. The noise bench loads each OTA with its neighbours'
+       capacitors, wire loads and measured switch resistances. The loop
+       benches carry the output wire loads and 800 Ω closed switches, a top-
+       plate switch and a bottom-plate gate in series.
+     - settle1 to settle3, tests/test_settle_post.py; noise; loop1 to loop3
+   * - D9
+     - The clocks row asked for 2.5 ns of dead time where 5 ns is stated, and
+       ff_hot gave 4.2 ns.
+     - minor
+     - The dead-time lines were lengthened to L = 1.9 µm and the row raised
+       to at least 5 ns. The clocks bench gives 6.95, 9.82, 10.24 and 5.61 ns
+       at tt, ss_cold, ss_hot and ff_hot.
+     - clocks (deadtime); planted fault
+       tests/faults/clkgen_no_dead_time.patch
+   * - D10
+     - ``make channel`` stopped before its table when a row missed.
+     - minor
+     - The target prints the table in every case and keeps the exit status of
+       signoff. The README says how the tone's SNDR and the distortion row
+       are measured.
+     - make channel; README
 
 One fault was found while the plan was written. The feedforward
 coefficients sketched in "18-bit Sigma-Delta DAC: practice with 128x
