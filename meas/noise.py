@@ -51,6 +51,24 @@ def mim_value(width, length, area, growth):
     return area * (width + growth) * (length + growth)
 
 
+def cell_lines(lines):
+    """(cell, words) for each nonblank logical line, cell being the enclosing subcircuit in lower case.
+
+    A .subckt line carries the cell it opens, and the line after .ends carries None again.
+    """
+    current = None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+        yield current, words
+        if keyword == ".ends":
+            current = None
+
+
 def _plain_number(text, what):
     stripped = text.strip("{}'\"")
     try:
@@ -93,20 +111,10 @@ def read_capacitors(text, area, growth, cells=None):
     seen = set()
     wanted = None if cells is None else {cell.lower() for cell in cells}
     found = set()
-    current = None
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-
-        # Track the subcircuit each line belongs to
+    for current, words in cell_lines(lines):
         keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1:
-            current = words[1].lower()
+        if keyword in (".subckt", ".ends"):
             found.add(current)
-            continue
-        if keyword == ".ends":
-            current = None
             continue
         if words[0][0] not in "xX" or (wanted is not None and current not in wanted):
             continue

@@ -292,18 +292,9 @@ def wire_value(loads, cell, node):
 
 def instance_line(text, cell, name):
     """Logical line of one instance inside a cell, as (nodes, model, parameters text)."""
-    current = None
-    for line in noise.logical_lines(text):
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1:
-            current = words[1].lower()
-        elif keyword == ".ends":
-            current = None
-        elif current == cell.lower() and keyword == name.lower():
-            fields = line.split(None, 6)
+    for current, words in noise.cell_lines(noise.logical_lines(text)):
+        if current == cell.lower() and words[0].lower() == name.lower():
+            fields = " ".join(words).split(None, 6)
             if len(fields) < 6:
                 raise BenchError(f"{cell}: instance {name} has fewer than four nodes")
             return [field.lower() for field in fields[1:5]], fields[5], fields[6] if len(fields) > 6 else ""
