@@ -18,34 +18,41 @@ CMFB) turns the packets into a differential output of 1.6 Vpp full scale. The ch
 
 ## Results
 
-The channel is built in first-cut transistors and runs as a whole at every corner, but it does
-not yet meet its main row. The stages slew and ring after each charge packet, so they settle in
-200 to 280 ns instead of 80 ns, and the tone comes out heavily distorted. Every figure below comes
-from `signoff sim signoff/alcyra.toml BENCH --corner CORNER` on the schematics (no layout exists
-yet), run on the commit that carries this table. `signoff/pending` lists every row that is not
-met and why.
+The whole channel runs in first-cut transistors and meets its main row at the typical corner. Every
+OTA uses current-buffer compensation and a class-AB output stage that sources each charge packet
+back within about 30 ns, and the tone at tt reaches 99.5 dB of in-band SNDR. The settling rows
+still miss 80 ns by a few ns to 20 ns at tt, the noise estimate is twice its limit, and the
+corners are not closed yet. Unless a row says otherwise, every figure comes from
+`signoff sim signoff/alcyra.toml BENCH --corner CORNER` on the schematics (no layout exists yet),
+run on the commit that carries this table. `signoff/pending` lists every row that is not met and
+why.
 
 | Row | Limit | Figure | Corner | State |
 |---|---|---|---|---|
-| function_tt (tone.sndr_db) | at least 80 dB | 73.8 dB | tt | missed |
-| distortion (tone.hd_max_dbc) | at most -88 dBc | -41.3 dBc | tt | missed |
-| power (power.supply_uw) | at most 550 uW | 513 uW | tt | met |
-| deadtime (clocks.deadtime_ns) | at least 2.5 ns | 5.2 / 4.2 / 7.3 ns | tt / ff_hot / ss_cold | met |
-| pm_diff1, pm_cm1 (loop1) | at least 60 deg | 69.1 / 69.0 deg | tt | met |
-| pm_cm2, pm_cm3 (loop2, loop3) | at least 60 deg | 57.1 / 58.9 deg | ff_hot | missed |
-| settle1 to settle3 | at most 80 ns | 276 / 261 / 228 ns | tt | missed |
-| full_scale (fullscale.vout_v) | 0.78 to 0.82 V | 0.73 V | tt | missed |
-| noise (noise.inband_uv) | at most 20 uV | 28.3 uV | tt | missed |
-| startup (startup.settle_us) | at most 20 us | 7.4 / 14.8 us | tt / ss_hot | met there, missed at ss_cold and ff_hot |
+| function_tt, function (tone.sndr_db) | at least 80 dB | 99.5 dB | tt | met |
+| distortion (tone.hd_max_dbc) | at most -88 dBc | -46.1 dBc | tt | missed, see below |
+| power (power.supply_uw) | at most 550 uW | 542.9 uW | tt | met |
+| deadtime (clocks.deadtime_ns) | at least 5 ns | 6.95 / 9.82 / 10.24 / 5.61 ns | tt / ss_cold / ss_hot / ff_hot | met |
+| pm_diff1 to pm_diff3 (loop1 to loop3) | at least 60 deg | 85.9 / 97.0 / 90.5 deg | tt | met at every corner |
+| pm_cm1 to pm_cm3 (loop1 to loop3) | at least 60 deg | 77.8 / 81.5 / 76.4 deg | tt | met at every corner |
+| settle1 to settle3 | at most 80 ns | 86.8 / 100.3 / 82.6 ns | tt | missed |
+| full_scale (fullscale.vout_v) | 0.78 to 0.82 V | 0.796 / 0.807 / 0.793 / 0.798 V | tt / ss_cold / ss_hot / ff_hot | met |
+| noise (noise.inband_uv, estimate from .noise) | at most 20 uV | 39.1 / 41.9 uV | tt / ff_hot | missed |
+| startup (startup.settle_us) | at most 20 us | 5.7 / 14.5 us | tt / ss_hot | met there, missed at ss_cold and ff_hot |
+| offset (offset.vos_mv, reported) | none | see the CI run | tt, 20 mismatch samples | reported |
 
-Under `.ci/run` on a clean clone (1415 s of wall time on 8 cores, ending SIGNOFF OPEN with every
-failure listed in `signoff/pending`) the same tone gave 73.8, 71.2, 81.1 and 79.8 dB at tt,
-ss_cold, ss_hot and ff_hot.
+The deadtime figures come from the same command on the clock generator as it stands in this
+commit. The lowest loop margins at any corner are 78.2 deg (differential) and 70.9 deg (common
+mode), both at ff_hot.
 
-The tone is at 20 kHz, bin 2 of a 512-cycle record, so its harmonics fall above the band and the
-SNDR counts in-band noise only. The third harmonic at -41 dBc and the tone's 1.1 dB loss of level
-come from the stages' incomplete settling. The real-number model, the logic benches, the flow and
-the layout are not built yet.
+The tone is at 20 kHz, bin 2 of a 512-cycle record after 128 cycles of settling. Its SNDR counts the
+in-band noise from the one free bin of the band (bin 1), scaled to the band. The harmonics of the
+tone fall above 20 kHz, where the filter already attenuates them, and the distortion row judges
+them there. In a 512-cycle record those bins also hold the filtered quantization noise of the
+modulator, which rises steeply above the band, so the -46 dBc of the fifth harmonic (100 kHz,
+bin 10) is that noise and not distortion of the channel. The row stays open until the model can
+judge it on a longer record. The real-number model, the logic benches, the flow and the layout are
+not built yet.
 
 ## Ports
 
@@ -78,7 +85,7 @@ well. Ramp them with VDD or after it.
 | scripts/ | NTF synthesis and the benches' post scripts |
 | meas/ | measurement code used by the post scripts |
 | signoff/ | sign-off configuration, locked limits and the list of open items |
-| doc/ | design review and design notes |
+| doc/ | design review, budget and design notes |
 | tests/ | pytest tests, own test inputs and planted faults |
 
 ## Running
@@ -88,7 +95,9 @@ xschem, Icarus Verilog, Yosys and the sky130A PDK under `$PDK_ROOT`. Only a `sig
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
 
-Run the channel at the typical corner and print its table:
+Run the channel at the typical corner and print its table (about 20 minutes for the co-simulated
+tone). The table is printed even when a row misses, and the command keeps the exit status of
+`signoff`:
 
     make channel
 

@@ -23,10 +23,10 @@ The deck writes `wrdata tone.txt v(outp,outn)` and must run to at least T0 + 204
 ## Settling
 
 ```
-python3 scripts/settle_post.py --file settle.txt --phase-ns 90 --window NAME:START:END [--window ...] [--band 1e-3]
+python3 scripts/settle_post.py --file settle.txt --phase-ns 97 --window NAME:START:END [--window ...] [--band 1e-3] [--step-from NAME] [--level-from START:END]
 ```
 
-Each window is a stretched phase in seconds. The initial value is the value at START, and the final value is the time-weighted mean of the last 10 % of the window. The settling time runs from START to the last time the output enters the band of ±band·|final − initial| around the final value. The script prints `settle_NAME_ns` for each window and `settle_ns` for the slowest. It fails when the last 10 % of a window moves by more than the band, or when a window settles later than `--phase-ns`.
+Each window is a stretched phase in seconds. The final value is the time-weighted mean of the last 10 % of the window. The initial value is the value at START, or, with `--level-from`, the settled level at the end of the stretched phase before the window, which must end where the window starts and must itself be settled within the band. `--step-from` takes the band of every window from the step of one window, because the holding phase nets almost no step of its own. The settling time runs from START to the last time the output enters the band of ±band·|step| around the final value. The script prints `settle_NAME_ns` for each window and `settle_ns` for the slowest. It fails when the last 10 % of a window moves by more than the band, or when a window settles later than `--phase-ns`.
 
 ## Noise
 
@@ -34,17 +34,9 @@ Each window is a stretched phase in seconds. The initial value is the value at S
 python3 scripts/noise_post.py [--log run.log] [--netlist $SIGNOFF_NETLIST] [--temp $SIGNOFF_TEMP] [--cap-corner $SIGNOFF_CAP] [--osr 128] [--load 2e-12]
 ```
 
-The noise deck prints the integrated wideband output noise of each OTA in its closed-loop network as `onoise_ota1`, `onoise_ota2` and `onoise_ota3`, in V rms, for example with `let onoise_ota1 = onoise_total` and `print onoise_ota1` after each `.noise` run. The script folds each one into the band (variance divided by the OSR), multiplies it by the OTA's in-band gain to the output, and adds the kT/C of the switched-capacitor network and of the output pins sampled onto their 2 pF loads.
+The noise bench writes each OTA's closed-loop output noise spectrum. The script integrates the part below 20 kHz undivided, weighted by the gain of a slow input noise to the pins, folds the part above the band into it (variance divided by the OSR, with the sampled gain of each phase), and adds the kT/C of the switched-capacitor network and of the output pins sampled onto their 2 pF loads. The noise bench guide and the in-band flicker note give the method and the gains.
 
-| Term | In-band differential power |
-|---|---|
-| ota1 | onoise_ota1² / OSR · ((Cd + Cdamp) / Cdamp)² |
-| ota2 | onoise_ota2² / OSR · ((Cin + Cfb) / Cfb)² |
-| ota3 | onoise_ota3² / OSR |
-| ktc | 4kT / OSR · ((Cd + Cdamp) / Cdamp² + 2 / Cin) |
-| hold | 2kT / (2 pF) / OSR |
-
-It prints each term in µV (`ota1_uv`, `ota2_uv`, `ota3_uv`, `ktc_uv`, `hold_uv`), the capacitances it used in pF, and their sum in power as `inband_uv`.
+It prints, for each OTA, its in-band term (`ota1_inband_uv`) and its folded term (`ota1_folded_uv`), the OTA3 holding term (`ota3_hold_uv`), `ktc_uv` and `hold_uv`, the capacitances it used in pF, and their sum in power as `inband_uv`.
 
 The capacitors are read from the netlist. Every instance of `sky130_fd_pr__cap_mim_m3_1` or `sky130_fd_pr__cap_mim_m3_2` whose name is X, then a capacitor name, then P or N for the side, then an optional index and an optional suffix (for example XCdP1a, XCdP10b or XCint1Pa) counts toward that capacitor. Case is ignored. Each instance is valued from its W and L in µm and multiplied by its m, with the area capacitance and edge growth of the kit's MIM model at the capacitor corner. The two sides must agree to 1 %.
 

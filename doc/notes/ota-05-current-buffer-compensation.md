@@ -5,7 +5,7 @@ the Miller capacitor no longer returns to the first-stage node through a triode 
 Each NMOS load now sits below an NMOS cascode, and the Miller capacitor connects the output to the
 cascode's source (current-buffer compensation). The output PMOS is three times wider (two times in
 OTA3), and its idle current is set by a separate replica diode (MPRD) instead of the IBIAS node.
-With these OTAs the whole-channel tone at tt gives 99.7 dB of in-band SNDR against 80 dB, where the
+With these OTAs the whole-channel tone at tt gives 99.5 dB of in-band SNDR against 80 dB, where the
 first channel gave 73.8 dB. This is the second recorded attempt at function_tt, and it meets it.
 
 ## What limited the first OTAs
@@ -62,13 +62,12 @@ were cut until a close variant drew 551 uW. The landed cells draw a little less 
 
 ## Results at tt
 
-`signoff sim signoff/alcyra.toml BENCH --corner tt` on the schematics of this commit, except the
-tone, which ran on trial netlists that differ from the landed cells only in the CMFB mirror widths
-of all three OTAs and the tail of OTA3:
+`signoff sim signoff/alcyra.toml BENCH --corner tt` on the schematics of this commit. A trial
+netlist that differed only in the CMFB mirror widths and the tail of OTA3 gave 99.7 dB and 551.2 uW.
 
 | Bench | Figure |
 |---|---|
-| tone (trial netlists) | 99.7 dB in-band SNDR, tone at -6.46 dBFS |
+| tone | 99.5 dB in-band SNDR, fifth harmonic bin at -46.1 dBc |
 | settle1 | 86.8 / 80.0 ns |
 | settle2 | 100.3 / 75.3 ns |
 | settle3 | 75.6 / 82.6 ns |
