@@ -29,20 +29,23 @@ why.
 
 | Row | Limit | Figure | Corner | State |
 |---|---|---|---|---|
-| function_tt, function (tone.sndr_db) | at least 80 dB | 99.5 dB | tt | met |
-| distortion (tone.hd_max_dbc) | at most -88 dBc | -46.1 dBc | tt | missed, see below |
+| function_tt, function (tone.sndr_db) | at least 80 dB | 99.5 / 94.1 / 98.2 / 100.9 dB | tt / ss_cold / ss_hot / ff_hot | met |
+| distortion (tone.hd_max_dbc) | at most -88 dBc | -46.1 / -45.6 / -46.2 / -46.1 dBc | tt / ss_cold / ss_hot / ff_hot | missed, see below |
 | power (power.supply_uw) | at most 550 uW | 542.9 uW | tt | met |
 | deadtime (clocks.deadtime_ns) | at least 5 ns | 6.95 / 9.82 / 10.24 / 5.61 ns | tt / ss_cold / ss_hot / ff_hot | met |
 | pm_diff1 to pm_diff3 (loop1 to loop3) | at least 60 deg | 85.9 / 97.0 / 90.5 deg | tt | met at every corner |
 | pm_cm1 to pm_cm3 (loop1 to loop3) | at least 60 deg | 77.8 / 81.5 / 76.4 deg | tt | met at every corner |
-| settle1 to settle3 | at most 80 ns | 86.8 / 100.3 / 82.6 ns | tt | missed |
+| settle1 to settle3 | at most 80 ns | 86.8 / 100.3 / 82.6 ns | tt | missed, and by more at the slow corners |
 | full_scale (fullscale.vout_v) | 0.78 to 0.82 V | 0.796 / 0.807 / 0.793 / 0.798 V | tt / ss_cold / ss_hot / ff_hot | met |
-| noise (noise.inband_uv, estimate from .noise) | at most 20 uV | 39.1 / 41.9 uV | tt / ff_hot | missed |
+| noise (noise.inband_uv, estimate from .noise) | at most 20 uV | 39.1 / 41.4 / 41.9 uV | tt / ss_hot / ff_hot | missed, no figure at ss_cold |
 | startup (startup.settle_us) | at most 20 us | 5.7 / 14.5 us | tt / ss_hot | met there, missed at ss_cold and ff_hot |
-| offset (offset.vos_mv, reported) | none | see the CI run | tt, 20 mismatch samples | reported |
+| offset (offset.vos_mv, reported) | none | -2.6 mV as signoff's 3sigma statistic, values from -2.6 to 11.2 mV | tt, 20 mismatch samples | reported |
 
-The deadtime figures come from the same command on the clock generator as it stands in this
-commit. The lowest loop margins at any corner are 78.2 deg (differential) and 70.9 deg (common
+The corner figures of the tone, the distortion, the noise and the offset come from `.ci/run` on a
+clean clone of commit be2f30e, which differs from the commit that carries this table in documents,
+`signoff/pending` and a refactor of the netlist readers that left the noise figure at tt unchanged
+(1731 s of wall time on 8 cores, ending SIGNOFF OPEN with every
+failure listed in `signoff/pending`). The same run reproduced every tt figure of the table. The lowest loop margins at any corner are 78.2 deg (differential) and 70.9 deg (common
 mode), both at ff_hot.
 
 The tone is at 20 kHz, bin 2 of a 512-cycle record after 128 cycles of settling. Its SNDR counts the

@@ -100,6 +100,13 @@ tolerance, present stimulus (integrating / holding). Expect the signoff figures 
 At ss_cold the cascode sources of OTA1 sit near 0.11 V, so the loads leave saturation during the
 step. vcas must rise with the loads' Vdsat at the cold corner before the corners can close.
 
+## Corners under CI
+
+`.ci/run` on a clean clone of commit be2f30e gave the tone 99.5, 94.1, 98.2 and 100.9 dB at tt,
+ss_cold, ss_hot and ff_hot, so the function row is met at every corner. settle1 gave 166.6, 104.3
+and 88.5 ns, settle2 122.5, 112.4 and 71.6 ns and settle3 166.3, 133.2 and 66.6 ns at ss_cold,
+ss_hot and ff_hot.
+
 ## What remains
 
 The settle rows still miss 80 ns at tt by 3 to 20 ns, and by much more at the slow corners, with
