@@ -33,16 +33,14 @@ def settle_time(t, v, start, end, band=1e-3, tail=0.1, step=None):
     values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(end, t, v)]))
 
     # Set the levels and the band
-    tail_start = end - tail * (end - start)
-    initial, final = _levels(t, v, start, end, tail)
+    initial = float(values[0])
+    final, worst = settled_level(t, v, start, end, tail)
     width = band * abs(final - initial if step is None else step)
     if not width > 0:
         raise ValueError(f"the step is zero (initial = final = {final:.6g}); there is nothing to settle")
 
     # Check the tail stays inside the band
     error = np.abs(values - final)
-    in_tail = times >= tail_start
-    worst = max(abs(float(np.interp(tail_start, times, values)) - final), float(np.max(error[in_tail])))
     if worst > width:
         raise NotSettled(
             f"v still moves by {worst:.3g} around its final value {final:.6g} in the last "
