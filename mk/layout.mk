@@ -1,0 +1,15 @@
+# Drawn core: one Magic Tcl script per leaf cell, run from build/layout
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+.PHONY: layout
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# Magic keeps going after a Tcl error, so the GDS is removed first and checked afterwards.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "layout of $* was not written (build/layout/$*.log)"; exit 1; }
