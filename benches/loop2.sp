@@ -100,6 +100,18 @@ csxp outp xdut.vcmfb 1e-21
 csxn outn xdut.vcmfb 1e-21
 crxp outp xdut.vcmfb 1e-21
 crxn outn xdut.vcmfb 1e-21
+* copies inside the cell that cancel its own CMFB capacitors while the twins stand in
+* Devices of an extracted cell are renumbered, so the cell's capacitors are cancelled, not altered.
+ccsp oap xdut.vcmfb 1e-21
+ccsn oan xdut.vcmfb 1e-21
+ccrp xdut.cap xdut.cbp 1e-21
+ccrn xdut.can xdut.cbn 1e-21
+
+* reference copies of the CMFB capacitors, read for their values
+xcsref csref 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcrref crref 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+rcsref csref 0 1k
+rcrref crref 0 1k
 
 .control
 set wr_singlescale
@@ -107,8 +119,8 @@ set wr_vecnames
 
 * start the CMFB and the level shifters near their references
 op
-let csense = @c.xdut.xcsp.c1[capacitance]
-let cramp = @c.xdut.xcrp.c1[capacitance]
+let csense = @c.xcsref.c1[capacitance]
+let cramp = @c.xcrref.c1[capacitance]
 set csense = "$&csense"
 set cramp = "$&cramp"
 let vddv = v(vdd)
@@ -255,13 +267,13 @@ foreach k 1 2
   * The sense capacitors sit on the output node inside the cell, so a probe at the pins
   * would leave the CMFB loop closed. Their twins outside carry the same charge instead.
   * CR joins them only while p2 connects it to the output.
-  alter c.xdut.xcsp.c1 = 1e-21
-  alter c.xdut.xcsn.c1 = 1e-21
+  alter ccsp = -$csense
+  alter ccsn = -$csense
   alter csxp = $csense
   alter csxn = $csense
   if $k = 2
-    alter c.xdut.xcrp.c1 = 1e-21
-    alter c.xdut.xcrn.c1 = 1e-21
+    alter ccrp = -$cramp
+    alter ccrn = -$cramp
     alter crxp = $cramp
     alter crxn = $cramp
   end

@@ -1,5 +1,9 @@
 * Whole channel with the co-simulated modulator, -6 dBFS tone
 
+* Use the KLU solver: the extracted core splits OTA1 and the arrays into about 700 more devices,
+* and KLU runs this deck about 20% faster than the default solver.
+.options klu
+
 .param vdd=1.8
 .param vcm=0.8
 .param period=195.3125n

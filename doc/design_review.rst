@@ -161,8 +161,13 @@ built yet stands in ``signoff/pending`` until it is.
      - serious
      - Not fixed. The cascoded loads of the present OTAs cut the in-band
        terms of OTA1 and OTA2 from 30.8 and 24.5 µV to about 20 and 18 µV at
-       tt, but the loads still dominate.
-     - noise (open, listed)
+       tt, but the loads still dominate. OTA1's loads at four times the area
+       cut its in-band term to 11.6 µV and slowed settle1 by 4 ns, and were
+       not kept. Without any flicker the folded white terms and kT/C still
+       sum to 28.2 µV at tt, so the row needs chopping, quiet loads and a
+       larger Cm together, which the power row does not leave room for
+       (doc/notes/noise-04-quieter-loads.md).
+     - noise (open after three attempts, listed)
    * - D3
      - The estimate folded body-resistance noise above the switch bandwidth
        and multiplied output noise, not input-referred noise, by the noise
@@ -189,8 +194,9 @@ built yet stands in ``signoff/pending`` until it is.
      - serious
      - The nulling device is gone, so no zero has to follow the load-
        dependent second pole. A common-mode path through the output stage is
-       not built, and a common-mode recovery of 12 to 15 ns still leaks into
-       the settling tail.
+       not built. The common mode dips by about 110 mV during the slew and
+       returns with about 30 ns, and its overshoot leaks into the
+       differential tail (doc/notes/ota-06-cascode-bias.md).
      - loop1, loop2, loop3; settle1, settle2, settle3 (open, listed)
    * - D6
      - The CMFB has no error gain, so the output common mode sat 13 mV off
@@ -199,7 +205,8 @@ built yet stands in ``signoff/pending`` until it is.
      - The CMFB mirror ratios were trimmed so that every OTA holds its output
        within 7 mV of VCM at tt in the loop benches. The loop benches give
        0.78 to 0.825 V at the other corners, so a common-mode error amplifier
-       or a replica-set tail is still needed.
+       or a replica-set tail is still needed. The offset bench now prints
+       each OTA's output common mode under mismatch (sigma 6 to 9 mV at tt).
      - loop1, loop2, loop3 (settled output levels); startup (open, listed)
    * - D7
      - No budget tied noise, power and settling together once the charges

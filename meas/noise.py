@@ -15,6 +15,16 @@ FS = 5.12e6
 CAPACITORS = ("Cd", "Cdamp", "Cint1", "Cin", "Cfb", "CA", "Cc", "Cq", "CB")
 MIM_MODELS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
 CAP_CORNERS = {"typ": "nom", "nom": "nom", "high": "high", "low": "low"}
+# Extraction renumbers the MIM instances of a drawn cell, so there a capacitor is found by the
+# two port nets that its plates join.
+PLATE_NETS = {
+    ("dac_array", frozenset({"dp_a", "dp_b"})): ("Cd", "P"),
+    ("dac_array", frozenset({"dn_a", "dn_b"})): ("Cd", "N"),
+    ("dac_array", frozenset({"mp_a", "mp_b"})): ("Cdamp", "P"),
+    ("dac_array", frozenset({"mn_a", "mn_b"})): ("Cdamp", "N"),
+    ("integrator", frozenset({"vgp", "outp"})): ("Cint1", "P"),
+    ("integrator", frozenset({"vgn", "outn"})): ("Cint1", "N"),
+}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -101,8 +111,10 @@ def read_capacitors(text, area, growth, cells=None):
     """Capacitance per side of every named capacitor: {name: {"P": F, "N": F}}, plus layer counts.
 
     A capacitor is the sum of the MIM instances named X<name><P|N>[index][suffix], in any
-    case, each valued from its W and L (um) and multiplied by m. With cells given, only the
-    instances inside those subcircuits count, and each of the cells must be present.
+    case, each valued from its W and L (um) and multiplied by m. In a drawn cell, whose extracted
+    instances are numbered, the MIMs between the plate nets of PLATE_NETS count instead. With
+    cells given, only the instances inside those subcircuits count, and each of the cells must be
+    present.
     """
     lines = logical_lines(text)
 
@@ -123,11 +135,15 @@ def read_capacitors(text, area, growth, cells=None):
             continue
         instance = words[0]
         owner = _capacitor_of(instance[1:])
+        key = instance.lower()
+        if owner is None:
+            owner = PLATE_NETS.get((current, frozenset(word.lower() for word in words[1:3])))
+            key = (current, key)
         if owner is None:
             continue
-        if instance.lower() in seen:
+        if key in seen:
             raise ValueError(f"instance {instance} appears twice in the netlist (ngspice folds case)")
-        seen.add(instance.lower())
+        seen.add(key)
 
         # Value the layer from W, L and m
         parameters = {}

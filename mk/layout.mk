@@ -8,8 +8,15 @@ LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 # Magic keeps going after a Tcl error, so the GDS is removed first and checked afterwards.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout of $* was not written (build/layout/$*.log)"; exit 1; }
+
+# Datasheet pictures of the drawn cells (committed, so run by hand after a layout change)
+PYTHON_EXE ?= python3
+.PHONY: layout-png
+layout-png: layout
+	@mkdir -p doc/img
+	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/img/$$cell.png || exit 1; done

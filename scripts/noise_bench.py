@@ -278,26 +278,56 @@ def wire_loads(text, cell):
 
 
 def wire_value(loads, cell, node):
-    """Wire load of a P-side node, checked against its N-side twin where the cell has one."""
+    """Wire load of a P-side node, as the mean with its N-side twin where the cell has one.
+
+    The frozen network is built from one side, so the twins must be close. An extracted cell
+    differs between sides by a few percent, and a difference of more than 25% is a fault.
+    """
     cell_loads = loads[cell]
     if node not in cell_loads:
         raise BenchError(f"{cell} has no wire capacitor on {node}")
     value = cell_loads[node]
     twin = node[:-1] + "n" if node.endswith("p") else None
-    if twin in cell_loads and abs(cell_loads[twin] - value) > 0.01 * value:
+    if twin not in cell_loads:
+        return value
+    if abs(cell_loads[twin] - value) > 0.25 * max(value, cell_loads[twin]):
         raise BenchError(f"{cell}: wire load of {node} ({value * 1e15:.1f} fF) differs from {twin} "
                          f"({cell_loads[twin] * 1e15:.1f} fF)")
-    return value
+    return 0.5 * (value + cell_loads[twin])
+
+
+# Extraction renumbers the devices of a drawn cell, so there a switch is found by its gate net,
+# the two nets of its channel and its polarity.
+SWITCH_NETS = {
+    ("integrator", "xmtgp"): ("p2", {"mp_b", "vgp"}, "nfet"),
+    ("integrator", "xmtcp"): ("p1", {"mp_b", "vcmi"}, "nfet"),
+    ("integrator", "xmnsh"): ("p2d", {"mp_a", "mn_a"}, "nfet"),
+    ("integrator", "xmpsh"): ("p2db", {"mp_a", "mn_a"}, "pfet"),
+    ("integrator", "xmncm"): ("p2d", {"mp_a", "vcm"}, "nfet"),
+    ("integrator", "xmpcm"): ("p2db", {"mp_a", "vcm"}, "pfet"),
+    ("integrator", "xmnsap"): ("p1d", {"mp_a", "outn"}, "nfet"),
+    ("integrator", "xmpsap"): ("p1db", {"mp_a", "outn"}, "pfet"),
+}
 
 
 def instance_line(text, cell, name):
     """Logical line of one instance inside a cell, as (nodes, model, parameters text)."""
+    by_nets = []
+    role = SWITCH_NETS.get((cell.lower(), name.lower()))
     for current, words in noise.cell_lines(noise.logical_lines(text)):
-        if current == cell.lower() and words[0].lower() == name.lower():
-            fields = " ".join(words).split(None, 6)
-            if len(fields) < 6:
-                raise BenchError(f"{cell}: instance {name} has fewer than four nodes")
-            return [field.lower() for field in fields[1:5]], fields[5], fields[6] if len(fields) > 6 else ""
+        if current != cell.lower() or words[0][0] not in "xX" or len(words) < 6:
+            continue
+        fields = " ".join(words).split(None, 6)
+        nodes = [field.lower() for field in fields[1:5]]
+        found = (nodes, fields[5], fields[6] if len(fields) > 6 else "")
+        if words[0].lower() == name.lower():
+            return found
+        if role and nodes[1] == role[0] and {nodes[0], nodes[2]} == role[1] and role[2] in fields[5].lower():
+            by_nets.append(found)
+    if len(by_nets) == 1:
+        return by_nets[0]
+    if len(by_nets) > 1:
+        raise BenchError(f"{cell}: {len(by_nets)} devices fit the switch {name}")
     raise BenchError(f"{cell} holds no switch {name}")
 
 
@@ -500,8 +530,8 @@ def deck(run, stage, netlist, header, caps, layers, area, growth, wires, ron, ph
     if frozen:
         lines += ["* operating point of the frozen state", "op"]
         for index, name in enumerate(sampled):
-            lines.append(f"let n{index} = v({name})")
-            lines.append(f"echo \"{name} = $&n{index}\" >> {run}_op.txt")
+            lines.append(f"let op_value_{index} = v({name})")
+            lines.append(f"echo \"{name} = $&op_value_{index}\" >> {run}_op.txt")
         lines += ["", "* integrated differential output noise",
                   f"noise v(outp,outn) vcmiref dec {points} {start:g} {stop:g}",
                   "let total = onoise_total",
@@ -512,11 +542,12 @@ def deck(run, stage, netlist, header, caps, layers, area, growth, wires, ron, ph
         lines += ["* run the clocks until the stage has settled",
                   "save " + " ".join(f"v({name})" for name in sampled),
                   f"tran 0.2n {stop_time:.9g}"]
+        # Name the measures apart from every node, because v(p1) reads a vector named p1 once one exists
         for label, cycle in (("last", cycles - 1), ("previous", cycles - 2)):
             time = cycle * PERIOD + SAMPLE[phase]
             for index, name in enumerate(sampled):
-                lines.append(f"meas tran {label[0]}{index} find v({name}) at={time:.9g}")
-                lines.append(f"echo \"{name} = $&{label[0]}{index}\" >> {run}_{label}.txt")
+                lines.append(f"meas tran sample_{label}_{index} find v({name}) at={time:.9g}")
+                lines.append(f"echo \"{name} = $&sample_{label}_{index}\" >> {run}_{label}.txt")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

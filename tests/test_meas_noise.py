@@ -290,3 +290,33 @@ def test_cells_limit_the_capacitors_read():
     assert layers["CB"] == {"P": 4, "N": 4}
     with pytest.raises(ValueError, match="no subcircuit biquad"):
         noise.read_capacitors(ota + filter_cells, 2e-15, 0.15, cells=["filter", "biquad"])
+
+
+def test_extracted_cells_count_by_plate_nets():
+    # Numbered instances of a drawn array: two units of Cd P, one of Cdamp N, a dummy and a
+    # MIM between unrelated nets, which must not count
+    text = (".subckt dac_array DP_A DP_B DN_A DN_B MP_A MP_B MN_A MN_B VSS\n"
+            "X0 DP_B DP_A sky130_fd_pr__cap_mim_m3_1 l=10.39 w=10.39\n"
+            "X1 DP_A DP_B sky130_fd_pr__cap_mim_m3_2 l=10.39 w=10.39\n"
+            "X2 MN_A MN_B sky130_fd_pr__cap_mim_m3_2 l=10.39 w=10.39\n"
+            "X3 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=10.39 w=10.39\n"
+            "X4 DP_A MP_A sky130_fd_pr__cap_mim_m3_1 l=10.39 w=10.39\n"
+            "Cw0 DP_A DP_B 1.8e-13\n"
+            ".ends dac_array\n"
+            ".subckt integrator VGP VGN OUTP OUTN\n"
+            "X0 VGN OUTN sky130_fd_pr__cap_mim_m3_1 l=10.39 w=10.39\n"
+            ".ends integrator\n")
+    values, layers = noise.read_capacitors(text, 2e-15, 0.15, ["dac_array", "integrator"])
+    unit = 2e-15 * 10.54 ** 2
+    assert values["Cd"] == {"P": pytest.approx(2 * unit), "N": 0.0}
+    assert values["Cdamp"] == {"P": 0.0, "N": pytest.approx(unit)}
+    assert values["Cint1"] == {"P": 0.0, "N": pytest.approx(unit)}
+    assert layers["Cd"]["P"] == 2
+
+
+def test_plate_nets_only_count_in_their_own_cell():
+    text = (".subckt biquad DP_A DP_B\n"
+            "X0 DP_B DP_A sky130_fd_pr__cap_mim_m3_1 l=10.39 w=10.39\n"
+            ".ends biquad\n")
+    values, _ = noise.read_capacitors(text, 2e-15, 0.15)
+    assert "Cd" not in values

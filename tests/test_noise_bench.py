@@ -121,6 +121,33 @@ def test_wire_loads_of_a_cell():
         noise_bench.wire_value({"biquad": loads}, "biquad", "v2p")
 
 
+def test_extracted_twins_take_their_mean():
+    # A few percent apart in either order gives the mean; a third apart is a fault
+    for first, second in ((12.9e-15, 12.0e-15), (12.0e-15, 12.9e-15)):
+        loads = {"integrator": {"vgp": first, "vgn": second}}
+        assert noise_bench.wire_value(loads, "integrator", "vgp") == pytest.approx(12.45e-15)
+    with pytest.raises(noise_bench.BenchError, match="differs from vgn"):
+        noise_bench.wire_value({"integrator": {"vgp": 15e-15, "vgn": 10e-15}}, "integrator", "vgp")
+
+
+def test_extracted_switches_are_found_by_their_nets():
+    # Numbered devices: the top-plate switch by gate and channel nets, the short by polarity too
+    text = (".subckt integrator VGP MP_A MP_B MN_A P2 P2D P2DB VDD VSS\n"
+            "X7 MP_B P2 VGP VSS sky130_fd_pr__nfet_01v8 ad=1.16 w=4 l=0.15\n"
+            "X8 MN_A P2D MP_A VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15\n"
+            "X9 MP_A P2DB MN_A VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35\n"
+            ".ends integrator\n")
+    nodes, model, rest = noise_bench.instance_line(text, "integrator", "XMTGP")
+    assert nodes == ["mp_b", "p2", "vgp", "vss"] and "w=4" in rest
+    assert "pfet" in noise_bench.instance_line(text, "integrator", "XMPSH")[1]
+    assert "nfet" in noise_bench.instance_line(text, "integrator", "XMNSH")[1]
+    with pytest.raises(noise_bench.BenchError, match="no switch XMTCP"):
+        noise_bench.instance_line(text, "integrator", "XMTCP")
+    twice = text.replace(".ends", "X10 VGP P2 MP_B VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15\n.ends")
+    with pytest.raises(noise_bench.BenchError, match="2 devices fit"):
+        noise_bench.instance_line(twice, "integrator", "XMTGP")
+
+
 def test_switch_instances_keep_their_parameters():
     nodes, model, rest = noise_bench.instance_line(BIQUAD, "biquad", "xmqgp")
     assert nodes == ["cq_tp", "p1", "vg3p", "vss"] and model == "sky130_fd_pr__nfet_01v8"

@@ -281,16 +281,3 @@ C {lab_pin.sym} 420 610 0 0 {name=l117 lab=DN_B}
 C {lab_pin.sym} 420 670 0 0 {name=l118 lab=VGN}
 C {lab_pin.sym} 380 640 0 0 {name=l119 lab=P2}
 C {lab_pin.sym} 420 640 0 0 {name=l120 lab=VSS}
-T {Wire loads: bottom plates carry 1% of the array plus routing} 580 620 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 610 0 0 {name=l121 lab=DP_A}
-C {lab_pin.sym} 800 670 0 0 {name=l122 lab=VSS}
-T {wire load} 830 595 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1000 610 0 0 {name=l123 lab=DN_A}
-C {lab_pin.sym} 1000 670 0 0 {name=l124 lab=VSS}
-T {wire load} 1030 595 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1200 610 0 0 {name=l125 lab=DP_B}
-C {lab_pin.sym} 1200 670 0 0 {name=l126 lab=VSS}
-T {wire load} 1230 595 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1400 610 0 0 {name=l127 lab=DN_B}
-C {lab_pin.sym} 1400 670 0 0 {name=l128 lab=VSS}
-T {wire load} 1430 595 0 0 0.15 0.15 {}

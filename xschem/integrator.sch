@@ -141,24 +141,3 @@ C {lab_pin.sym} 1820 130 0 0 {name=l69 lab=VCM}
 C {lab_pin.sym} 1820 190 0 0 {name=l70 lab=MP_A}
 C {lab_pin.sym} 1780 160 0 0 {name=l71 lab=P2DB}
 C {lab_pin.sym} 1820 160 0 0 {name=l72 lab=VDD}
-T {Wire loads: Cint1 bottom plate at 1% on each output, routing on the rest} -20 300 0 0 0.2 0.2 {}
-C {lab_pin.sym} 200 290 0 0 {name=l49 lab=OUTP}
-C {lab_pin.sym} 200 350 0 0 {name=l50 lab=VSS}
-T {wire load} 230 275 0 0 0.15 0.15 {}
-C {lab_pin.sym} 400 290 0 0 {name=l51 lab=OUTN}
-C {lab_pin.sym} 400 350 0 0 {name=l52 lab=VSS}
-C {lab_pin.sym} 600 290 0 0 {name=l53 lab=VGP}
-C {lab_pin.sym} 600 350 0 0 {name=l54 lab=VSS}
-T {wire load} 630 275 0 0 0.15 0.15 {}
-C {lab_pin.sym} 800 290 0 0 {name=l55 lab=VGN}
-C {lab_pin.sym} 800 350 0 0 {name=l56 lab=VSS}
-C {lab_pin.sym} 1000 290 0 0 {name=l57 lab=MP_A}
-C {lab_pin.sym} 1000 350 0 0 {name=l58 lab=VSS}
-T {wire load} 1030 275 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1200 290 0 0 {name=l59 lab=MN_A}
-C {lab_pin.sym} 1200 350 0 0 {name=l60 lab=VSS}
-C {lab_pin.sym} 1400 290 0 0 {name=l61 lab=MP_B}
-C {lab_pin.sym} 1400 350 0 0 {name=l62 lab=VSS}
-T {wire load} 1430 275 0 0 0.15 0.15 {}
-C {lab_pin.sym} 0 450 0 0 {name=l63 lab=MN_B}
-C {lab_pin.sym} 0 510 0 0 {name=l64 lab=VSS}

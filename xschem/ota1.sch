@@ -518,28 +518,3 @@ C {lab_pin.sym} 760 1430 2 0 {name=l225 lab=cbp}
 C {lab_pin.sym} 720 1400 0 0 {name=l226 lab=P2B}
 C {lab_pin.sym} 760 1370 2 0 {name=l227 lab=vcmfb}
 C {lab_pin.sym} 760 1400 2 0 {name=l228 lab=VDD}
-T {Estimated wire loads} 1400 -800 0 0 0.3 0.3 {}
-C {lab_pin.sym} 1400 -680 0 0 {name=l229 lab=xp}
-C {lab_pin.sym} 1400 -620 0 0 {name=l230 lab=VSS}
-C {lab_pin.sym} 1520 -680 0 0 {name=l231 lab=xn}
-C {lab_pin.sym} 1520 -620 0 0 {name=l232 lab=VSS}
-C {lab_pin.sym} 1640 -680 0 0 {name=l233 lab=gp}
-C {lab_pin.sym} 1640 -620 0 0 {name=l234 lab=VSS}
-C {lab_pin.sym} 1760 -680 0 0 {name=l235 lab=gn}
-C {lab_pin.sym} 1760 -620 0 0 {name=l236 lab=VSS}
-C {lab_pin.sym} 1880 -680 0 0 {name=l237 lab=sp}
-C {lab_pin.sym} 1880 -620 0 0 {name=l238 lab=VSS}
-C {lab_pin.sym} 2000 -680 0 0 {name=l239 lab=sn}
-C {lab_pin.sym} 2000 -620 0 0 {name=l240 lab=VSS}
-C {lab_pin.sym} 1400 -530 0 0 {name=l241 lab=vcmfb}
-C {lab_pin.sym} 1400 -470 0 0 {name=l242 lab=VSS}
-C {lab_pin.sym} 1520 -530 0 0 {name=l243 lab=vc}
-C {lab_pin.sym} 1520 -470 0 0 {name=l244 lab=VSS}
-C {lab_pin.sym} 1640 -530 0 0 {name=l245 lab=vref}
-C {lab_pin.sym} 1640 -470 0 0 {name=l246 lab=VSS}
-C {lab_pin.sym} 1760 -530 0 0 {name=l247 lab=tail}
-C {lab_pin.sym} 1760 -470 0 0 {name=l248 lab=VSS}
-C {lab_pin.sym} 1880 -530 0 0 {name=l249 lab=OUTP}
-C {lab_pin.sym} 1880 -470 0 0 {name=l250 lab=VSS}
-C {lab_pin.sym} 2000 -530 0 0 {name=l251 lab=OUTN}
-C {lab_pin.sym} 2000 -470 0 0 {name=l252 lab=VSS}

@@ -57,6 +57,34 @@ bin 10) is that noise and not distortion of the channel. The row stays open unti
 judge it on a longer record. The real-number model, the logic benches, the flow and the layout are
 not built yet.
 
+## Drawn core
+
+The DAC switches, the unit array, the first integrator and OTA1 are drawn by one short Magic Tcl
+script each in layout/ (`make layout` writes build/layout/CELL.gds). The unit array places the Cd
+and Cdamp units of both sides on a 9 x 8 grid in common centroid, point-mirrored with P and N
+exchanged, inside a ring of dummy units, and every unit drops identical tabs onto its group's
+track. OTA1's input pair is common-centroid over four rows of fingers in one n-well, its loads are
+interdigitated with dummies, and the output stages, Miller capacitors and CMFB capacitors are
+mirrored about the centre line. signoff/alcyra_core.toml checks the four cells (DRC in KLayout
+and Magic, LVS, capacitance-only extraction), judges the locked row core_pm_diff1 on the extracted
+OTA1 with the loop1 bench, and catches a planted layout fault (one Cd unit of side P drawn on the
+Cdamp side of the map, which LVS refuses). The same four cells carry their layout keys in
+signoff/alcyra.toml, so every channel bench simulates them extracted, without the wire-load
+estimates their schematics carried before.
+
+| Cell | Area (signoff) | Picture |
+|---|---|---|
+| dac | 953 um2 | doc/img/dac.png |
+| dac_array | 22,494 um2 | doc/img/dac_array.png |
+| integrator | 40,142 um2 | doc/img/integrator.png |
+| ota1 | 21,145 um2 | doc/img/ota1.png |
+
+The areas come from `signoff run signoff/alcyra_core.toml`, which prints them as CELL.area_um2.
+`make layout-png` redraws the pictures from the GDS with scripts/layout_png.py. Magic's extraction
+counts about 20 fF of plate overlap inside every stacked MIM unit on top of the MIM device itself,
+so the extracted Cint1 and unit capacitors are about 4.5% larger than drawn
+(doc/notes/layout-02-stacked-mim.md). The ratios that set the gain and the pole move together.
+
 ## Ports
 
 | Port | Direction | Level | Purpose |
@@ -83,12 +111,13 @@ well. Ramp them with VDD or after it.
 |---|---|
 | xschem/ | leaf cells: clkgen, bias, dac, dac_array, integrator, biquad, ota1, ota2, ota3 |
 | spice/ | hand-written assemblies: frontend, filter and the channel top alcyra |
+| layout/ | Magic Tcl scripts of the drawn core: dac, dac_array, integrator, ota1 |
 | rtl/ | modulator and its generated coefficient package |
 | benches/ | ngspice benches and the modulator's co-simulation wrapper |
 | scripts/ | NTF synthesis and the benches' post scripts |
 | meas/ | measurement code used by the post scripts |
 | signoff/ | sign-off configuration, locked limits and the list of open items |
-| doc/ | design review, budget and design notes |
+| doc/ | design review, budget, corner crossings, design notes and layout pictures (doc/img) |
 | tests/ | pytest tests, own test inputs and planted faults |
 
 ## Running
