@@ -1,8 +1,5 @@
 * Channel start-up with every supply, reference and input level ramped together
 
-* Use the KLU solver, which runs the channel with its extracted core about 20% faster
-.options klu
-
 .param vdd=1.8
 .param vcm=0.8
 .param period=195.3125n

@@ -206,7 +206,9 @@ built yet stands in ``signoff/pending`` until it is.
        within 7 mV of VCM at tt in the loop benches. The loop benches give
        0.78 to 0.825 V at the other corners, so a common-mode error amplifier
        or a replica-set tail is still needed. The offset bench now prints
-       each OTA's output common mode under mismatch (sigma 6 to 9 mV at tt).
+       each OTA's output common mode under mismatch: in CI with the drawn
+       core extracted the 20 samples at tt give sigmas of 9.2, 8.2 and
+       7.1 mV for OTA1 to OTA3 and values from -23 to +17 mV.
      - loop1, loop2, loop3 (settled output levels); startup (open, listed)
    * - D7
      - No budget tied noise, power and settling together once the charges

@@ -2,6 +2,7 @@
 """Write doc/crossings.md from the values of a make crossings run."""
 import argparse
 import csv
+import re
 import subprocess
 import sys
 import tomllib
@@ -66,7 +67,13 @@ def unmeasured(log_text):
     return [line.strip() for line in log_text.splitlines() if line.startswith("row ") and "not measured" in line]
 
 
-def table(values, bounds, run, drawn=(), missing=()):
+def run_lines(log_text):
+    """Each run's own line of figures or failure, as signoff printed it."""
+    pattern = re.compile(r"^\w+ (" + "|".join(CORNERS) + r"): ")
+    return [line.strip() for line in log_text.splitlines() if pattern.match(line)]
+
+
+def table(values, bounds, run, drawn=(), missing=(), runs=()):
     corners = [corner for corner in CORNERS if any(where == corner for _, where in values)]
     rows = sorted({row for row, _ in values}, key=lambda row: list(bounds).index(row) if row in bounds else 999)
     lines = [
@@ -75,7 +82,7 @@ def table(values, bounds, run, drawn=(), missing=()):
         "These figures come from `make crossings`, which runs the tone, settle1 to settle3 and loop1 to",
         "loop3 benches once at the supply, temperature and process combinations that CI does not run.",
         "They are not part of CI and gate nothing. Every figure is listed, met or not, against the limit",
-        "of its row.",
+        "of its row. scripts/crossings_doc.py writes this file from the run's values and log.",
         "",
         f"Run: {run}.",
         "",
@@ -102,6 +109,9 @@ def table(values, bounds, run, drawn=(), missing=()):
     if missing:
         lines += ["", "Rows the run could not measure, as signoff printed them:", ""]
         lines += [f"- {line}" for line in missing]
+    if runs:
+        lines += ["", "Every run, as signoff printed it:", ""]
+        lines += [f"- {line}" for line in runs]
     lines.append("")
     return "\n".join(lines)
 
@@ -124,10 +134,12 @@ def main():
 
     try:
         values = read_values(args.values)
-        missing = unmeasured(Path(args.log).read_text()) if args.log else []
+        log_text = Path(args.log).read_text() if args.log else ""
+        missing = unmeasured(log_text)
+        runs = run_lines(log_text)
     except (OSError, ValueError) as error:
         sys.exit(f"crossings_doc: {error}")
-    print(table(values, limits(root), run, drawn_cells(root), missing))
+    print(table(values, limits(root), run, drawn_cells(root), missing, runs))
 
 
 if __name__ == "__main__":

@@ -79,3 +79,13 @@ def test_missing_log_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(path), "--root", str(ROOT), "--run", "test",
                              "--log", str(tmp_path / "none.log")], capture_output=True, text=True)
     assert result.returncode != 0 and "crossings_doc" in result.stderr
+
+
+def test_run_lines_keep_failures_and_figures():
+    log = ("settle2 ff_cold: settle_integrating_ns=82.081, settle_ns=82.081\n"
+           "settle2 tt_low: the post of bench settle2 exited with 1: settle_post: window integrating settles in 99.98 ns\n"
+           "settle2 tt: settle_ns=70.0\n"
+           "row settle2, not measured: 2 of 5 runs gave no value\n")
+    lines = crossings_doc.run_lines(log)
+    assert lines == ["settle2 ff_cold: settle_integrating_ns=82.081, settle_ns=82.081",
+                     "settle2 tt_low: the post of bench settle2 exited with 1: settle_post: window integrating settles in 99.98 ns"]

@@ -18,35 +18,43 @@ CMFB) turns the packets into a differential output of 1.6 Vpp full scale. The ch
 
 ## Results
 
-The whole channel runs in first-cut transistors and meets its main row at the typical corner. Every
-OTA uses current-buffer compensation and a class-AB output stage that sources each charge packet
-back within about 30 ns, and the tone at tt reaches 99.5 dB of in-band SNDR. The settling rows
-still miss 80 ns by a few ns to 20 ns at tt, the noise estimate is twice its limit, and the
-corners are not closed yet. Unless a row says otherwise, every figure comes from
-`signoff sim signoff/alcyra.toml BENCH --corner CORNER` on the schematics (no layout exists yet),
-run on the commit that carries this table. `signoff/pending` lists every row that is not met and
-why.
+The whole channel runs in first-cut transistors and meets its main row at every corner with the
+core drawn and extracted. The DAC switches, the unit array, the first integrator and OTA1 are
+simulated from their extracted netlists in every channel bench, and clkgen, bias, biquad, OTA2
+and OTA3 from their schematics. The settling rows still miss 80 ns, the noise estimate has no
+figure on the drawn core, and start-up misses. Unless a row says otherwise, every figure below
+comes from `.ci/run` on a clean clone of commit 4fb0206 with an empty HOME (SIGNOFF OPEN for
+signoff/alcyra.toml, every failure listed in `signoff/pending`). That run took 3422 s of
+wall time on 8 cores (exit 0, 250 pytest tests, both planted faults caught), over the 45 minutes that CI aims at, because the extracted core splits OTA1
+and the arrays into about 700 more devices and signoff starts the tone runs only after the offset
+samples and the settle benches. `signoff/pending` lists every row that is not met and why.
 
-| Row | Limit | Figure | Corner | State |
+| Row | Limit | Figure (extracted core) | Corner | State |
 |---|---|---|---|---|
-| function_tt, function (tone.sndr_db) | at least 80 dB | 99.5 / 94.1 / 98.2 / 100.9 dB | tt / ss_cold / ss_hot / ff_hot | met |
-| distortion (tone.hd_max_dbc) | at most -88 dBc | -46.1 / -45.6 / -46.2 / -46.1 dBc | tt / ss_cold / ss_hot / ff_hot | missed, see below |
-| power (power.supply_uw) | at most 550 uW | 542.9 uW | tt | met |
+| function_tt, function (tone.sndr_db) | at least 80 dB | 98.5 / 93.4 / 98.7 / 95.9 dB | tt / ss_cold / ss_hot / ff_hot | met |
+| distortion (tone.hd_max_dbc) | at most -88 dBc | -46.2 / -45.6 / -46.2 / -46.1 dBc | tt / ss_cold / ss_hot / ff_hot | missed, see below |
+| power (power.supply_uw) | at most 550 uW | 549.0 uW | tt | met, 1 uW to spare |
 | deadtime (clocks.deadtime_ns) | at least 5 ns | 6.95 / 9.82 / 10.24 / 5.61 ns | tt / ss_cold / ss_hot / ff_hot | met |
-| pm_diff1 to pm_diff3 (loop1 to loop3) | at least 60 deg | 85.9 / 97.0 / 90.5 deg | tt | met at every corner |
-| pm_cm1 to pm_cm3 (loop1 to loop3) | at least 60 deg | 77.8 / 81.5 / 76.4 deg | tt | met at every corner |
-| settle1 to settle3 | at most 80 ns | 86.8 / 100.3 / 82.6 ns | tt | missed, and by more at the slow corners |
-| full_scale (fullscale.vout_v) | 0.78 to 0.82 V | 0.796 / 0.807 / 0.793 / 0.798 V | tt / ss_cold / ss_hot / ff_hot | met |
-| noise (noise.inband_uv, estimate from .noise) | at most 20 uV | 39.1 / 41.4 / 41.9 uV | tt / ss_hot / ff_hot | missed, no figure at ss_cold |
-| startup (startup.settle_us) | at most 20 us | 5.7 / 14.5 us | tt / ss_hot | met there, missed at ss_cold and ff_hot |
-| offset (offset.vos_mv, reported) | none | -2.6 mV as signoff's 3sigma statistic, values from -2.6 to 11.2 mV | tt, 20 mismatch samples | reported |
+| pm_diff1, pm_cm1 (loop1, OTA1 extracted) | at least 60 deg | 79.2 / 86.5 / 77.8 / 71.7 and 75.5 / 80.2 / 76.1 / 71.0 deg | tt / ss_cold / ss_hot / ff_hot | met |
+| pm_diff2, pm_cm2 (loop2) | at least 60 deg | 91.4 and 77.3 deg at worst | ff_hot | met at every corner |
+| pm_diff3, pm_cm3 (loop3) | at least 60 deg | 85.0 and 70.9 deg at worst | ff_hot | met at every corner |
+| core_pm_diff1 (signoff/alcyra_core.toml) | at least 60 deg | 79.2 / 86.5 / 77.8 / 71.7 deg | tt / ss_cold / ss_hot / ff_hot | met, held open because the bias cell is not drawn |
+| settle1 | at most 80 ns | 92.5 / 193.3 / 117.6 / 113.1 ns | tt / ss_cold / ss_hot / ff_hot | missed |
+| settle2 | at most 80 ns | 100.6 / 122.7 / 112.6 / 72.0 ns | tt / ss_cold / ss_hot / ff_hot | missed |
+| settle3 | at most 80 ns | 82.9 / 166.8 / 133.7 / 66.8 ns | tt / ss_cold / ss_hot / ff_hot | missed |
+| full_scale (fullscale.vout_v) | 0.78 to 0.82 V | 0.793 to 0.808 V | every corner | met |
+| noise (noise.inband_uv) | at most 20 uV | no figure | every corner | OTA1's settling run grows in the bench (doc/notes/layout-04) |
+| startup (startup.settle_us) | at most 20 us | no figure | every corner | see below |
+| offset (offset.vos_mv, reported) | none | -3.0 to 8.3 mV as signoff's 3sigma bounds, samples from -0.8 to 5.6 mV | tt, 20 mismatch samples | reported |
 
-The corner figures of the tone, the distortion, the noise and the offset come from `.ci/run` on a
-clean clone of commit be2f30e, which differs from the commit that carries this table in documents,
-`signoff/pending` and a refactor of the netlist readers that left the noise figure at tt unchanged
-(1731 s of wall time on 8 cores, ending SIGNOFF OPEN with every
-failure listed in `signoff/pending`). The same run reproduced every tt figure of the table. The lowest loop margins at any corner are 78.2 deg (differential) and 70.9 deg (common
-mode), both at ff_hot.
+The noise row's best figures stay those of the schematics before the core was drawn (39.1 / 41.4 /
+41.9 uV at tt / ss_hot / ff_hot). The start-up runs aborted with "timestep too small" under the KLU
+solver that this commit's CI gave the start-up deck, so the deck uses the default solver again;
+with it, start-up was met at tt (5.7 us) and ss_hot (14.5 us) on the schematics, and at ss_cold
+and ff_hot an OTA output common mode stays more than 10 mV from VCM. The offset bench also prints
+each OTA's output common mode under mismatch: sigmas of 9.2, 8.2 and 7.1 mV for OTA1 to OTA3 at
+tt, with values from -23 to +17 mV. The combinations that CI does not run are recorded in
+doc/crossings.md.
 
 The tone is at 20 kHz, bin 2 of a 512-cycle record after 128 cycles of settling. Its SNDR counts the
 in-band noise from the one free bin of the band (bin 1), scaled to the band. The harmonics of the
@@ -54,8 +62,8 @@ tone fall above 20 kHz, where the filter already attenuates them, and the distor
 them there. In a 512-cycle record those bins also hold the filtered quantization noise of the
 modulator, which rises steeply above the band, so the -46 dBc of the fifth harmonic (100 kHz,
 bin 10) is that noise and not distortion of the channel. The row stays open until the model can
-judge it on a longer record. The real-number model, the logic benches, the flow and the layout are
-not built yet.
+judge it on a longer record. The real-number model, the logic benches and the flow are not built
+yet.
 
 ## Drawn core
 
@@ -132,6 +140,12 @@ tone). The table is printed even when a row misses, and the command keeps the ex
 `signoff`:
 
     make channel
+
+Run the tone, settling and loop benches once at the combinations that CI does not run (ff at
+1.98 V and -40 C, tt at 1.62 V and 1.98 V, sf and fs at 1.8 V and 27 C) and rewrite
+doc/crossings.md (not part of CI; the tone alone takes about 35 minutes of one core per run):
+
+    make crossings
 
 Run every test (what `.ci/run` calls): netlists and RTL images are built from source, pytest runs
 the measurement and logic tests, and `signoff run` judges every configuration in `signoff/`.

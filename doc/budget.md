@@ -6,6 +6,8 @@ measured figures of the present schematics. Currents and loop figures come from
 of the same deck), noise terms from `signoff sim signoff/alcyra.toml noise --corner tt` and
 `--corner ff_hot`, and power from `signoff sim signoff/alcyra.toml power --corner tt`. Charges and
 kicks are estimates from the capacitor values and the design review of the first channel.
+All of these runs used the schematics with their wire-load estimates, before the core was drawn.
+The README gives the figures of CI with the drawn core extracted.
 
 ## Per OTA
 

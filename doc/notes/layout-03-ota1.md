@@ -37,11 +37,13 @@ group between the two loads.
 - The kit's generator places the gate contacts of a multi-finger device with L under 0.26 um on
   alternate sides of the diffusion. The switches are therefore drawn as single fingers, so that
   every gate contact faces its clock track.
-- `benches/loop1.sp` moves the CMFB capacitors across the loop break with
+- The loop benches moved the CMFB capacitors across the loop break with
   `alter c.xdut.xcsp.c1` and its three twins. An extracted netlist renumbers its devices (X100
-  and so on), so the bench fails on a drawn OTA1 with "no such device or model name". With the
-  four names changed to the extracted ones in a private copy, the bench gives a phase margin of
-  78.4 degrees at tt, where the schematic gives 87.6 degrees.
+  and so on), so the bench failed on the drawn OTA1 with "no such device or model name". The
+  benches now place copies of the CMFB capacitors with negative values beside the cell's own ones
+  (named by their nets, which extraction keeps) and their twins beyond the break, with the values
+  read from reference instances in the bench. loop1 then gives 79.2 degrees at tt on the
+  extracted OTA1 (`signoff run signoff/alcyra_core.toml`), where the schematic gave 86.8 degrees.
 
 ## Checks
 

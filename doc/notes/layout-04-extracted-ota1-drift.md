@@ -19,6 +19,7 @@ signoff's start-up file, only the ota1 subcircuit changed) narrow it down:
 The growth therefore comes from the grounded parasitics of the drawn OTA1 (177 fF on xp and xn
 against the 20 fF the schematic estimated, 193 fF on sp and sn) in the network that the noise
 bench builds, which holds Cd and Cdamp with their switches around OTA1. The loop1 bench on the same
-extracted OTA1 gives 79.2 deg at tt with both outputs settled at 0.815 V. The channel benches of
-CI (tone, offset, settle1) are the check of whether the channel shows the mode. Its cause is not
-found yet, and the noise row gives no figure on the drawn core until it is.
+extracted OTA1 gives 79.2 deg at tt with both outputs settled at 0.815 V, and in CI the whole
+channel with the same extracted OTA1 gives 98.5 dB in the tone at tt and offsets from -0.8 to
+5.6 mV over 20 mismatch samples, so the channel does not show the growth. Its cause in the noise
+bench's network is not found yet, and the noise row gives no figure on the drawn core until it is.
