@@ -49,8 +49,9 @@ samples and the settle benches. `signoff/pending` lists every row that is not me
 
 The noise row's best figures stay those of the schematics before the core was drawn (39.1 / 41.4 /
 41.9 uV at tt / ss_hot / ff_hot). The start-up runs aborted with "timestep too small" under the KLU
-solver that this commit's CI gave the start-up deck, so the deck uses the default solver again;
-with it, start-up was met at tt (5.7 us) and ss_hot (14.5 us) on the schematics, and at ss_cold
+solver that commit 4fb0206 gave the start-up deck, so the deck uses the default solver again;
+with it, `signoff sim signoff/alcyra.toml startup --corner tt` on the extracted core gives 5.66 us
+(met). Start-up was met at ss_hot (14.5 us) on the schematics, and at ss_cold
 and ff_hot an OTA output common mode stays more than 10 mV from VCM. The offset bench also prints
 each OTA's output common mode under mismatch: sigmas of 9.2, 8.2 and 7.1 mV for OTA1 to OTA3 at
 tt, with values from -23 to +17 mV. The combinations that CI does not run are recorded in
