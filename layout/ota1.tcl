@@ -1,13 +1,13 @@
 # OTA1 layout
 
 # Device sizes: width per finger, length, fingers
-set in_w 10.0;   set in_l 2.0;   set in_nf 64;  set in_rows 4
+set in_w 20.0;   set in_l 2.0;   set in_nf 32;  set in_rows 2
 set tail_w 4.12; set tail_l 1.05; set tail_nf 17
 set tailc_w 4.0; set tailc_l 1.0; set tailc_nf 9
 set bias_w 4.0;  set bias_l 1.0
 set prd_w 6.0
 set load_w 1.5;  set load_l 2.0; set load_nf 14
-set casc_w 10.0; set casc_l 0.5; set casc_nf 8
+set casc_w 20.0; set casc_l 0.5; set casc_nf 4
 set outp_w 4.0;  set outp_l 1.0; set outp_nf 15
 set outn_w 4.0;  set outn_l 0.5; set outn_nf 5
 set nref_w 1.5;  set nref_l 2.0
@@ -223,7 +223,7 @@ foreach {name rs rd} {XMCP -9.5 -36.2 XMCN 9.5 36.2} {
     bar $name 0 [expr {$casc_nf - 1}]
     gate $name [expr {$casc_nf / 2}] $gD1
 }
-track $gD1 [gx XMCP 4] [gx XMCN 4] $xR_vcas
+track $gD1 [gx XMCP [expr {$casc_nf / 2}]] [gx XMCN [expr {$casc_nf / 2}]] $xR_vcas
 stop $xR_vcas $gD1
 
 # Tie the NMOS outputs' even strips to VSS and the odd ones to the output
@@ -236,7 +236,7 @@ foreach {name rg side} {XMOPN -36.2 -1 XMONN 36.2 1} {
     track $dD1 {*}$xd $xo
     stop $xo $dD1
     bar $name 0 [expr {$outn_nf - 1}]
-    set g [gate $name 2 $gD2]
+    set g [gate $name [expr {$outn_nf / 2}] $gD2]
     track $gD2 $g $rg
     stop $rg $gD2
 }
@@ -271,7 +271,7 @@ dev XMNCS $n $ncs_w $ncs_l 1 -44.0 $ybC
 
 set cC1 [expr {$ybC + 0.35}]
 set cC2 [expr {$ybC + 1.15}]
-set gC1 [expr {[gy XMNR1] + 0.9}]
+set gC1 [expr {max([gy XMNR1], [gy XMLX]) + 0.9}]
 set gC2 [expr {$gC1 + 0.7}]
 set gC3 [expr {$gC2 + 0.7}]
 tap p -46 36 $tapC
@@ -314,7 +314,6 @@ track $gC1 [gx XMNREF 0] $gL $xR_vref
 # Input pair rows
 puts "ota1: input pair, $in_rows rows"
 set pair_f [expr {2 * $in_nf / $in_rows + 2}]
-set groups [expr {$in_nf / $in_rows}]
 set rowB {}
 set yb [expr {$gC3 + 1.3}]
 set nwell0 [expr {$yb - 0.5}]
@@ -393,7 +392,7 @@ set aD1 [expr {$ybA + 0.5}]
 set aD2 [expr {$ybA + 1.3}]
 set aD3 [expr {$ybA + 2.1}]
 set aD4 [expr {$ybA + 2.9}]
-set gA1 [expr {[gy XMPRD] + 0.9}]
+set gA1 [expr {max([gy XMOPP], [gy XMPT], [gy XMPTC], [gy XMPRD]) + 0.9}]
 tap n -49 49 $tapA
 mrail $xVDD0 49.3 $tapA
 
@@ -408,7 +407,7 @@ foreach {name side} {XMOPP -1 XMONP 1} {
     for {set k 1} {$k <= $outp_nf} {incr k 2} {lappend xd [sd $name $k $aD1]}
     track $aD1 {*}$xd [expr {$side * 52.6}]
     stop [expr {$side * 52.6}] $aD1
-    set g [gate $name 7 $gA1]
+    set g [gate $name [expr {$outp_nf / 2}] $gA1]
     track $gA1 $g [expr {$side * 53.5}]
     stop [expr {$side * 53.5}] $gA1
 }
@@ -425,20 +424,20 @@ bridge XMPRD 1 0
 bridge XMPC 1 0
 set gi {}
 foreach name {XMPB XMPZ XMPR XMPCS} {lappend gi [gate $name 0 $gA1]}
-lappend gi [gate XMPT 8 $gA1]
+lappend gi [gate XMPT [expr {$tail_nf / 2}] $gA1]
 track $gA1 {*}$gi $xR_ibias
 stop $xR_ibias $gA1
 foreach {name y r} [list XMPZ $aD2 $xR_vx XMPR $aD3 $xR_vref XMPCS $aD4 $xR_vcas XMPRD $aD2 $xR_gr] {
     track $y [sd $name 1 $y] $r
     stop $r $y
 }
-set g1 [gate XMPTC 4 $gA1]
+set g1 [gate XMPTC [expr {$tailc_nf / 2}] $gA1]
 set g2 [gate XMPC 0 $gA1]
 track $gA1 $g1 $g2 $xR_vc
 stop $xR_vc $gA1
 
 # Cover the pair and row A with one n-well
-set nwell1 [expr {[gy XMPRD] + 0.6}]
+set nwell1 [expr {$gA1 - 0.3}]
 rect nwell -50 $nwell0 50 $nwell1
 
 # Switch rows, NMOS below and PMOS above a shared channel

@@ -138,7 +138,7 @@ C {lab_pin.sym} 3320 -1020 2 0 {name=l267 lab=VSS}
 C {lab_pin.sym} 3320 -1050 2 0 {name=l268 lab=VSS}
 T {long L halves the replica current} 3360 -1060 0 0 0.2 0.2 {}
 T {Input pair and cascoded loads} -200 -800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -700 0 0 {name=MIN L=2 W=640 nf=64 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -700 0 0 {name=MIN L=2 W=640 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -148,7 +148,7 @@ C {lab_pin.sym} -180 -730 2 0 {name=l43 lab=tail}
 C {lab_pin.sym} -180 -700 2 0 {name=l44 lab=VDD}
 T {gm/ID 17 at 31 uA, L = 2 for the DC gain} -140 -710 0 0 0.2 0.2 {}
 T {Wells at VDD, so no drain junction couples the input common mode into xp and xn} -200 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -700 0 0 {name=MIP L=2 W=640 nf=64 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -700 0 0 {name=MIP L=2 W=640 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -156,7 +156,7 @@ C {lab_pin.sym} 520 -670 2 0 {name=l45 lab=xp}
 C {lab_pin.sym} 480 -700 0 0 {name=l46 lab=INP}
 C {lab_pin.sym} 520 -730 2 0 {name=l47 lab=tail}
 C {lab_pin.sym} 520 -700 2 0 {name=l48 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -580 0 0 {name=MCN L=0.5 W=80 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -200 -580 0 0 {name=MCN L=0.5 W=80 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -174,7 +174,7 @@ C {lab_pin.sym} -220 -460 0 0 {name=l50 lab=vref}
 C {lab_pin.sym} -180 -430 2 0 {name=l51 lab=VSS}
 C {lab_pin.sym} -180 -460 2 0 {name=l52 lab=VSS}
 T {14 x MNREF, long loads keep their noise and the offset low} -140 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -580 0 0 {name=MCP L=0.5 W=80 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 500 -580 0 0 {name=MCP L=0.5 W=80 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
