@@ -1,5 +1,8 @@
 * Channel output at positive full scale
 
+* Use the KLU solver, which runs this deck about 30% faster with the same figure to 1 uV
+.options klu
+
 .param vdd=1.8
 .param vcm=0.8
 .param period=195.3125n

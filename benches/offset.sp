@@ -19,13 +19,18 @@ xdut vdd vss clk bit vrefp vrefn vcm vcmi ibias outp outn alcyra
 * Start at the settled common mode so the run needs no power-up
 .ic v(xdut.v1p)={vcm} v(xdut.v1n)={vcm} v(xdut.xfilter.v2p)={vcm} v(xdut.xfilter.v2n)={vcm}
 + v(xdut.xfilter.v3p)={vcm} v(xdut.xfilter.v3n)={vcm} v(outp)={vcm} v(outn)={vcm}
++ v(xdut.xfrontend.vgp)=0.5 v(xdut.xfrontend.vgn)=0.5 v(xdut.xfilter.vg2p)=0.5 v(xdut.xfilter.vg2n)=0.5
++ v(xdut.xfilter.vg3p)=0.5 v(xdut.xfilter.vg3n)=0.5
+.include $ROOT/benches/cmfb_start.inc
 
-* Mean over the last 24 of 64 cycles
+* Mean over the last 24 of 96 cycles
+* Each sample's own offsets start the filter from zero and the output needs about 70 cycles to come
+* within 0.1 mV of its final value (doc/notes/chan-06).
 .control
 save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.xfilter.v2p) v(xdut.xfilter.v2n) v(xdut.xfilter.v3p) v(xdut.xfilter.v3n) v(vcm)
-tran 1n 12.6u
+tran 1n 18.8u
 let vd = v(outp) - v(outn)
-meas tran vos avg vd from=7.8145u to=12.502u
+meas tran vos avg vd from=14.0645u to=18.752u
 let vos_mv = vos * 1000
 echo "vos_mv = $&vos_mv"
 
@@ -33,10 +38,10 @@ echo "vos_mv = $&vos_mv"
 let cm1 = (v(xdut.v1p) + v(xdut.v1n)) / 2
 let cm2 = (v(xdut.xfilter.v2p) + v(xdut.xfilter.v2n)) / 2
 let cm3 = (v(xdut.xfilter.v3p) + v(xdut.xfilter.v3n)) / 2
-meas tran cm1avg avg cm1 from=7.8145u to=12.502u
-meas tran cm2avg avg cm2 from=7.8145u to=12.502u
-meas tran cm3avg avg cm3 from=7.8145u to=12.502u
-meas tran vcmavg avg v(vcm) from=7.8145u to=12.502u
+meas tran cm1avg avg cm1 from=14.0645u to=18.752u
+meas tran cm2avg avg cm2 from=14.0645u to=18.752u
+meas tran cm3avg avg cm3 from=14.0645u to=18.752u
+meas tran vcmavg avg v(vcm) from=14.0645u to=18.752u
 let ota1_cm_mv = (cm1avg - vcmavg) * 1000
 let ota2_cm_mv = (cm2avg - vcmavg) * 1000
 let ota3_cm_mv = (cm3avg - vcmavg) * 1000

@@ -13,8 +13,8 @@ vhandover handover 0 pwl(0 0 {t_measured-period/4} 0 {t_measured-period/4+0.5n} 
 bclk clk_src 0 v=v(clk_regular)*(1-v(handover))+v(clk_late)*v(handover)
 rclk clk_src clk 1k
 
-* Bit density -0.6 (one 1 in five) for 60 cycles, then +0.6 (one 0 in five)
-.param t_step={2n + 60*period}
+* Bit density -0.6 (one 1 in five) for 20 cycles, then +0.6 (one 0 in five)
+.param t_step={2n + 20*period}
 vnegative bit_negative 0 pulse(0 {vdd} 3n 0.5n 0.5n {period-0.5n} {5*period})
 vpositive bit_positive 0 pulse({vdd} 0 3n 0.5n 0.5n {period-0.5n} {5*period})
 vswap swap 0 pwl(0 0 {t_step+0.5n} 0 {t_step+1n} 1)
@@ -25,3 +25,16 @@ bbit bit_src 0 v=(v(bit_negative)*(1-v(swap))+v(bit_positive)*v(swap))*(1-v(hold
 rbit bit_src bit 1k
 
 xdut vdd vss clk bit vrefp vrefn vcm vcmi ibias outp outn alcyra
+
+* Start every stage at its settled level for density -0.6, as read at tt after 55 cycles
+* The differential levels follow capacitor ratios and move by under 2 mV between corners, so the
+* 20 cycles before the step leave the step within 0.1% of a fully settled one.
+.ic v(xdut.v1p)={vcm-0.438} v(xdut.v1n)={vcm+0.438}
++ v(xdut.xfilter.v2p)={vcm-0.399} v(xdut.xfilter.v2n)={vcm+0.399}
++ v(xdut.xfilter.v3p)={vcm-0.377} v(xdut.xfilter.v3n)={vcm+0.377}
++ v(outp)={vcm-0.376} v(outn)={vcm+0.376}
++ v(xdut.xfrontend.vgp)=0.5 v(xdut.xfrontend.vgn)=0.5 v(xdut.xfilter.vg2p)=0.5 v(xdut.xfilter.vg2n)=0.5
++ v(xdut.xfilter.vg3p)=0.5 v(xdut.xfilter.vg3n)=0.5
+
+* Hold each CMFB input at its reference for the operating point only
+.include $ROOT/benches/cmfb_start.inc

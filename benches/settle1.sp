@@ -2,13 +2,13 @@
 
 * Tighten the tolerance: at the default the last entry into a 50 to 180 uV band moves by up to 10 ns
 * with the order of the netlist lines.
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 .param vdd=1.8
 .param vcm=0.8
 .param period=195.3125n
 .param bit_hold=1
-.param measured=61
+.param measured=21
 .include $ROOT/spice/alcyra.spice
 .include $ROOT/benches/sources.inc
 .include $ROOT/benches/settle.inc
@@ -16,7 +16,7 @@
 * Record the stage output through both stretched phases
 .control
 save v(xdut.v1p) v(xdut.v1n)
-tran 1n 14.9661u
+tran 1n 7.1536u
 let vout = v(xdut.v1p) - v(xdut.v1n)
 wrdata settle.txt vout
 .endc

@@ -2,13 +2,13 @@
 
 * Tighten the tolerance: at the default the last entry into a 50 to 180 uV band moves by up to 10 ns
 * with the order of the netlist lines.
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 .param vdd=1.8
 .param vcm=0.8
 .param period=195.3125n
 .param bit_hold=0
-.param measured=80
+.param measured=40
 .include $ROOT/spice/alcyra.spice
 .include $ROOT/benches/sources.inc
 .include $ROOT/benches/settle.inc
@@ -16,7 +16,7 @@
 * Record the stage output through both stretched phases
 .control
 save v(xdut.xfilter.v2p) v(xdut.xfilter.v2n)
-tran 1n 18.677u
+tran 1n 10.8645u
 let vout = v(xdut.xfilter.v2p) - v(xdut.xfilter.v2n)
 wrdata settle.txt vout
 .endc

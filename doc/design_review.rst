@@ -83,9 +83,15 @@ built yet stands in ``signoff/pending`` until it is.
        the integrators.
      - serious
      - The offset and full-scale runs start from the settled common mode
-       (``.ic`` on every integrator output) and last 64 and 160 cycles. The
-       tone bench is the only long transistor run (2,304 cycles). The CI
-       script prints its own wall time.
+       (``.ic`` on every integrator output and virtual ground, each CMFB
+       input tied to its reference in the operating point) and last 96 and
+       160 cycles, because each sample's own offsets need about 70 cycles to
+       leave the filter. The settle runs start at the settled levels of the
+       stage outputs and reach their step after 20 cycles. The co-simulated
+       modulator is clocked from a digital vector file, not through a bridge
+       on the analog clock. The tone bench is the only long transistor run
+       (640 cycles). The CI script prints its own wall time
+       (doc/notes/chan-06).
      - offset, fullscale, CI wall time
    * - R9
      - The biquad's inner node swings beyond its range for an all-zeros to

@@ -2,7 +2,7 @@
 
 RTL_SOURCES := rtl/alcyra_ntf_pkg.sv rtl/alcyra_modulator.sv
 COSIM_SOURCES := $(RTL_SOURCES) benches/rtl/alcyra_cosim.sv
-COSIM_IMAGES := build/rtl/tone.vvp build/rtl/idle.vvp build/rtl/dc.vvp build/rtl/full.vvp
+COSIM_IMAGES := build/rtl/tone.vvp build/rtl/idle.vvp build/rtl/dc.vvp build/rtl/full.vvp build/rtl/clock.vec
 IVERILOG ?= iverilog
 PYTHON ?= python3
 
@@ -39,3 +39,8 @@ build/rtl/full.vvp: $(COSIM_SOURCES)
 	@mkdir -p build/rtl
 	$(IVERILOG) -g2012 -s alcyra_cosim -o $@ \
 	  -Palcyra_cosim.SOURCE='"dc"' -Palcyra_cosim.DC_LEVEL=8388607 $(COSIM_SOURCES)
+
+# Digital clock of the co-simulated modulator, 2048 cycles (400 us)
+build/rtl/clock.vec: scripts/clock_vectors.py
+	@mkdir -p build/rtl
+	$(PYTHON) scripts/clock_vectors.py --output $@ --cycles 2048
