@@ -54,6 +54,7 @@ class Stage:
 
 
 # Each plate lists (phase, destination, (cell, switch instances)) for the P side of the channel.
+# A damping or coupling capacitor samples the opposite output ("cross"), as the cells wire it.
 # The dac cell is not part of the bench's netlist, so the DAC switches take the integrator's
 # devices of the same role and size.
 TOP_SWITCH_G = ("integrator", ("XMTGP",))
@@ -65,7 +66,7 @@ STAGES = {
                 [("p2", "short", SHORT), ("p1", "vcm", SHORT)]),
         Element("Cdamp", [("p2", "vg", TOP_SWITCH_G), ("p1", "vcmi", TOP_SWITCH_C)],
                 [("p2", "short", SHORT), ("p2", "vcm", ("integrator", ("XMNCM", "XMPCM"))),
-                 ("p1", "out", ("integrator", ("XMNSAP", "XMPSAP")))],
+                 ("p1", "cross", ("integrator", ("XMNSAP", "XMPSAP")))],
                 (("integrator", "mp_b"), ("integrator", "mp_a"))),
         Element("Cin", [("p1", "vcmi", ("biquad", ("XMINCP",))), ("p2", "vcmi", ("biquad", ("XMINGP",)))],
                 [("p1", "out", ("biquad", ("XMNINSP", "XMPINSP"))), ("p2", "short", ("biquad", ("XMNINSH", "XMPINSH")))],
@@ -79,7 +80,7 @@ STAGES = {
                 [("p2", "vcm", ("biquad", ("XMNFBSP", "XMPFBSP"))), ("p1", "vcm", ("biquad", ("XMNFBRP", "XMPFBRP")))],
                 (("biquad", "cfb_tp"), ("biquad", "cfb_bp"))),
         Element("Cc", [("p1", "vcmi", ("biquad", ("XMCCGP",))), ("p2", "vcmi", ("biquad", ("XMCCCP",)))],
-                [("p1", "out", ("biquad", ("XMNCCSP", "XMPCCSP"))), ("p2", "vcm", ("biquad", ("XMNCCRP", "XMPCCRP")))],
+                [("p1", "cross", ("biquad", ("XMNCCSP", "XMPCCSP"))), ("p2", "vcm", ("biquad", ("XMNCCRP", "XMPCCRP")))],
                 (("biquad", "cc_tp"), ("biquad", "cc_bp"))),
     ], [("biquad", "v2p")], [("biquad", "vg2p")]),
     "ota3": Stage("ota3", "ib3", "p1", "CB", [
@@ -87,7 +88,7 @@ STAGES = {
                 [("p1", "vcm", ("biquad", ("XMNCCSP", "XMPCCSP"))), ("p2", "vcm", ("biquad", ("XMNCCRP", "XMPCCRP")))],
                 (("biquad", "cc_tp"), ("biquad", "cc_bp"))),
         Element("Cq", [("p1", "vg", ("biquad", ("XMQGP",))), ("p2", "vcmi", ("biquad", ("XMQCP",)))],
-                [("p1", "short", ("biquad", ("XMNQSH", "XMPQSH"))), ("p2", "out", ("biquad", ("XMNQSP", "XMPQSP")))],
+                [("p1", "short", ("biquad", ("XMNQSH", "XMPQSH"))), ("p2", "cross", ("biquad", ("XMNQSP", "XMPQSP")))],
                 (("biquad", "cq_tp"), ("biquad", "cq_bp"))),
         Element("Cfb", [("p2", "vcmi", ("biquad", ("XMFBGP",))), ("p1", "vcmi", ("biquad", ("XMFBCP",)))],
                 [("p2", "out", ("biquad", ("XMNFBSP", "XMPFBSP"))), ("p1", "vcm", ("biquad", ("XMNFBRP", "XMPFBRP")))],
@@ -391,8 +392,11 @@ def network(stage, caps, layers, area, growth, wires, ron, phase, frozen):
 
     def target(destination, side):
         other = "n" if side == "p" else "p"
-        return {"vg": ground[side], "out": f"out{side}", "pin": f"pin{side}", "vcm": "vcm",
-                "vcmi": "vcmi"}.get(destination, other)
+        nodes = {"vg": ground[side], "out": f"out{side}", "cross": f"out{other}", "pin": f"pin{side}",
+                 "vcm": "vcm", "vcmi": "vcmi"}
+        if destination not in nodes:
+            raise BenchError(f"a plate goes to an unknown destination {destination}")
+        return nodes[destination]
 
     def switch(name, a, b, switch_phase, devices, level):
         key = (devices[0], tuple(devices[1]), level)

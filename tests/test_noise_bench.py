@@ -197,6 +197,31 @@ def stage_decks():
     return settling, frozen, holding, ron
 
 
+def test_damping_capacitors_sample_the_opposite_output(stage_decks):
+    settling, _, _, _ = stage_decks
+    lines = settling.splitlines()
+    # Cq damps OTA3 only when its P plate takes OUTN, as the biquad wires it; OUTP would make the
+    # settling run grow by Cq/CB every cycle
+    assert any(line.startswith("scqbp1 cqbp outn p2 ") for line in lines)
+    assert any(line.startswith("scqbn1 cqbn outp p2 ") for line in lines)
+    ota1 = noise_bench.STAGES["ota1"]
+    damping = next(element for element in ota1.elements if element.cap == "Cdamp")
+    assert ("p1", "cross") in [(phase, destination) for phase, destination, _ in damping.bottom]
+
+
+def test_unknown_destination_fails():
+    stage = noise_bench.Stage("ota1", "ib1", "p2", "Cint1", [
+        noise_bench.Element("Cx", [("p2", "vg", noise_bench.TOP_SWITCH_G)], [("p1", "nowhere", noise_bench.SHORT)])],
+        [("integrator", "outp")], [("integrator", "vgp")])
+    caps = {"Cint1": 1e-12, "Cx": 1e-12}
+    layers = {name: 2 for name in caps}
+    wires = {("integrator", "outp"): 1e-15, ("integrator", "vgp"): 1e-15}
+    ron = {key: 300.0 for key in noise_bench.switch_groups([stage])}
+    with pytest.raises(noise_bench.BenchError, match="unknown destination nowhere"):
+        noise_bench.deck("ota1", stage, "cells.spice", "header.spice", caps, layers, 2e-15, 0.15, wires, ron,
+                         "p2", [], cycles=10)
+
+
 def test_settling_deck_runs_the_clocks(stage_decks):
     settling, _, _, ron = stage_decks
     assert settling.startswith("Noise bench, ota3 settling\n")
@@ -237,9 +262,10 @@ def test_holding_deck_loads_the_output(stage_decks):
     lines = holding.splitlines()
     assert holding.startswith("Noise bench, ota3_hold frozen in p2\n")
     assert "vp1 p1 0 0" in lines and "vp2 p2 0 {vdd}" in lines
-    # Cfb and Cq sample the output, Cc and Cq tops reset, pins open with a DC path
+    # Cfb samples its own output and the damping Cq the opposite one, Cc and Cq tops reset, pins open
     assert any(line.startswith("rcfbbp0 cfbbp outp ") for line in lines)
-    assert any(line.startswith("rcqbp1 cqbp outp ") for line in lines)
+    assert any(line.startswith("rcqbp1 cqbp outn ") for line in lines)
+    assert any(line.startswith("rcqbn1 cqbn outp ") for line in lines)
     assert any(line.startswith("rcctp1 cctp vcmi ") for line in lines)
     assert not any(line.startswith("rpinp ") for line in lines)
     assert "rdcpinp pinp vcm 1e+09 noisy=0" in lines

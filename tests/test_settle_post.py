@@ -253,5 +253,7 @@ def test_bench_windows_follow_the_stimulus(bench, integrates_in):
     assert stop > edges[3]
 
     # Check the held bit is the measured cycle's bit after the step to +0.6
-    assert measured > 60
+    step_cycle = int(re.search(r"(?m)^\.param t_step=\{2n \+ (\d+)\*period\}$", stimulus).group(1))
+    assert step_cycle % 5 == 0
+    assert measured > step_cycle
     assert int(params["bit_hold"]) == (0 if measured % 5 == 0 else 1)

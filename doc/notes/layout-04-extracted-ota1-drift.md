@@ -23,3 +23,15 @@ extracted OTA1 gives 79.2 deg at tt with both outputs settled at 0.815 V, and in
 channel with the same extracted OTA1 gives 98.5 dB in the tone at tt and offsets from -0.8 to
 5.6 mV over 20 mismatch samples, so the channel does not show the growth. Its cause in the noise
 bench's network is not found yet, and the noise row gives no figure on the drawn core until it is.
+
+## Cause and fix
+
+The bench wired the damping capacitor the wrong way round. In the integrator cell, Cdamp of the P
+side samples OUTN in p1 and gives its charge to VGP in p2, which with Cint1 from VGP to OUTP makes
+the lossy integrator's negative feedback. The bench's network sampled OUTP instead, which is
+positive feedback of Cdamp/Cint1 = 0.081 a cycle and doubles an error every 8.9 cycles, exactly the
+growth seen. The schematic OTA1 is symmetric enough that the run never left zero, and the drawn
+OTA1's small asymmetry seeded the growth. Every plate in the bench's stage table now names the
+opposite output as "cross" where the cell samples it (Cdamp around OTA1, Cc and the damping Cq
+around OTA3), and an unknown destination fails. The frozen networks are unchanged, because in
+them these plates are loads of the output.
