@@ -1,0 +1,313 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at the corner, then the real-number model"""
+
+import argparse
+import importlib.util
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas import model, noise, print_figures  # noqa: E402
+
+
+def _script(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+noise_bench = _script("noise_bench")
+loop_post = _script("loop_post")
+
+PERIOD = 195.3125e-9
+FS = 1.0 / PERIOD
+BAND = 20e3
+OSR = 128
+FULL_SCALE = 0.8
+# The real phase ends 97 ns after its clock edge (settle benches)
+PHASE = 97e-9
+STRETCH = 0.5e-6
+STEP_CYCLE = 20
+# Stretched cycles: the first after the step, two on the way and one settled, for four step sizes
+STRETCHED = (21, 30, 41, 45)
+RECORD = 65536
+WARMUP = 4096
+TONE_BIN = 13
+IMPULSE = 4096
+SEED = 20261223
+MODEL_SOURCES = ("rtl/alcyra_ntf_pkg.sv", "rtl/alcyra_modulator.sv", "model/alcyra_model.sv", "model/model_tb.sv")
+SPICEINIT = noise_bench.SPICEINIT
+
+
+class BenchError(Exception):
+    pass
+
+
+def progress(text):
+    print(f"model_bench: {text}", flush=True)
+
+
+def inline(path, seen=()):
+    """Text of a project SPICE file with $ROOT filled in and its project includes inlined."""
+    path = pathlib.Path(path)
+    if path in seen:
+        raise BenchError(f"{path} includes itself")
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
+        found = re.match(r"(?i)^\.include\s+(\S+)", line)
+        if found:
+            target = pathlib.Path(found.group(1))
+            if not target.is_absolute():
+                target = path.parent / target
+            if str(target).startswith(str(ROOT)):
+                lines.append(inline(target, (*seen, path)))
+                continue
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def run_ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    progress(f"ngspice {deck.name}")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error", result.stdout + result.stderr):
+        raise BenchError(f"ngspice failed on {deck.name}; see {name}.log")
+
+
+def header_lines(args):
+    return [f".include {args.header}", f".include {args.netlist}"]
+
+
+def gains(folder, args):
+    """OTA DC gains from the loop decks at this corner."""
+    found = {}
+    for index in (1, 2, 3):
+        bench = f"loop{index}"
+        deck = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
+        run_ngspice(folder, bench, "\n".join([deck[0], *header_lines(args), *deck[1:]]) + "\n")
+        figures = loop_post.evaluate(folder, bench, 5e-3)
+        found[index] = 10 ** (figures["gain_db"] / 20)
+        progress(f"OTA{index} DC gain {figures['gain_db']:.1f} dB")
+    return found
+
+
+def stimulus():
+    """Clock and bit levels (0 to 1) as PWL points, the edges of each stretched triplet, and the end.
+
+    The bit density is -0.6 before STEP_CYCLE and +0.6 after it, as in the settle benches. A
+    stretched cycle holds p1, p2 and the next p1 for STRETCH each and keeps its bit throughout.
+    """
+    clock, bits, edges = [(0.0, 0.0)], [(0.0, 1.0)], {}
+    rise = 2e-9
+    cycle = 0
+    while cycle <= STRETCHED[-1] + 3:
+        bit = (cycle % 5 == 0) if cycle < STEP_CYCLE else (cycle % 5 != 0)
+        bits += [(rise + 1e-9, bits[-1][1]), (rise + 1.5e-9, float(bit))]
+        if cycle in STRETCHED:
+            fall = rise + STRETCH
+            again = fall + STRETCH
+            edges[cycle] = (rise, fall, again)
+            changes = [(rise, 1.0), (fall, 0.0), (again, 1.0), (again + STRETCH, 0.0)]
+            next_rise = again + STRETCH + PERIOD / 2
+            cycle += 2
+        else:
+            changes = [(rise, 1.0), (rise + PERIOD / 2, 0.0)]
+            next_rise = rise + PERIOD
+            cycle += 1
+        for time, level in changes:
+            clock += [(time, 1.0 - level), (time + 0.5e-9, level)]
+        rise = next_rise
+    return clock, bits, edges, rise
+
+
+def pwl(points):
+    return " ".join(f"{time:.12g} {level:g}" for time, level in points)
+
+
+def settle_deck(args, clock, bits, stop):
+    lines = ["Model bench, settling of every stage", *header_lines(args), ".options reltol=1e-4 klu",
+             ".param period=195.3125n", inline(ROOT / "spice" / "alcyra.spice"), inline(ROOT / "benches" / "sources.inc"),
+             "bclk clk_src 0 v=v(clk_level)*{vdd}", f"vclkl clk_level 0 pwl({pwl(clock)})", "rclk clk_src clk 1k",
+             "bbit bit_src 0 v=v(bit_level)*{vdd}", f"vbitl bit_level 0 pwl({pwl(bits)})", "rbit bit_src bit 1k",
+             "xdut vdd vss clk bit vrefp vrefn vcm vcmi ibias outp outn alcyra",
+             inline(ROOT / "benches" / "settle_start.inc"),
+             ".control", "save v(xdut.v1p) v(xdut.v1n) v(xdut.xfilter.v2p) v(xdut.xfilter.v2n) "
+             "v(xdut.xfilter.v3p) v(xdut.xfilter.v3n)", f"tran 1n {stop:.9g}",
+             "wrdata settle.txt v(xdut.v1p)-v(xdut.v1n) v(xdut.xfilter.v2p)-v(xdut.xfilter.v2n) "
+             "v(xdut.xfilter.v3p)-v(xdut.xfilter.v3n)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def settling(folder, args):
+    """Settling tables of each OTA in both phases from one channel run with stretched phases."""
+    clock, bits, edges, stop = stimulus()
+    run_ngspice(folder, "settle", settle_deck(args, clock, bits, stop + 100e-9))
+    data = np.loadtxt(folder / "settle.txt")
+    time = data[:, 0]
+    waves = {1: data[:, 1], 2: data[:, 3], 3: data[:, 5]}
+    points = {(ota, phase): [] for ota in (1, 2, 3) for phase in ("int", "hold")}
+    for cycle, (p1, p2, p1_again) in edges.items():
+        # OTA1 and OTA2 integrate in p2 and hold in p1, OTA3 the other way round
+        phases = {1: {"int": p2, "hold": p1_again}, 2: {"int": p2, "hold": p1_again},
+                  3: {"int": p1_again, "hold": p2}}
+        for ota, wave in waves.items():
+            for phase, edge in phases[ota].items():
+                final = (edge + STRETCH - 100e-9, edge + STRETCH - 5e-9)
+                start, settled, residue, later = model.settling_error(time, wave, edge, PHASE, final)
+                point = model.relative_errors(start, settled, residue, later, phase == "hold")
+                points[(ota, phase)].append(point)
+                progress(f"cycle {cycle}, OTA{ota} {phase}: step {point[0] * 1e3:.1f} mV, "
+                         f"error {point[1]:.3g}, tau {point[2] * 1e9:.3g} ns")
+    return {key: model.table(value) for key, value in points.items()}
+
+
+def noise_terms(folder, args):
+    """White and flicker in-band noise from the noise bench's method at this corner."""
+    sub = folder / "noise"
+    env = dict(os.environ, SIGNOFF_DIR=str(sub))
+    progress("noise estimate by the noise bench's method")
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "noise_bench.py"), "--dir", str(sub),
+                             "--netlist", args.netlist, "--header", args.header, "--vdd", str(args.vdd)],
+                            capture_output=True, text=True, env=env)
+    (folder / "noise.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError("the noise estimate failed; see noise.log")
+    figures = noise.read_figures(result.stdout, [])
+    flicker = [figures[f"{ota}_inband_uv"] for ota in ("ota1", "ota2", "ota3")]
+    white = [figures[f"{ota}_folded_uv"] for ota in ("ota1", "ota2", "ota3")]
+    white += [figures["ota3_hold_uv"], figures["ktc_uv"], figures["hold_uv"]]
+    total = figures["inband_uv"]
+    flicker_uv = math.sqrt(sum(x * x for x in flicker))
+    white_uv = math.sqrt(sum(x * x for x in white))
+    if abs(math.hypot(flicker_uv, white_uv) - total) > 1e-3 * total:
+        raise BenchError(f"the noise terms {flicker_uv:.3f} and {white_uv:.3f} uV do not add up to {total:.3f} uV")
+    return white_uv * 1e-6, flicker_uv * 1e-6
+
+
+def capacitors(args):
+    """Stage capacitors per side and the virtual-ground wire loads from the netlist."""
+    area, growth = noise.mim_parameters(os.environ.get("PDK_ROOT"), "typ")
+    text = pathlib.Path(args.netlist).read_text(errors="replace")
+    values, _ = noise.read_capacitors(text, area, growth, noise_bench.CAPACITOR_CELLS)
+    names = ("Cd", "Cdamp", "Cint1", "Cin", "Cfb", "CA", "Cc", "Cq", "CB")
+    caps = noise.per_side(values, names)
+    loads = {cell: noise_bench.wire_loads(text, cell) for cell in ("integrator", "biquad")}
+    caps["cp1"] = noise_bench.wire_value(loads, "integrator", "vgp")
+    caps["cp2"] = noise_bench.wire_value(loads, "biquad", "vg2p")
+    caps["cp3"] = noise_bench.wire_value(loads, "biquad", "vg3p")
+    return caps
+
+
+def parameters(caps, gain, tables):
+    lines = [f"cd {caps['Cd']:.6e}", f"cdamp {caps['Cdamp']:.6e}", f"cint1 {caps['Cint1']:.6e}",
+             f"cp1 {caps['cp1']:.6e}", f"cin {caps['Cin']:.6e}", f"cfb {caps['Cfb']:.6e}", f"ca {caps['CA']:.6e}",
+             f"cp2 {caps['cp2']:.6e}", f"cc {caps['Cc']:.6e}", f"cq {caps['Cq']:.6e}", f"cb {caps['CB']:.6e}",
+             f"cp3 {caps['cp3']:.6e}", "vcm 0.8", f"period {PERIOD * 1e9:.6f}",
+             f"phase1 {PHASE * 1e9:g}", f"phase2 {PHASE * 1e9:g}"]
+    lines += [f"gain{index} {value:.6e}" for index, value in gain.items()]
+    for (ota, phase), (steps, errors, tau) in tables.items():
+        if len(steps) != 4:
+            raise BenchError(f"OTA{ota} {phase}: {len(steps)} settling points, the model takes 4")
+        lines += [f"step.{ota}.{phase}.{j} {steps[j]:.6e}" for j in range(4)]
+        lines += [f"error.{ota}.{phase}.{j} {errors[j]:.6e}" for j in range(4)]
+        lines.append(f"tau.{ota}.{phase} {min(tau * 1e9, 1e6):.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def run_model(folder, image, name, source, rows):
+    path = folder / f"{name}.in"
+    path.write_text("".join(f"{row[0]} {row[1]:.6f} {row[2]:.6f} {row[3]:.6e}\n" for row in rows))
+    result = subprocess.run(["vvp", "-n", str(image), "+params=model.params", f"+input={path.name}",
+                             f"+output={name}.out", f"+cycles={len(rows)}", f"+source={source}"],
+                            cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout or "ERROR" in result.stdout:
+        raise BenchError(f"the model run {name} failed; see {name}.log")
+    out = np.loadtxt(folder / f"{name}.out", ndmin=2)
+    if out.shape[0] != len(rows):
+        raise BenchError(f"the model run {name} wrote {out.shape[0]} of {len(rows)} cycles")
+    return out[:, 0]
+
+
+def model_figures(folder, white, flicker, amplitude_db=-6.0):
+    image = folder / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *[str(ROOT / name) for name in MODEL_SOURCES]],
+                   check=True)
+    rng = np.random.default_rng(SEED)
+    cycles = RECORD + WARMUP
+    n = np.arange(cycles)
+    pcm = np.clip(np.floor(2 ** 23 * 10 ** (amplitude_db / 20) * np.sin(2 * np.pi * TONE_BIN * n / RECORD) + 0.5),
+                  -2 ** 23, 2 ** 23 - 1).astype(int)
+    hiss = model.white_sequence(cycles, white, OSR, rng) + model.flicker_sequence(cycles, flicker, FS, BAND, rng)
+    jitter = rng.standard_normal((cycles, 4)) * 1e-9
+    nominal = PHASE * 1e9
+
+    clean = run_model(folder, image, "tone", "pcm", [(pcm[k], nominal, nominal, hiss[k]) for k in range(cycles)])
+    rows = [(pcm[k], nominal + 1e9 * (jitter[k, 1] - jitter[k, 0]), nominal + 1e9 * (jitter[k, 3] - jitter[k, 2]),
+             hiss[k]) for k in range(cycles)]
+    jittered = run_model(folder, image, "jitter", "pcm", rows)
+    sndr, amplitude = model.sndr_db(clean[WARMUP:], FS, BAND, TONE_BIN)
+    sndr_jitter, _ = model.sndr_db(jittered[WARMUP:], FS, BAND, TONE_BIN)
+
+    # Impulse: the difference of one packet from an idle pattern of alternating packets
+    idle = [k % 2 for k in range(IMPULSE)]
+    kicked = list(idle)
+    kicked[64] = 1 - kicked[64]
+    base = run_model(folder, image, "idle", "bit", [(bit, nominal, nominal, 0.0) for bit in idle])
+    response = run_model(folder, image, "impulse", "bit", [(bit, nominal, nominal, 0.0) for bit in kicked])
+    flatness, delay = model.group_delay_flatness((response - base)[64:], FS, BAND)
+    return {"sndr_db": sndr, "jitter_loss_db": sndr - sndr_jitter, "gd_flat_pct": flatness,
+            "gd_us": delay * 1e6, "tone_dbfs": 20 * math.log10(amplitude / FULL_SCALE)}
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="Block runs at the corner, then the channel model.")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = arguments(argv)
+    try:
+        for name in ("dir", "netlist", "header"):
+            if not getattr(args, name):
+                raise BenchError(f"no {name}: give --{name} or run under signoff")
+        if not math.isfinite(args.vdd):
+            raise BenchError("no supply: give --vdd or set SIGNOFF_VDD")
+        folder = pathlib.Path(args.dir)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+
+        caps = capacitors(args)
+        progress("capacitors " + ", ".join(f"{key} {value * 1e12:.3f} pF" for key, value in caps.items()))
+        gain = gains(folder, args)
+        tables = settling(folder, args)
+        white, flicker = noise_terms(folder, args)
+        progress(f"noise in band: white {white * 1e6:.2f} uV, flicker {flicker * 1e6:.2f} uV")
+        (folder / "model.params").write_text(parameters(caps, gain, tables))
+        figures = model_figures(folder, white, flicker)
+        figures.update({f"gain{index}_db": 20 * math.log10(value) for index, value in gain.items()})
+        figures.update({"noise_white_uv": white * 1e6, "noise_flicker_uv": flicker * 1e6})
+    except (BenchError, ValueError, OSError, subprocess.CalledProcessError) as error:
+        print(f"model_bench: FAIL {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
