@@ -63,8 +63,7 @@ tone fall above 20 kHz, where the filter already attenuates them, and the distor
 them there. In a 512-cycle record those bins also hold the filtered quantization noise of the
 modulator, which rises steeply above the band, so the -46 dBc of the fifth harmonic (100 kHz,
 bin 10) is that noise and not distortion of the channel. The row stays open until the model can
-judge it on a longer record. The real-number model, the logic benches and the flow are not built
-yet.
+judge it on a longer record. The real-number model and the flow are not built yet.
 
 ## Drawn core
 
@@ -122,8 +121,8 @@ well. Ramp them with VDD or after it.
 | spice/ | hand-written assemblies: frontend, filter and the channel top alcyra |
 | layout/ | Magic Tcl scripts of the drawn core: dac, dac_array, integrator, ota1 |
 | rtl/ | modulator and its generated coefficient package |
-| benches/ | ngspice benches and the modulator's co-simulation wrapper |
-| scripts/ | NTF synthesis and the benches' post scripts |
+| benches/ | ngspice benches, the modulator's co-simulation wrapper and its logic testbenches |
+| scripts/ | NTF synthesis, the benches' post scripts and the logic bench runner |
 | meas/ | measurement code used by the post scripts |
 | signoff/ | sign-off configuration, locked limits and the list of open items |
 | doc/ | design review, budget, corner crossings, design notes and layout pictures (doc/img) |

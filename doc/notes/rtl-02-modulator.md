@@ -48,6 +48,33 @@ ABIT [bit_d overload_d] [BIT OVERLOAD] modulator_output
 
 The input bridge has equal thresholds because an adc_bridge gives an unknown state between in_low and in_high, and Verilog counts the step from 0 to unknown as a rising edge. With a 0.5 ns clock edge through 1 kΩ, BIT crosses VDD/2 between 0.85 ns and 1.05 ns after CLK does.
 
+## Logic testbench
+
+The sign-off bench `rtl` runs `python3 scripts/rtl_bench.py`, which builds two testbenches with Icarus (`-g2012`) and prints one figure for each. The script exits with an error when a build or a run fails or when its figure line is missing or garbled, and it then prints no figure for that testbench.
+
+| Testbench | Figure | Content |
+|---|---|---|
+| benches/rtl/alcyra_check.sv | failures | the modulator against a reference model, clock for clock, in seven cases |
+| benches/rtl/alcyra_reset.sv | unknown_outputs | output bits that are X or Z in and after reset |
+
+The reference model in alcyra_check.sv computes the loop's difference equations in 64-bit integers, with the same clamp, saturation run and rounding of each shift term as the RTL. It takes the shift terms of every coefficient, the state width, the guard bits and the saturation run from a table that `python3 scripts/ntf_synth.py --terms FILE` writes into the work folder, and never from the package. A package that was edited by hand, or written wrongly, therefore disagrees with the model. Each case starts with three clocks in reset on random pcm, where the outputs are compared too. Every clock on which bit or overload differs from the model (X and Z included) and every missed expectation adds one to failures.
+
+| Case | Clocks | Expectation beyond the match |
+|---|---|---|
+| silence | 16384 | density 0.5 ± 0.01, no overload |
+| pcm = 2^23 - 1 | 16384 | density 0.8 ± 0.002, no overload |
+| pcm = -2^23 | 16384 | density 0.2 ± 0.002, no overload |
+| sine at +6 dBFS and 1.25 kHz, clipped at full scale | 16384 | gain 0.6 ± 0.002 from pcm to the bipolar bitstream, no overload |
+| uniform random pcm over the whole range | 16384 | density within 0.01 of 0.5 + 0.3 times the mean pcm |
+| uniform random pcm within ±4095 | 16384 | the same density, no overload |
+| full-scale square at fs/16, then pcm = 2^22 | 8192 + 16384 | overload pulses under the square, each one clock long, none from 256 clocks into the recovery, density 0.65 ± 0.002 over the last 8192 clocks |
+
+Densities and the gain are measured from clock 1024 of a case. The random cases draw from `$random` with the seed 1729.
+
+The reset testbench asserts rst_n before the first clock edge with pcm unknown, between two edges while the loop runs, and together with a rising edge. It checks both outputs right after each assertion, on every clock in reset with pcm unknown and then random, and on the 64 clocks after each release with random pcm, which is 430 output bits in all.
+
+`signoff sim signoff/alcyra.toml rtl` gives failures = 0 and unknown_outputs = 0 in about 20 s. The planted fault tests/faults/modulator_a3_sign.patch swaps the sign of a3 in the quantizer sum. In `signoff run signoff/alcyra.toml --only faults` the logic_bench row caught it with 51030 failures.
+
 ## Tests
 
 Run `python3 -m pytest tests/test_ntf.py tests/test_modulator.py`. It takes about 30 s and needs iverilog, vvp, yosys and ngspice on the path. The tests cover the following:
@@ -60,3 +87,5 @@ Run `python3 -m pytest tests/test_ntf.py tests/test_modulator.py`. It takes abou
 - DC at both full-scale limits and sines at 0 and +6 dBFS never overload.
 - A full-scale square wave at fs/16 gives single-clock overload pulses, and a -6 dBFS tone afterwards again reaches 100 dB.
 - The smoke deck tests/cases/cosim_smoke.sp runs the tone and idle images in ngspice for 80 µs and checks the density, overload, the CLK to BIT delay and every sampled bit against the model.
+
+Run `python3 -m pytest tests/test_rtl_bench.py` (about 40 s) for the logic testbench. It checks the runner's figure lines, a missing simulator, a garbled terms table and a package coefficient changed by hand.
