@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists test pytest signoff channel clean
+.PHONY: all netlists test pytest signoff channel model clean
 
 all: netlists layout
 
@@ -18,7 +18,11 @@ signoff: all
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
-# Main job: the channel's tone at the typical corner, with its table
+# Main job: the channel's model at the typical corner from the committed parameters, about a minute
+model:
+	python3 scripts/model_bench.py --params model/params_tt.txt --dir build/model/tt
+
+# The channel's tone on transistors at the typical corner, with its table (about 25 minutes)
 # The table is printed even when a row misses, and the exit status stays that of signoff.
 channel: all
 	@echo "signoff sim signoff/alcyra.toml tone --corner tt"; \

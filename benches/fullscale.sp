@@ -15,8 +15,7 @@
 xdut vdd vss clk bit vrefp vrefn vcm vcmi ibias outp outn alcyra
 
 * Start at the settled common mode and average the last 64 of 160 cycles
-.ic v(xdut.v1p)={vcm} v(xdut.v1n)={vcm} v(xdut.xfilter.v2p)={vcm} v(xdut.xfilter.v2n)={vcm}
-+ v(xdut.xfilter.v3p)={vcm} v(xdut.xfilter.v3n)={vcm} v(outp)={vcm} v(outn)={vcm}
+.include $ROOT/benches/rest_start.inc
 .control
 save v(outp) v(outn)
 tran 1n 31.3u

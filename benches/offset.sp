@@ -17,11 +17,7 @@ rbit bit_src bit 1k
 xdut vdd vss clk bit vrefp vrefn vcm vcmi ibias outp outn alcyra
 
 * Start at the settled common mode so the run needs no power-up
-.ic v(xdut.v1p)={vcm} v(xdut.v1n)={vcm} v(xdut.xfilter.v2p)={vcm} v(xdut.xfilter.v2n)={vcm}
-+ v(xdut.xfilter.v3p)={vcm} v(xdut.xfilter.v3n)={vcm} v(outp)={vcm} v(outn)={vcm}
-+ v(xdut.xfrontend.vgp)=0.5 v(xdut.xfrontend.vgn)=0.5 v(xdut.xfilter.vg2p)=0.5 v(xdut.xfilter.vg2n)=0.5
-+ v(xdut.xfilter.vg3p)=0.5 v(xdut.xfilter.vg3n)=0.5
-.include $ROOT/benches/cmfb_start.inc
+.include $ROOT/benches/rest_start.inc
 
 * Mean over the last 24 of 96 cycles
 * Each sample's own offsets start the filter from zero and the output needs about 70 cycles to come

@@ -30,25 +30,25 @@ def settling_error(time, value, edge, phase, final, later=10e-9):
     return float(before), settled, settled - at, settled - late
 
 
-def relative_errors(start, settled, residue, residue_later, holding, later=10e-9):
-    """Step size, relative error and time constant of one phase.
+def phase_error(start, settled, residue, residue_later, holding, later=10e-9):
+    """Step size, shortfall and time constant of one phase.
 
-    The integrating error is relative to the step from the level before the edge. The holding
-    error is relative to the held level, because the load that kicks the output was reset to the
-    common mode. The time constant comes from the two residues 10 ns apart, and is infinite when
-    they do not decay.
+    The integrating step runs from the level before the edge. A holding phase refers to the held
+    level, because the load that kicks the output was reset to the common mode. The shortfall is
+    the residue along the step (positive when the output has not yet arrived), in V. The time
+    constant comes from the two residues 10 ns apart, and is infinite when they do not decay.
     """
     step = settled if holding else settled - start
     if step == 0.0:
         raise ValueError("a phase has no step, so its settling error is undefined")
-    error = residue / step
+    shortfall = residue if step > 0 else -residue
     ratio = residue / residue_later if residue_later != 0.0 else 0.0
     tau = later / math.log(ratio) if ratio > 1.0 else math.inf
-    return abs(step), error, tau
+    return abs(step), shortfall, tau
 
 
 def table(points):
-    """Sort (step, error, tau) points by step and return steps, errors and the median time constant."""
+    """Sort (step, shortfall, tau) points by step; return steps, shortfalls and the median time constant."""
     if len(points) < 2:
         raise ValueError("a settling table needs at least two steps")
     points = sorted(points)

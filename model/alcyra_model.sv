@@ -4,7 +4,7 @@
 
 // Charge at each virtual ground, per side, one phase at a time. Every OTA has the outputs
 // VCM +- A*(VGN - VGP)/2 with an ideal common mode, and ends each phase short of its final value by
-// the settling error that the block runs gave for that step.
+// the shortfall that the block runs gave for that step.
 module alcyra_model;
 
   localparam real VCMI = 0.5;
@@ -17,8 +17,8 @@ module alcyra_model;
   real gain1, gain2, gain3;
   real period = 195.3125, phase1 = 90.0, phase2 = 90.0;
 
-  // Settling tables: error left at the nominal phase end against step size, and the time constant
-  // of the last part of the settling, for each OTA and phase (int, hold)
+  // Settling tables: shortfall in V at the nominal phase end against step size, and the time
+  // constant of the last part of the settling, for each OTA and phase (int, hold)
   real step [3][2][4];
   real error [3][2][4];
   real tau [3][2];
@@ -64,18 +64,20 @@ module alcyra_model;
     sol_v = free ? gain * (sol_vgn - sol_vgp) : v_out;
   endtask
 
-  // Settling error of OTA n in phase p (0 integrating, 1 holding) for a step, at phase length t
-  // against the nominal length
-  function automatic real residue(input int n, input int p, input real size, input real t, input real nominal);
+  // Shortfall in V of OTA n in phase p (0 integrating, 1 holding) for a step, at phase length t
+  // against the nominal one: the table from the block runs, zero at zero step, proportional
+  // beyond the largest step
+  function automatic real shortfall(input int n, input int p, input real size, input real t, input real nominal);
     real e, x;
     x = (size < 0.0) ? -size : size;
-    e = error[n][p][3];
-    if (x <= step[n][p][0]) e = error[n][p][0];
+    if (x <= step[n][p][0]) e = error[n][p][0] * x / step[n][p][0];
+    else e = error[n][p][3] * x / step[n][p][3];
     for (int j = 0; j < 3; j++)
       if (x > step[n][p][j] && x <= step[n][p][j + 1])
         e = error[n][p][j] + (error[n][p][j + 1] - error[n][p][j]) * (x - step[n][p][j])
             / (step[n][p][j + 1] - step[n][p][j]);
-    return e * $exp(-(t - nominal) / tau[n][p]);
+    e = e * $exp(-(t - nominal) / tau[n][p]);
+    return (size < 0.0) ? -e : e;
   endfunction
 
   // Island charge of one side
@@ -107,7 +109,7 @@ module alcyra_model;
     // p1: OTA1 holds, sampled by Cdamp (opposite output) and Cin
     islands(q1p, q1n, cint1, cp1, gain1, 0.0, 0.0, 0.0, 0.0, 0.0, 1'b1, 0.0);
     v1 = sol_v;
-    v1_sample = v1 * (1.0 - residue(0, 1, v1, t1, phase1));
+    v1_sample = v1 - shortfall(0, 1, v1, t1, phase1);
     dac_ap = cd * (packet / 2.0 + vcm - VCMI);
     dac_an = cd * (-packet / 2.0 + vcm - VCMI);
     damp_bp = cdamp * (VCMI - (vcm - v1_sample / 2.0));
@@ -119,7 +121,7 @@ module alcyra_model;
     // p1: OTA2 holds, sampled by Cc (opposite output)
     islands(q2p, q2n, ca, cp2, gain2, 0.0, 0.0, 0.0, 0.0, 0.0, 1'b1, 0.0);
     v2 = sol_v;
-    v2_sample = v2 * (1.0 - residue(1, 1, v2, t1, phase1));
+    v2_sample = v2 - shortfall(1, 1, v2, t1, phase1);
 
     // p1: OTA3 integrates Cc from OTA2 and Cq from its shorted bottom plates
     cc_top = cc * (VCMI - vcm);
@@ -127,8 +129,8 @@ module alcyra_model;
     islands(q3p + cc_top + cq_topp, q3n + cc_top + cq_topn, cb, cp3, gain3,
             cc, vcm - v2_sample / 2.0, vcm + v2_sample / 2.0, cq, cq_bottom, 1'b1, 0.0);
     v_final = sol_v;
-    e = residue(2, 0, v_final - v_start, t1, phase1);
-    v3 = v_start + (v_final - v_start) * (1.0 - e);
+    e = shortfall(2, 0, v_final - v_start, t1, phase1);
+    v3 = v_final - e;
     islands(q3p + cc_top + cq_topp, q3n + cc_top + cq_topn, cb, cp3, gain3,
             cc, vcm - v2_sample / 2.0, vcm + v2_sample / 2.0, cq, cq_bottom, 1'b0, v3);
     q3p = island(cb, cp3, sol_vgp, vcm + v3 / 2.0);
@@ -136,13 +138,14 @@ module alcyra_model;
 
     // Pins follow OTA3 through p1 and hold its last value; an exponential approach that leaves
     // e of the step has the mean v_final - step*(1 - e)/ln(1/e) over the phase
+    e = (v_final != v_start) ? e / (v_final - v_start) : 0.0;
     fraction = (e > 1e-12 && e < 1.0) ? (1.0 - e) / $ln(1.0 / e) : 0.0;
     pin_mean = (t1 * (v_final - (v_final - v_start) * fraction) + (period - t1) * v3) / period;
 
     // p2: OTA3 holds, sampled by Cq (opposite output) and Cfb
     islands(q3p, q3n, cb, cp3, gain3, 0.0, 0.0, 0.0, 0.0, 0.0, 1'b1, 0.0);
     v3 = sol_v;
-    v3_sample = v3 * (1.0 - residue(2, 1, v3, t2, phase2));
+    v3_sample = v3 - shortfall(2, 1, v3, t2, phase2);
     cq_topp = cq * (VCMI - (vcm - v3_sample / 2.0));
     cq_topn = cq * (VCMI - (vcm + v3_sample / 2.0));
     cq_bottom = -(cq_topp + cq_topn);
@@ -152,7 +155,7 @@ module alcyra_model;
     islands(q1p - dac_ap + damp_bp, q1n - dac_an + damp_bn, cint1, cp1, gain1,
             cdamp, vcm, vcm, cd, dac_ap + dac_an, 1'b1, 0.0);
     v_final = sol_v;
-    v1 = v_start + (v_final - v_start) * (1.0 - residue(0, 0, v_final - v_start, t2, phase2));
+    v1 = v_final - shortfall(0, 0, v_final - v_start, t2, phase2);
     islands(q1p - dac_ap + damp_bp, q1n - dac_an + damp_bn, cint1, cp1, gain1,
             cdamp, vcm, vcm, cd, dac_ap + dac_an, 1'b0, v1);
     q1p = island(cint1, cp1, sol_vgp, vcm + v1 / 2.0);
@@ -163,7 +166,7 @@ module alcyra_model;
     islands(q2p + in_topp + cfb * (VCMI - vcm), q2n + in_topn + cfb * (VCMI - vcm), ca, cp2, gain2,
             cfb, vcm + v3_sample / 2.0, vcm - v3_sample / 2.0, cin, in_bottom, 1'b1, 0.0);
     v_final = sol_v;
-    v2 = v_start + (v_final - v_start) * (1.0 - residue(1, 0, v_final - v_start, t2, phase2));
+    v2 = v_final - shortfall(1, 0, v_final - v_start, t2, phase2);
     islands(q2p + in_topp + cfb * (VCMI - vcm), q2n + in_topn + cfb * (VCMI - vcm), ca, cp2, gain2,
             cfb, vcm + v3_sample / 2.0, vcm - v3_sample / 2.0, cin, in_bottom, 1'b0, v2);
     q2p = island(ca, cp2, sol_vgp, vcm + v2 / 2.0);

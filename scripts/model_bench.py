@@ -35,7 +35,7 @@ OSR = 128
 FULL_SCALE = 0.8
 # The real phase ends 97 ns after its clock edge (settle benches)
 PHASE = 97e-9
-STRETCH = 0.5e-6
+STRETCH = 0.3e-6
 STEP_CYCLE = 20
 # Stretched cycles: the first after the step, two on the way and one settled, for four step sizes
 STRETCHED = (21, 30, 41, 45)
@@ -102,24 +102,28 @@ def gains(folder, args):
     return found
 
 
-def stimulus():
+def density_bit(cycle):
+    """Bit of the settle benches' pattern: density -0.6 before STEP_CYCLE and +0.6 from it."""
+    return int(cycle % 5 == 0) if cycle < STEP_CYCLE else int(cycle % 5 != 0)
+
+
+def stimulus(bit_of=density_bit, stretched=STRETCHED, stretch=STRETCH):
     """Clock and bit levels (0 to 1) as PWL points, the edges of each stretched triplet, and the end.
 
-    The bit density is -0.6 before STEP_CYCLE and +0.6 after it, as in the settle benches. A
-    stretched cycle holds p1, p2 and the next p1 for STRETCH each and keeps its bit throughout.
+    A stretched cycle holds p1, p2 and the next p1 for the stretch each and keeps its bit
+    throughout. Bits change 1 ns after the rising clock edge.
     """
-    clock, bits, edges = [(0.0, 0.0)], [(0.0, 1.0)], {}
+    clock, bits, edges = [(0.0, 0.0)], [(0.0, float(bit_of(0)))], {}
     rise = 2e-9
     cycle = 0
-    while cycle <= STRETCHED[-1] + 3:
-        bit = (cycle % 5 == 0) if cycle < STEP_CYCLE else (cycle % 5 != 0)
-        bits += [(rise + 1e-9, bits[-1][1]), (rise + 1.5e-9, float(bit))]
-        if cycle in STRETCHED:
-            fall = rise + STRETCH
-            again = fall + STRETCH
+    while cycle <= max(stretched) + 3:
+        bits += [(rise + 1e-9, bits[-1][1]), (rise + 1.5e-9, float(bit_of(cycle)))]
+        if cycle in stretched:
+            fall = rise + stretch
+            again = fall + stretch
             edges[cycle] = (rise, fall, again)
-            changes = [(rise, 1.0), (fall, 0.0), (again, 1.0), (again + STRETCH, 0.0)]
-            next_rise = again + STRETCH + PERIOD / 2
+            changes = [(rise, 1.0), (fall, 0.0), (again, 1.0), (again + stretch, 0.0)]
+            next_rise = again + stretch + PERIOD / 2
             cycle += 2
         else:
             changes = [(rise, 1.0), (rise + PERIOD / 2, 0.0)]
@@ -135,27 +139,23 @@ def pwl(points):
     return " ".join(f"{time:.12g} {level:g}" for time, level in points)
 
 
-def settle_deck(args, clock, bits, stop):
-    lines = ["Model bench, settling of every stage", *header_lines(args), ".options reltol=1e-4 klu",
+def settle_deck(args, clock, bits, stop, options, start, probes=""):
+    """Channel deck with a clock and bit PWL; it writes the three stage outputs to settle.txt."""
+    lines = ["Model bench, channel with stretched phases", *header_lines(args), options,
              ".param period=195.3125n", inline(ROOT / "spice" / "alcyra.spice"), inline(ROOT / "benches" / "sources.inc"),
              "bclk clk_src 0 v=v(clk_level)*{vdd}", f"vclkl clk_level 0 pwl({pwl(clock)})", "rclk clk_src clk 1k",
              "bbit bit_src 0 v=v(bit_level)*{vdd}", f"vbitl bit_level 0 pwl({pwl(bits)})", "rbit bit_src bit 1k",
              "xdut vdd vss clk bit vrefp vrefn vcm vcmi ibias outp outn alcyra",
-             inline(ROOT / "benches" / "settle_start.inc"),
+             inline(ROOT / "benches" / start),
              ".control", "save v(xdut.v1p) v(xdut.v1n) v(xdut.xfilter.v2p) v(xdut.xfilter.v2n) "
-             "v(xdut.xfilter.v3p) v(xdut.xfilter.v3n)", f"tran 1n {stop:.9g}",
+             f"v(xdut.xfilter.v3p) v(xdut.xfilter.v3n) v(outp) v(outn)", f"tran 1n {stop:.9g}",
              "wrdata settle.txt v(xdut.v1p)-v(xdut.v1n) v(xdut.xfilter.v2p)-v(xdut.xfilter.v2n) "
-             "v(xdut.xfilter.v3p)-v(xdut.xfilter.v3n)", ".endc", ".end"]
+             "v(xdut.xfilter.v3p)-v(xdut.xfilter.v3n) v(outp)-v(outn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def settling(folder, args):
-    """Settling tables of each OTA in both phases from one channel run with stretched phases."""
-    clock, bits, edges, stop = stimulus()
-    run_ngspice(folder, "settle", settle_deck(args, clock, bits, stop + 100e-9))
-    data = np.loadtxt(folder / "settle.txt")
-    time = data[:, 0]
-    waves = {1: data[:, 1], 2: data[:, 3], 3: data[:, 5]}
+def settling_tables(time, waves, edges, stretch):
+    """Settling tables of each OTA in both phases from the stretched triplets of one run."""
     points = {(ota, phase): [] for ota in (1, 2, 3) for phase in ("int", "hold")}
     for cycle, (p1, p2, p1_again) in edges.items():
         # OTA1 and OTA2 integrate in p2 and hold in p1, OTA3 the other way round
@@ -163,13 +163,22 @@ def settling(folder, args):
                   3: {"int": p1_again, "hold": p2}}
         for ota, wave in waves.items():
             for phase, edge in phases[ota].items():
-                final = (edge + STRETCH - 100e-9, edge + STRETCH - 5e-9)
+                final = (edge + stretch - 80e-9, edge + stretch - 5e-9)
                 start, settled, residue, later = model.settling_error(time, wave, edge, PHASE, final)
-                point = model.relative_errors(start, settled, residue, later, phase == "hold")
+                point = model.phase_error(start, settled, residue, later, phase == "hold")
                 points[(ota, phase)].append(point)
                 progress(f"cycle {cycle}, OTA{ota} {phase}: step {point[0] * 1e3:.1f} mV, "
-                         f"error {point[1]:.3g}, tau {point[2] * 1e9:.3g} ns")
+                         f"short by {point[1] * 1e6:.1f} uV, tau {point[2] * 1e9:.3g} ns")
     return {key: model.table(value) for key, value in points.items()}
+
+
+def settling(folder, args):
+    """Settling tables from one channel run with stretched phases, at the settle benches' tolerance."""
+    clock, bits, edges, stop = stimulus()
+    run_ngspice(folder, "settle", settle_deck(args, clock, bits, stop + 100e-9, ".options reltol=1e-4 klu",
+                                              "settle_start.inc"))
+    data = np.loadtxt(folder / "settle.txt")
+    return settling_tables(data[:, 0], {1: data[:, 1], 2: data[:, 3], 3: data[:, 5]}, edges, STRETCH)
 
 
 def noise_terms(folder, args):
@@ -277,19 +286,52 @@ def arguments(argv):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--params", help="run the model alone from a model_params.txt that the bench wrote")
     return parser.parse_args(argv)
+
+
+def read_params(path):
+    """Model parameters and noise terms of a model_params.txt that the bench wrote."""
+    model_lines, terms = [], {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != 2:
+            raise BenchError(f"{path}, line {number}: not 'name value'")
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise BenchError(f"{path}, line {number}: {words[1]!r} is not a number") from None
+        if words[0] in ("noise_white_uv", "noise_flicker_uv"):
+            terms[words[0]] = value
+        else:
+            model_lines.append(line)
+    if set(terms) != {"noise_white_uv", "noise_flicker_uv"}:
+        raise BenchError(f"{path} lacks the noise terms noise_white_uv and noise_flicker_uv")
+    return "\n".join(model_lines) + "\n", terms["noise_white_uv"] * 1e-6, terms["noise_flicker_uv"] * 1e-6
 
 
 def main(argv=None):
     args = arguments(argv)
     try:
-        for name in ("dir", "netlist", "header"):
+        if not args.dir:
+            raise BenchError("no dir: give --dir or run under signoff")
+        folder = pathlib.Path(args.dir)
+        folder.mkdir(parents=True, exist_ok=True)
+        if args.params:
+            text, white, flicker = read_params(args.params)
+            (folder / "model.params").write_text(text)
+            progress(f"parameters from {args.params}")
+            figures = model_figures(folder, white, flicker)
+            figures.update({"noise_white_uv": white * 1e6, "noise_flicker_uv": flicker * 1e6})
+            print_figures(figures)
+            return 0
+        for name in ("netlist", "header"):
             if not getattr(args, name):
                 raise BenchError(f"no {name}: give --{name} or run under signoff")
         if not math.isfinite(args.vdd):
             raise BenchError("no supply: give --vdd or set SIGNOFF_VDD")
-        folder = pathlib.Path(args.dir)
-        folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
 
         caps = capacitors(args)
@@ -299,6 +341,12 @@ def main(argv=None):
         white, flicker = noise_terms(folder, args)
         progress(f"noise in band: white {white * 1e6:.2f} uV, flicker {flicker * 1e6:.2f} uV")
         (folder / "model.params").write_text(parameters(caps, gain, tables))
+        # Keep the parameters with the noise terms for a later run of the model alone (--params)
+        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+        (folder / "model_params.txt").write_text(
+            f"# Generated by scripts/model_bench.py at corner {corner}: model parameters and noise terms\n"
+            + parameters(caps, gain, tables)
+            + f"noise_white_uv {white * 1e6:.6g}\nnoise_flicker_uv {flicker * 1e6:.6g}\n")
         figures = model_figures(folder, white, flicker)
         figures.update({f"gain{index}_db": 20 * math.log10(value) for index, value in gain.items()})
         figures.update({"noise_white_uv": white * 1e6, "noise_flicker_uv": flicker * 1e6})

@@ -671,7 +671,7 @@ def arguments(argv):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    parser.add_argument("--cycles", type=int, default=100)
+    parser.add_argument("--cycles", type=int, default=60)
     parser.add_argument("--points", type=int, default=20, help="points per decade")
     parser.add_argument("--start", type=float, default=1.0)
     parser.add_argument("--stop", type=float, default=10e9)

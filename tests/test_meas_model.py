@@ -27,20 +27,24 @@ def test_settling_error_of_an_exponential():
     assert later == pytest.approx(0.5 * math.exp(-107 / 15), rel=1e-3)
 
 
-def test_relative_errors_integrating_and_holding():
-    step, error, tau = model.relative_errors(-0.2, 0.3, 0.5 * math.exp(-97 / 15), 0.5 * math.exp(-107 / 15), False)
+def test_phase_error_integrating_and_holding():
+    residue = 0.5 * math.exp(-97 / 15)
+    step, shortfall, tau = model.phase_error(-0.2, 0.3, residue, 0.5 * math.exp(-107 / 15), False)
     assert step == pytest.approx(0.5)
-    assert error == pytest.approx(math.exp(-97 / 15))
+    assert shortfall == pytest.approx(residue)
     assert tau == pytest.approx(15e-9, rel=1e-6)
 
-    # A falling step keeps a positive relative error, and a holding phase refers to the held level
-    step, error, _ = model.relative_errors(0.3, -0.2, -0.5e-3, -0.2e-3, False)
-    assert (step, error) == pytest.approx((0.5, 1e-3))
-    step, error, _ = model.relative_errors(0.0, -0.4, -0.4e-3, -0.1e-3, True)
-    assert (step, error) == pytest.approx((0.4, 1e-3))
+    # A falling step that has not arrived is still short by a positive amount; so is a held level
+    # that the load pulled towards the common mode
+    step, shortfall, _ = model.phase_error(0.3, -0.2, -0.5e-3, -0.2e-3, False)
+    assert (step, shortfall) == pytest.approx((0.5, 0.5e-3))
+    step, shortfall, _ = model.phase_error(0.0, -0.4, -0.4e-3, -0.1e-3, True)
+    assert (step, shortfall) == pytest.approx((0.4, 0.4e-3))
+    step, shortfall, _ = model.phase_error(0.0, 0.4, -0.1e-3, -0.05e-3, True)
+    assert (step, shortfall) == pytest.approx((0.4, -0.1e-3))
 
     # Residues that grow give no time constant
-    assert math.isinf(model.relative_errors(0.0, 0.1, 1e-5, 2e-5, False)[2])
+    assert math.isinf(model.phase_error(0.0, 0.1, 1e-5, 2e-5, False)[2])
 
 
 def test_table_sorts_and_takes_the_median():
@@ -61,7 +65,7 @@ def test_settling_error_rejects_a_bad_waveform():
     with pytest.raises(ValueError, match="increasing"):
         model.settling_error(time[::-1], value, 1e-6, 97e-9, (2.8e-6, 2.9e-6))
     with pytest.raises(ValueError, match="no step"):
-        model.relative_errors(0.1, 0.1, 0.0, 0.0, False)
+        model.phase_error(0.1, 0.1, 0.0, 0.0, False)
 
 
 def inband_rms(sequence):
