@@ -62,8 +62,10 @@ bench.
 
 ## Results
 
-These figures come from `signoff sim signoff/alcyra.toml flow` on branch modulator-flow, which
-took 5 min 10 s of wall time (305 s of it in the flow) on a shared machine.
+These figures come from `signoff sim signoff/alcyra.toml flow` at commit 3d77b98 on branch
+modulator-flow. It took 5 min 36 s of wall time (331 s of it in the flow) on a shared machine, and
+two earlier runs of the same configuration took 5 min 10 s (signoff) and 4 min 39 s (the script
+alone).
 
 | Row | Figure | Limit | Value | Corner |
 |---|---|---|---|---|
