@@ -35,8 +35,9 @@ built yet stands in ``signoff/pending`` until it is.
      - Cdamp and Cin raised to 4 pF, Cm set by noise. The noise bench
        integrates each OTA's closed-loop .noise over its whole bandwidth,
        folds it by the OSR with the in-band gain to the output, and adds
-       kT/C from the capacitor values read from the netlist.
-     - noise; model (not built)
+       kT/C from the capacitor values read from the netlist. The model
+       adds the same estimate as seeded white and 1/f sequences.
+     - noise; model (model.sndr_db)
    * - R3
      - Each OTA moves 1.4 to 2.9 pC per side in both phases, including the
        recharge of the next stage's sampling capacitors while holding. A
@@ -124,10 +125,12 @@ built yet stands in ``signoff/pending`` until it is.
        without noise) and the model (noise without distortion) can each
        pass while their sum misses 80 dB.
      - serious
-     - The model must take level-dependent gain and settling error from
-       block runs at each corner and add the tone bench's distortion power
-       before it judges model.sndr_db. The model is not built yet.
-     - model (not built, listed as pending)
+     - The model takes its OTA gains and a table of settling shortfall
+       against step size in both phases from block runs at each corner, so
+       the transistors' level-dependent settling enters model.sndr_db
+       together with the noise estimate (doc/notes/model-01). The match bench
+       compares the model with the transistors cycle by cycle.
+     - model (sndr), match (model_match)
    * - C3
      - PCM full scale mapped to a bit density of 1 while the modulator
        clips at 0.6, so the channel clipped at 0.96 Vpp against the 1.6 Vpp

@@ -77,7 +77,7 @@ def main(argv=None):
         for name in ("dir", "netlist", "header"):
             if not getattr(args, name):
                 raise model_bench.BenchError(f"no {name}: give --{name} or run under signoff")
-        folder = pathlib.Path(args.dir)
+        folder = pathlib.Path(args.dir).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(model_bench.SPICEINIT)
         bits = read_bits(args.bits)

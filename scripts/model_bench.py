@@ -192,10 +192,11 @@ def noise_terms(folder, args):
     (folder / "noise.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError("the noise estimate failed; see noise.log")
-    figures = noise.read_figures(result.stdout, [])
-    flicker = [figures[f"{ota}_inband_uv"] for ota in ("ota1", "ota2", "ota3")]
-    white = [figures[f"{ota}_folded_uv"] for ota in ("ota1", "ota2", "ota3")]
-    white += [figures["ota3_hold_uv"], figures["ktc_uv"], figures["hold_uv"]]
+    flicker_names = [f"{ota}_inband_uv" for ota in ("ota1", "ota2", "ota3")]
+    white_names = [f"{ota}_folded_uv" for ota in ("ota1", "ota2", "ota3")] + ["ota3_hold_uv", "ktc_uv", "hold_uv"]
+    figures = noise.read_figures(result.stdout, [*flicker_names, *white_names, "inband_uv"])
+    flicker = [figures[name] for name in flicker_names]
+    white = [figures[name] for name in white_names]
     total = figures["inband_uv"]
     flicker_uv = math.sqrt(sum(x * x for x in flicker))
     white_uv = math.sqrt(sum(x * x for x in white))
@@ -317,7 +318,7 @@ def main(argv=None):
     try:
         if not args.dir:
             raise BenchError("no dir: give --dir or run under signoff")
-        folder = pathlib.Path(args.dir)
+        folder = pathlib.Path(args.dir).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         if args.params:
             text, white, flicker = read_params(args.params)
@@ -350,7 +351,7 @@ def main(argv=None):
         figures = model_figures(folder, white, flicker)
         figures.update({f"gain{index}_db": 20 * math.log10(value) for index, value in gain.items()})
         figures.update({"noise_white_uv": white * 1e6, "noise_flicker_uv": flicker * 1e6})
-    except (BenchError, ValueError, OSError, subprocess.CalledProcessError) as error:
+    except (BenchError, ValueError, KeyError, OSError, subprocess.CalledProcessError) as error:
         print(f"model_bench: FAIL {error}", file=sys.stderr)
         return 1
     print_figures(figures)
