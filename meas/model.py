@@ -30,6 +30,19 @@ def settling_error(time, value, edge, phase, final, later=10e-9):
     return float(before), settled, settled - at, settled - late
 
 
+def phase_mean(time, value, edge, phase, points=4001):
+    """Mean of the waveform over the real phase from the clock edge."""
+    grid = np.linspace(edge, edge + phase, points)
+    return float(np.mean(np.interp(grid, np.asarray(time, dtype=float), np.asarray(value, dtype=float))))
+
+
+def mean_deficit(start, settled, mean):
+    """What the mean over the phase lacks of the settled level, along the step, in V."""
+    if settled == start:
+        raise ValueError("a phase has no step, so its deficit is undefined")
+    return settled - mean if settled > start else mean - settled
+
+
 def phase_error(start, settled, residue, residue_later, holding, later=10e-9):
     """Step size, shortfall and time constant of one phase.
 

@@ -23,6 +23,9 @@ module alcyra_model;
   real error [3][2][4];
   real tau [3][2];
 
+  // What OTA3's mean over p1 lacks of its settled level, in V, at the steps of its integrating table
+  real lag [4];
+
   // Island charges on Cint1, CA and CB with their virtual grounds, both sides
   real q1p, q1n, q2p, q2n, q3p, q3n;
   real v1, v2, v3;
@@ -80,6 +83,18 @@ module alcyra_model;
     return (size < 0.0) ? -e : e;
   endfunction
 
+  // Deficit of OTA3's mean over p1 for a step, from its table, zero at zero step
+  function automatic real deficit(input real size);
+    real d, x;
+    x = (size < 0.0) ? -size : size;
+    if (x <= step[2][0][0]) d = lag[0] * x / step[2][0][0];
+    else d = lag[3] * x / step[2][0][3];
+    for (int j = 0; j < 3; j++)
+      if (x > step[2][0][j] && x <= step[2][0][j + 1])
+        d = lag[j] + (lag[j + 1] - lag[j]) * (x - step[2][0][j]) / (step[2][0][j + 1] - step[2][0][j]);
+    return (size < 0.0) ? -d : d;
+  endfunction
+
   // Island charge of one side
   function automatic real island(input real c_int, input real c_par, input real vg, input real vo);
     return c_int * (vg - vo) + c_par * vg;
@@ -104,7 +119,7 @@ module alcyra_model;
   // One clock cycle, p1 then p2. packet is VA_P - VA_N of the DAC plates (+-1.2 V for a bit), t1
   // and t2 the lengths of p1 and p2 in ns. Returns the per-cycle mean of the differential pins.
   task automatic cycle(input real packet, input real t1, input real t2, output real pin_mean);
-    real v_start, v_final, e, fraction, cc_top;
+    real v_start, v_final, e, cc_top;
 
     // p1: OTA1 holds, sampled by Cdamp (opposite output) and Cin
     islands(q1p, q1n, cint1, cp1, gain1, 0.0, 0.0, 0.0, 0.0, 0.0, 1'b1, 0.0);
@@ -129,18 +144,15 @@ module alcyra_model;
     islands(q3p + cc_top + cq_topp, q3n + cc_top + cq_topn, cb, cp3, gain3,
             cc, vcm - v2_sample / 2.0, vcm + v2_sample / 2.0, cq, cq_bottom, 1'b1, 0.0);
     v_final = sol_v;
-    e = shortfall(2, 0, v_final - v_start, t1, phase1);
-    v3 = v_final - e;
+    v3 = v_final - shortfall(2, 0, v_final - v_start, t1, phase1);
     islands(q3p + cc_top + cq_topp, q3n + cc_top + cq_topn, cb, cp3, gain3,
             cc, vcm - v2_sample / 2.0, vcm + v2_sample / 2.0, cq, cq_bottom, 1'b0, v3);
     q3p = island(cb, cp3, sol_vgp, vcm + v3 / 2.0);
     q3n = island(cb, cp3, sol_vgn, vcm - v3 / 2.0);
 
-    // Pins follow OTA3 through p1 and hold its last value; an exponential approach that leaves
-    // e of the step has the mean v_final - step*(1 - e)/ln(1/e) over the phase
-    e = (v_final != v_start) ? e / (v_final - v_start) : 0.0;
-    fraction = (e > 1e-12 && e < 1.0) ? (1.0 - e) / $ln(1.0 / e) : 0.0;
-    pin_mean = (t1 * (v_final - (v_final - v_start) * fraction) + (period - t1) * v3) / period;
+    // Pins follow OTA3 through p1 and hold its last value; the mean over p1 lacks the block runs'
+    // deficit, which a longer phase spreads thinner
+    pin_mean = (t1 * (v_final - deficit(v_final - v_start) * phase1 / t1) + (period - t1) * v3) / period;
 
     // p2: OTA3 holds, sampled by Cq (opposite output) and Cfb
     islands(q3p, q3n, cb, cp3, gain3, 0.0, 0.0, 0.0, 0.0, 0.0, 1'b1, 0.0);

@@ -57,6 +57,7 @@ module model_tb;
     else if ($sscanf(key, "step.%d.hold.%d", n, j) == 2) model.step[n - 1][1][j] = x;
     else if ($sscanf(key, "error.%d.int.%d", n, j) == 2) model.error[n - 1][0][j] = x;
     else if ($sscanf(key, "error.%d.hold.%d", n, j) == 2) model.error[n - 1][1][j] = x;
+    else if ($sscanf(key, "lag.%d", j) == 1) model.lag[j] = x;
     else if ($sscanf(key, "tau.%d.%s", n, phase) == 2 && phase == "int") model.tau[n - 1][0] = x;
     else if ($sscanf(key, "tau.%d.%s", n, phase) == 2 && phase == "hold") model.tau[n - 1][1] = x;
     else $fatal(1, "model_tb: unknown parameter %s", key);

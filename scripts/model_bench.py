@@ -155,8 +155,10 @@ def settle_deck(args, clock, bits, stop, options, start, probes=""):
 
 
 def settling_tables(time, waves, edges, stretch):
-    """Settling tables of each OTA in both phases from the stretched triplets of one run."""
+    """Settling tables of each OTA in both phases from the stretched triplets of one run, and what
+    OTA3's mean over its integrating phase lacks of the settled level (the pins follow it)."""
     points = {(ota, phase): [] for ota in (1, 2, 3) for phase in ("int", "hold")}
+    lags = []
     for cycle, (p1, p2, p1_again) in edges.items():
         # OTA1 and OTA2 integrate in p2 and hold in p1, OTA3 the other way round
         phases = {1: {"int": p2, "hold": p1_again}, 2: {"int": p2, "hold": p1_again},
@@ -169,7 +171,12 @@ def settling_tables(time, waves, edges, stretch):
                 points[(ota, phase)].append(point)
                 progress(f"cycle {cycle}, OTA{ota} {phase}: step {point[0] * 1e3:.1f} mV, "
                          f"short by {point[1] * 1e6:.1f} uV, tau {point[2] * 1e9:.3g} ns")
-    return {key: model.table(value) for key, value in points.items()}
+                if (ota, phase) == (3, "int"):
+                    mean = model.phase_mean(time, wave, edge, PHASE)
+                    lags.append((point[0], model.mean_deficit(start, settled, mean)))
+    tables = {key: model.table(value) for key, value in points.items()}
+    tables["lag"] = [fraction for _, fraction in sorted(lags)]
+    return tables
 
 
 def settling(folder, args):
@@ -226,7 +233,8 @@ def parameters(caps, gain, tables):
              f"cp3 {caps['cp3']:.6e}", "vcm 0.8", f"period {PERIOD * 1e9:.6f}",
              f"phase1 {PHASE * 1e9:g}", f"phase2 {PHASE * 1e9:g}"]
     lines += [f"gain{index} {value:.6e}" for index, value in gain.items()]
-    for (ota, phase), (steps, errors, tau) in tables.items():
+    lines += [f"lag.{j} {deficit:.6e}" for j, deficit in enumerate(tables["lag"])]
+    for (ota, phase), (steps, errors, tau) in ((key, value) for key, value in tables.items() if key != "lag"):
         if len(steps) != 4:
             raise BenchError(f"OTA{ota} {phase}: {len(steps)} settling points, the model takes 4")
         lines += [f"step.{ota}.{phase}.{j} {steps[j]:.6e}" for j in range(4)]

@@ -628,14 +628,18 @@ def measure_stage(run, stage, phase, folder, netlist, header, caps, layers, area
              + (", ".join("/".join(group) for _, group, _ in plan) or "none"))
     common = (stage, netlist, header, caps, layers, area, growth, wires, ron, state, plan)
 
-    # Settle the stage with the clocks running
-    for label in ("last", "previous"):
-        (folder / f"{run}_{label}.txt").unlink(missing_ok=True)
-    progress(f"{run}: settling transient of {args.cycles} cycles")
-    run_ngspice(folder, f"{run}_settle", deck(run, *common, cycles=args.cycles))
-    last = read_file(folder / f"{run}_last.txt", names)
-    previous = read_file(folder / f"{run}_previous.txt", names)
-    drift = max(abs(last[name] - previous[name]) for name in checked)
+    # Settle the stage with the clocks running; a stage that still drifts gets one longer run
+    for cycles in (args.cycles, args.longer_cycles):
+        for label in ("last", "previous"):
+            (folder / f"{run}_{label}.txt").unlink(missing_ok=True)
+        progress(f"{run}: settling transient of {cycles} cycles")
+        run_ngspice(folder, f"{run}_settle", deck(run, *common, cycles=cycles))
+        last = read_file(folder / f"{run}_last.txt", names)
+        previous = read_file(folder / f"{run}_previous.txt", names)
+        drift = max(abs(last[name] - previous[name]) for name in checked)
+        if drift <= args.drift_mv * 1e-3:
+            break
+        progress(f"{run}: the last of {cycles} cycles moves {drift * 1e3:.3f} mV")
     if drift > args.drift_mv * 1e-3:
         raise BenchError(f"{run}: the transient has not settled, its last cycle moves {drift * 1e3:.3f} mV")
     check_rails(last, args.vdd, args.rail_mv * 1e-3, f"{run} settled")
@@ -672,6 +676,7 @@ def arguments(argv):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--cycles", type=int, default=60)
+    parser.add_argument("--longer-cycles", type=int, default=200, help="second run where the first still drifts")
     parser.add_argument("--points", type=int, default=20, help="points per decade")
     parser.add_argument("--start", type=float, default=1.0)
     parser.add_argument("--stop", type=float, default=10e9)

@@ -47,6 +47,18 @@ def test_phase_error_integrating_and_holding():
     assert math.isinf(model.phase_error(0.0, 0.1, 1e-5, 2e-5, False)[2])
 
 
+def test_mean_over_the_phase_and_its_deficit():
+    time, value = exponential(-0.2, 0.3, 15e-9)
+    mean = model.phase_mean(time, value, 1e-6, 97e-9)
+    # The mean of an exponential approach lacks step * tau / T * (1 - exp(-T / tau))
+    lack = 0.5 * 15 / 97 * (1 - math.exp(-97 / 15))
+    assert model.mean_deficit(-0.2, 0.3, mean) == pytest.approx(lack, rel=1e-3)
+    # A falling step lacks the same amount along its own direction
+    assert model.mean_deficit(0.3, -0.2, 0.1 - mean) == pytest.approx(lack, rel=1e-3)
+    with pytest.raises(ValueError, match="no step"):
+        model.mean_deficit(0.1, 0.1, 0.1)
+
+
 def test_table_sorts_and_takes_the_median():
     steps, errors, tau = model.table([(0.3, 3e-3, 12e-9), (0.1, 1e-3, 10e-9), (0.2, 2e-3, math.inf)])
     assert steps == [0.1, 0.2, 0.3]

@@ -61,10 +61,12 @@ def test_parameters_need_four_points():
     caps = {name: 1e-12 for name in ("Cd", "Cdamp", "Cint1", "Cin", "Cfb", "CA", "Cc", "Cq", "CB", "cp1", "cp2", "cp3")}
     tables = {(ota, phase): ([0.1, 0.2, 0.3, 0.4], [1e-3, 2e-3, 3e-3, 4e-3], 10e-9)
               for ota in (1, 2, 3) for phase in ("int", "hold")}
+    tables["lag"] = [1e-4, 2e-4, 3e-4, 5e-4]
     text = model_bench.parameters(caps, {1: 1e4, 2: 3e3, 3: 3e3}, tables)
     assert "step.2.hold.3 4.000000e-01" in text
     assert "tau.3.int 1.000000e+01" in text
     assert "gain2 3.000000e+03" in text
+    assert "lag.3 5.000000e-04" in text
     tables[(1, "int")] = ([0.1, 0.2, 0.3], [1e-3, 2e-3, 3e-3], 10e-9)
     with pytest.raises(model_bench.BenchError, match="4"):
         model_bench.parameters(caps, {1: 1e4, 2: 3e3, 3: 3e3}, tables)

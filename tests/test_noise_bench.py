@@ -319,3 +319,29 @@ def test_missing_settings_fail(tmp_path, monkeypatch, capsys):
     assert noise_bench.main(["--dir", str(tmp_path), "--vdd", "1.8", "--netlist", str(netlist),
                              "--header", str(netlist)]) == 1
     assert "no subcircuit biquad, dac_array, integrator" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("drifts, runs, fails", [((0.1e-3,), [60], False), ((2e-3, 0.1e-3), [60, 200], False),
+                                                  ((2e-3, 0.9e-3), [60, 200], True)])
+def test_a_drifting_stage_gets_one_longer_run(tmp_path, monkeypatch, drifts, runs, fails):
+    made = []
+    monkeypatch.setattr(noise_bench, "hold_plan", lambda *args: [])
+    monkeypatch.setattr(noise_bench, "deck", lambda *args, cycles=None, **kwargs: cycles)
+    monkeypatch.setattr(noise_bench, "run_ngspice", lambda folder, name, cycles: made.append(cycles))
+
+    def read(path, names):
+        if path.name.endswith("_last.txt"):
+            return {name: 0.5 + drifts[len(made) - 1] for name in names}
+        if path.name.endswith("_previous.txt"):
+            return {name: 0.5 for name in names}
+        raise noise_bench.BenchError("stop after the settling runs")
+    monkeypatch.setattr(noise_bench, "read_file", read)
+    args = noise_bench.arguments(["--vdd", "1.8"])
+    stage = noise_bench.STAGES["ota3"]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    with pytest.raises(noise_bench.BenchError) as failure:
+        noise_bench.measure_stage("ota3", stage, "integrating", tmp_path, str(netlist), "header.spice",
+                                  {}, {}, 2e-15, 0.15, {}, {}, args)
+    assert [cycles for cycles in made if cycles] == runs
+    assert ("has not settled" in str(failure.value)) == fails

@@ -32,7 +32,7 @@ The `dac` cell is not in the bench's cell list, so the top switches and the bott
 
 Each run is done twice:
 
-1. A settling transient of 60 cycles with the clocks running (the drift check fails a stage that still moves by more than 0.5 mV a cycle). The stage nodes are sampled 1 ns before the end of the frozen phase in the last two cycles.
+1. A settling transient of 60 cycles with the clocks running, and one of 200 cycles where the last cycle of the first still moves by more than 0.5 mV (OTA1 at ss_cold needs about 150 cycles for its input common mode). The drift check then fails a stage that still moves. The stage nodes are sampled 1 ns before the end of the frozen phase in the last two cycles.
 2. A frozen deck with the clock ports held in that phase. It runs an operating point, started by `.nodeset` from every settled level it sampled, and `.noise` of v(outp, outn) from 1 Hz to 10 GHz at 20 points per decade.
 
 Without the settled `.nodeset`, OTA3 with its 27 uA tail found a second operating point in its frozen integrating state, with the virtual ground at 1.38 V instead of 0.50 V, and the bench failed its 5 mV check.
