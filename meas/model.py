@@ -100,6 +100,31 @@ def sndr_db(samples, fs, band, tone_bin):
     return 10 * math.log10(result["signal_power"] / result["noise_power"]), result["amplitude"]
 
 
+def inband_power(samples, fs, band):
+    """In-band power of a record from its plain FFT, DC left out, in V^2."""
+    samples = np.asarray(samples, dtype=float)
+    spectrum = np.fft.rfft(samples)
+    frequency = np.fft.rfftfreq(samples.size, 1.0 / fs)
+    inside = (frequency > 0) & (frequency <= band)
+    return float(2.0 * np.sum(np.abs(spectrum[inside]) ** 2) / samples.size ** 2)
+
+
+def jitter_loss_db(clean, jittered, fs, band, tone_bin):
+    """SNDR loss from the error that jitter adds to the same record.
+
+    Both records share their noise, so their difference is the jitter's own error. Its in-band
+    power adds to the clean record's noise and distortion, which keeps the loss from reading
+    below zero when the two records' noise happens to line up differently with the tone.
+    """
+    clean = np.asarray(clean, dtype=float)
+    jittered = np.asarray(jittered, dtype=float)
+    if clean.shape != jittered.shape:
+        raise ValueError(f"the records differ in length: {clean.size} and {jittered.size} cycles")
+    sndr, amplitude = sndr_db(clean, fs, band, tone_bin)
+    floor = amplitude ** 2 / 2 / 10 ** (sndr / 10)
+    return 10 * math.log10(1 + inband_power(jittered - clean, fs, band) / floor)
+
+
 def group_delay_flatness(response, fs, band):
     """Variation of the group delay from DC to the band edge, in % of its low-frequency value.
 

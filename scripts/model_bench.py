@@ -276,7 +276,7 @@ def model_figures(folder, white, flicker, amplitude_db=-6.0):
              hiss[k]) for k in range(cycles)]
     jittered = run_model(folder, image, "jitter", "pcm", rows)
     sndr, amplitude = model.sndr_db(clean[WARMUP:], FS, BAND, TONE_BIN)
-    sndr_jitter, _ = model.sndr_db(jittered[WARMUP:], FS, BAND, TONE_BIN)
+    loss = model.jitter_loss_db(clean[WARMUP:], jittered[WARMUP:], FS, BAND, TONE_BIN)
 
     # Impulse: the difference of one packet from an idle pattern of alternating packets
     idle = [k % 2 for k in range(IMPULSE)]
@@ -285,7 +285,7 @@ def model_figures(folder, white, flicker, amplitude_db=-6.0):
     base = run_model(folder, image, "idle", "bit", [(bit, nominal, nominal, 0.0) for bit in idle])
     response = run_model(folder, image, "impulse", "bit", [(bit, nominal, nominal, 0.0) for bit in kicked])
     flatness, delay = model.group_delay_flatness((response - base)[64:], FS, BAND)
-    return {"sndr_db": sndr, "jitter_loss_db": sndr - sndr_jitter, "gd_flat_pct": flatness,
+    return {"sndr_db": sndr, "jitter_loss_db": loss, "gd_flat_pct": flatness,
             "gd_us": delay * 1e6, "tone_dbfs": 20 * math.log10(amplitude / FULL_SCALE)}
 
 

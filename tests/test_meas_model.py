@@ -115,6 +115,21 @@ def test_sndr_of_a_tone_with_known_noise():
         model.sndr_db(np.zeros(65536), FS, BAND, 13)
 
 
+def test_jitter_loss_of_a_known_error():
+    n = np.arange(65536)
+    rng = np.random.default_rng(3)
+    clean = 0.4 * np.sin(2 * np.pi * 13 * n / n.size) + model.white_sequence(n.size, 40e-6, 128, rng)
+    error = model.white_sequence(n.size, 40e-6, 128, rng)
+    loss = model.jitter_loss_db(clean, clean + error, FS, BAND, 13)
+    print(f"loss {loss:.3f} dB")
+    # Equal noise and error powers lose 3 dB; a tenth of the error power loses 0.41 dB
+    assert loss == pytest.approx(10 * math.log10(2), abs=0.3)
+    assert model.jitter_loss_db(clean, clean + error / math.sqrt(10), FS, BAND, 13) == pytest.approx(0.41, abs=0.1)
+    assert model.jitter_loss_db(clean, clean, FS, BAND, 13) == 0.0
+    with pytest.raises(ValueError, match="length"):
+        model.jitter_loss_db(clean, clean[:-1], FS, BAND, 13)
+
+
 def test_group_delay_of_a_delay_and_of_a_first_order_lowpass():
     response = np.zeros(8192)
     response[5] = 1.0

@@ -71,3 +71,13 @@ model, and neither are charge injection and clock feedthrough, which the transis
 The shortfall tables come from four steps per OTA and phase. Between them the shortfall is
 interpolated in the step size, which does not tell a kick that moves an OTA's inside from a step
 of its output.
+
+## Planted circuit fault
+
+tests/faults/ota2_miller_cap_default_multiplier.patch leaves OTA2's compensation capacitors CMN
+and CMP at the symbol's default MF=1 instead of 3. signoff catches it in the loop2 bench, whose
+CMFB loop falls to 25 to 33 deg (`signoff sim signoff/alcyra.toml loop2 --corner tt,ff_hot` on a
+patched copy). The fault also moves the model: on the same patched copy, `signoff sim
+signoff/alcyra.toml model --corner tt` gave 76.9 dB SNDR, 0.024 dB jitter loss and 0.80%
+group-delay spread, against 77.4 dB, 0.005 dB and 0.11% without it, because OTA2's settling
+shortfalls and the noise bench's OTA2 network change with its compensation.
