@@ -22,7 +22,8 @@ pytest:
 
 signoff: $(SIGNOFF_CONFIGS:%=signoff-%)
 
-signoff-%: all
+# A static pattern rule, because make applies no implicit rule to a phony target
+$(SIGNOFF_CONFIGS:%=signoff-%): signoff-%: all
 	signoff run $(if $(SIGNOFF_CORES_$*),-j $(SIGNOFF_CORES_$*)) signoff/$*.toml
 
 # Main job: the channel's model at the typical corner from the committed parameters, about a minute

@@ -33,10 +33,35 @@ The whole channel runs in transistors and meets its main row at every corner wit
 and extracted. The DAC switches, the unit array, the first integrator, OTA1 and the bias mirror are
 simulated from their extracted netlists in every channel bench, and clkgen, biquad, OTA2 and OTA3
 from their schematics; signoff calls such a mixed figure "on the schematic". Unless a row says
-otherwise, every figure below comes from `.ci/run` on a clean clone of commit CI_COMMIT with an
-empty HOME (CI_SUMMARY). `signoff/pending` lists every row that is not met and why.
+otherwise, every figure below comes from `.ci/run` on a clean clone of commit f46d99f with an
+empty HOME: exit 0, SIGNOFF OPEN for signoff/alcyra.toml with every failure listed in
+`signoff/pending`, SIGNOFF PASS for signoff/alcyra_core.toml, 319 pytest tests, all four planted
+faults caught. That run took 2817 s on 8 cores, 117 s over the 45 minutes that CI allows; CI_TIME
+`signoff/pending` lists every row that is not met and why.
 
-RESULTS_TABLE
+| Row | Limit | tt / ss_cold / ss_hot / ff_hot | Source | State |
+|---|---|---|---|---|
+| sndr (model.sndr_db) | at least 80 dB | 76.7 / 75.4 / 73.9 / 76.8 dB | model, parameters from the extracted core | missed, follows the noise row |
+| jitter (model.jitter_loss_db) | at most 1 dB | 0.006 / 0.95 / 0.063 / 0.0003 dB | model | met |
+| group_delay (model.gd_flat_pct) | at most 5% | 0.09 / 0.65 / 0.49 / 0.28 % | model | met |
+| model_match (match.error_pct) | at most 1% | 0.07 / 0.79 / 0.26 / 0.17 % | model against transistors | met |
+| noise (noise.inband_uv) | at most 20 uV | 38.7 / 37.6 / 41.0 / 41.4 uV | .noise estimate, extracted capacitors | missed, three attempts recorded |
+| settle1 | at most 80 ns | 91.0 / 147.2 / 115.8 / 93.3 ns | transistors, OTA1 extracted | missed, three attempts recorded |
+| settle2 | at most 80 ns | 101.0 / 119.0 / 112.2 / 69.5 ns | transistors | missed, three attempts recorded |
+| settle3 | at most 80 ns | 82.9 / 163.2 / 133.2 / 67.1 ns | transistors | missed, three attempts recorded |
+| pm_diff1, pm_cm1 | at least 60 deg | 80.3 / 87.6 / 78.9 / 72.8 and 75.7 / 80.4 / 76.3 / 71.2 deg | transistors, OTA1 and bias extracted | met |
+| pm_diff2, pm_cm2 | at least 60 deg | 97.0 / 101.5 / 95.4 / 91.4 and 81.5 / 85.4 / 82.4 / 77.3 deg | transistors | met |
+| pm_diff3, pm_cm3 | at least 60 deg | 90.5 / 96.5 / 89.2 / 85.0 and 76.4 / 81.8 / 77.4 / 70.9 deg | transistors | met |
+| core_pm_diff1 (signoff/alcyra_core.toml) | at least 60 deg | 80.3 / 87.6 / 78.9 / 72.8 deg | transistors, OTA1 and bias extracted | met, SIGNOFF PASS |
+| power (power.supply_uw) | at most 550 uW | 548.5 uW at tt | transistors, core extracted | met |
+| function_tt, function (tone.sndr_db) | at least 80 dB | 99.3 / 88.5 / 98.3 / 94.4 dB | transistors, core extracted | met |
+| startup (startup.settle_us) | at most 20 us | 5.66 / no figure / 11.7 / no figure us | transistors, core extracted | missed at ss_cold and ff_hot (CM more than 10 mV from VCM) |
+| full_scale (fullscale.vout_v) | 0.78 to 0.82 V | 0.796 / 0.808 / 0.793 / 0.798 V | transistors, core extracted | met |
+| deadtime (clocks.deadtime_ns) | at least 5 ns | 6.95 / 9.82 / 10.24 / 5.61 ns | transistors | met |
+| distortion (tone.hd_max_dbc) | at most -88 dBc | -46.2 / -45.6 / -46.2 / -46.1 dBc | transistors, core extracted | missed, quantization noise of the short record |
+| offset (offset.vos_mv, reported) | none | 3 sigma bounds -6.6 to 6.5 mV, samples -3.7 to 3.8 mV | transistors, 20 mismatch samples at tt | reported |
+| logic_bench, logic_reset (rtl) | 0 failures, 0 unknown outputs | 0 and 0 | RTL in Icarus | met |
+| flow_drc, flow_setup, flow_hold (flow) | 0, at least 0 ns, at least 0 ns | 0 violations, 126.5 ns, 0.22 ns | modulator routed on sky130hd | met |
 
 The noise row misses by about a factor of two: the in-band flicker of the first stages and the
 folded white noise are each near 27 uV (doc/notes/noise-01 to noise-04), and the model's SNDR

@@ -43,7 +43,36 @@ VDD or after it.
 
 ## Results
 
-RESULTS_TABLE
+The figures come from `.ci/run` on a clean clone of commit f46d99f (signoff run of
+signoff/alcyra.toml and signoff/alcyra_core.toml). Rows judged on transistors simulate the DAC
+switches, the unit array, the first integrator, OTA1 and the bias mirror extracted from their
+layout, and the clock generator, biquad, OTA2 and OTA3 from their schematics. The model rows take
+their parameters from block runs on that netlist at the same corner. Open rows and their reasons
+are listed in signoff/pending.
+
+| Row | Limit | tt / ss_cold / ss_hot / ff_hot | Source | State |
+|---|---|---|---|---|
+| sndr (model.sndr_db) | at least 80 dB | 76.7 / 75.4 / 73.9 / 76.8 dB | model, parameters from the extracted core | missed, follows the noise row |
+| jitter (model.jitter_loss_db) | at most 1 dB | 0.006 / 0.95 / 0.063 / 0.0003 dB | model | met |
+| group_delay (model.gd_flat_pct) | at most 5% | 0.09 / 0.65 / 0.49 / 0.28 % | model | met |
+| model_match (match.error_pct) | at most 1% | 0.07 / 0.79 / 0.26 / 0.17 % | model against transistors | met |
+| noise (noise.inband_uv) | at most 20 uV | 38.7 / 37.6 / 41.0 / 41.4 uV | .noise estimate, extracted capacitors | missed, three attempts recorded |
+| settle1 | at most 80 ns | 91.0 / 147.2 / 115.8 / 93.3 ns | transistors, OTA1 extracted | missed, three attempts recorded |
+| settle2 | at most 80 ns | 101.0 / 119.0 / 112.2 / 69.5 ns | transistors | missed, three attempts recorded |
+| settle3 | at most 80 ns | 82.9 / 163.2 / 133.2 / 67.1 ns | transistors | missed, three attempts recorded |
+| pm_diff1, pm_cm1 | at least 60 deg | 80.3 / 87.6 / 78.9 / 72.8 and 75.7 / 80.4 / 76.3 / 71.2 deg | transistors, OTA1 and bias extracted | met |
+| pm_diff2, pm_cm2 | at least 60 deg | 97.0 / 101.5 / 95.4 / 91.4 and 81.5 / 85.4 / 82.4 / 77.3 deg | transistors | met |
+| pm_diff3, pm_cm3 | at least 60 deg | 90.5 / 96.5 / 89.2 / 85.0 and 76.4 / 81.8 / 77.4 / 70.9 deg | transistors | met |
+| core_pm_diff1 (signoff/alcyra_core.toml) | at least 60 deg | 80.3 / 87.6 / 78.9 / 72.8 deg | transistors, OTA1 and bias extracted | met, SIGNOFF PASS |
+| power (power.supply_uw) | at most 550 uW | 548.5 uW at tt | transistors, core extracted | met |
+| function_tt, function (tone.sndr_db) | at least 80 dB | 99.3 / 88.5 / 98.3 / 94.4 dB | transistors, core extracted | met |
+| startup (startup.settle_us) | at most 20 us | 5.66 / no figure / 11.7 / no figure us | transistors, core extracted | missed at ss_cold and ff_hot (CM more than 10 mV from VCM) |
+| full_scale (fullscale.vout_v) | 0.78 to 0.82 V | 0.796 / 0.808 / 0.793 / 0.798 V | transistors, core extracted | met |
+| deadtime (clocks.deadtime_ns) | at least 5 ns | 6.95 / 9.82 / 10.24 / 5.61 ns | transistors | met |
+| distortion (tone.hd_max_dbc) | at most -88 dBc | -46.2 / -45.6 / -46.2 / -46.1 dBc | transistors, core extracted | missed, quantization noise of the short record |
+| offset (offset.vos_mv, reported) | none | 3 sigma bounds -6.6 to 6.5 mV, samples -3.7 to 3.8 mV | transistors, 20 mismatch samples at tt | reported |
+| logic_bench, logic_reset (rtl) | 0 failures, 0 unknown outputs | 0 and 0 | RTL in Icarus | met |
+| flow_drc, flow_setup, flow_hold (flow) | 0, at least 0 ns, at least 0 ns | 0 violations, 126.5 ns, 0.22 ns | modulator routed on sky130hd | met |
 
 ## Curves
 
@@ -61,7 +90,7 @@ Magnitude and group delay of the model at tt, from its response to one packet.
 ![Output spectrum](img/tone_spectrum.png)
 
 Spectrum of the per-cycle mean of the pins in the transistor tone bench at tt (512 cycles, Hann
-window), from the CI run named above. The -6 dBFS tone sits at 20 kHz. Above the band the spectrum
+window), from the CI run of commit f46d99f. The -6 dBFS tone sits at 20 kHz. Above the band the spectrum
 holds the filtered quantization noise of the modulator.
 
 ![Settling](img/settle1_step.png)

@@ -45,3 +45,14 @@ The full-scale bench runs under KLU: 515 s against 735 s at tt, and the same 0.7
 OTA1's input pair and cascodes are drawn with 20 um fingers, which cuts the extracted OTA1 from 294
 to 218 MOSFETs (doc/notes/layout-03-ota1.md). The current mirrors keep their finger widths,
 because wider fingers there move OTA1's current and output common mode.
+
+## CI with the model, match, logic and flow benches
+
+With the model and match benches ahead of the tone in row order, `.ci/run` on a clean clone of
+commit f46d99f took 2817 s. The tone runs started 1077 to 1187 s into the channel's sign-off and
+took about 1460 s each. Ahead of them the model bench took 337 to 799 s a corner, the match bench
+about 300 s, the noise bench 131 to 557 s and the 20 offset samples about 120 s each. At ss_cold
+every stage of the noise bench, and at ff_hot one, still drifts after 60 cycles and gets its
+200-cycle run, in the noise bench and again in the model bench's own noise estimate. After that
+run, `make test` runs pytest and signoff/alcyra_core.toml (on one core) beside
+signoff/alcyra.toml, so that neither waits for the tone.

@@ -46,13 +46,17 @@ of its low-frequency value. The group delay comes from the difference of two run
 an alternating bit pattern with and without one bit flipped, so the shortfalls of both runs are
 alike and the difference is the channel's response to one packet.
 
-A first run at tt (`signoff sim signoff/alcyra.toml model --corner tt`, extracted core) gave OTA
-gains of 77.7, 70.2 and 70.5 dB and, with the parameters of that run, 77.5 dB SNDR with the
-noise estimate (38.7 uV), 91.7 dB without noise, 0.005 dB of jitter loss and 0.11% group-delay
-spread around 5.61 us. The noise sets the SNDR, and the settling shortfalls set the noiseless
-figure: the smallest measured steps of OTA3 (under 2 mV, with shortfalls near 0.5 mV) are scaled
-to zero at zero step, and the kicks of Cc and Cq that move OTA3 while its output barely moves are
-taken as if they came from the net step.
+In the CI run of commit f46d99f (extracted core) the model gave 76.7 / 75.4 / 73.9 / 76.8 dB SNDR
+at tt / ss_cold / ss_hot / ff_hot with the noise estimate, 0.006 / 0.95 / 0.063 / 0.0003 dB of
+jitter loss and 0.09 / 0.65 / 0.49 / 0.28% group-delay spread around 5.6 us, with OTA gains near
+77.6, 70.2 and 70.5 dB. The noise (37.6 to 41.4 uV) sets the SNDR; without noise the model gave
+91.7 dB at tt in an earlier run on the same netlist. The jitter loss is large only at ss_cold,
+where the stages do not settle within their phase (settle1 and settle3 take 147 and 163 ns there),
+so a moved edge moves a large shortfall. It is taken from the in-band power of the difference of
+the two records, which share their noise, added to the clean record's noise and distortion. The
+smallest measured steps of OTA3 (under 2 mV, with shortfalls near 0.5 mV) are scaled to zero at
+zero step, and the kicks of Cc and Cq that move OTA3 while its output barely moves are taken as if
+they came from the net step.
 
 ## Match
 
@@ -61,8 +65,12 @@ with a period of 200 cycles, written by scripts/match_bits.py from the modulator
 channel from rest, follows it with four stretched triplets for the model's settling tables, and
 runs the model on the same bits at the same corner without noise or jitter. match.error_pct is
 the rms difference of the per-cycle means in % of the 0.8 V full scale. `signoff sim
-signoff/alcyra.toml match --corner tt` gave 0.137%, against 1.14% and 0.90% with the model one
-cycle early or late, so the two line up cycle for cycle.
+signoff/alcyra.toml match --corner tt` first gave 0.137%, against 1.14% and 0.90% with the model
+one cycle early or late, so the two line up cycle for cycle. At ss_cold the model was 0.99% off,
+with 0.46% for the model one cycle late: the pins follow OTA3 through p1, and its slow approach at
+ss_cold is not exponential. The block run now also measures what OTA3's mean over p1 lacks of its
+settled level, and the model takes the pins' p1 mean from that table. In the CI run of commit
+f46d99f the match is 0.07 / 0.79 / 0.26 / 0.17% at tt / ss_cold / ss_hot / ff_hot.
 
 ## Limits of the model
 
