@@ -4,27 +4,19 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-SIGNOFF_CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
-
-.PHONY: all netlists test pytest signoff channel model clean $(SIGNOFF_CONFIGS:%=signoff-%)
+.PHONY: all netlists test pytest signoff channel model clean
 
 all: netlists layout
 
-# The drawn core's configuration runs on one core beside the channel's, whose tone runs set the wall time
-SIGNOFF_CORES_alcyra_core := 1
-
-# Every test: measurement and logic tests and every sign-off configuration, side by side
-test: all
-	$(MAKE) --no-print-directory --output-sync=target -j$(words pytest $(SIGNOFF_CONFIGS)) pytest $(SIGNOFF_CONFIGS:%=signoff-%)
+# Every test: measurement and logic tests, then every sign-off configuration
+test: all pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: $(SIGNOFF_CONFIGS:%=signoff-%)
-
-# A static pattern rule, because make applies no implicit rule to a phony target
-$(SIGNOFF_CONFIGS:%=signoff-%): signoff-%: all
-	signoff run $(if $(SIGNOFF_CORES_$*),-j $(SIGNOFF_CORES_$*)) signoff/$*.toml
+signoff: all
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 # Main job: the channel's model at the typical corner from the committed parameters, about a minute
 model:

@@ -36,8 +36,10 @@ from their schematics; signoff calls such a mixed figure "on the schematic". Unl
 otherwise, every figure below comes from `.ci/run` on a clean clone of commit f46d99f with an
 empty HOME: exit 0, SIGNOFF OPEN for signoff/alcyra.toml with every failure listed in
 `signoff/pending`, SIGNOFF PASS for signoff/alcyra_core.toml, 319 pytest tests, all four planted
-faults caught. That run took 2817 s on 8 cores, 117 s over the 45 minutes that CI allows; CI_TIME
-`signoff/pending` lists every row that is not met and why.
+faults caught. That run took 2817 s on 8 cores, 117 s over the 45 minutes that CI allows
+(doc/notes/chan-06 shows where the time goes). Running pytest and the drawn core's sign-off beside
+the channel's was tried afterwards and started the tone runs later, so `make test` runs them in
+turn as in that run. `signoff/pending` lists every row that is not met and why.
 
 | Row | Limit | tt / ss_cold / ss_hot / ff_hot | Source | State |
 |---|---|---|---|---|
@@ -67,8 +69,10 @@ The noise row misses by about a factor of two: the in-band flicker of the first 
 folded white noise are each near 27 uV (doc/notes/noise-01 to noise-04), and the model's SNDR
 follows it. Without noise the model gives 91.7 dB at tt. Start-up is met at tt and ss_hot, and at
 ss_cold and ff_hot an OTA output common mode stays more than 10 mV from VCM, because the CMFB has
-no error gain. The offset bench also prints each OTA's output common mode under mismatch. The
-combinations that CI does not run are recorded in doc/crossings.md.
+no error gain. The offset bench also prints each OTA's output common mode under mismatch (sigmas
+of about 10 mV at tt). The combinations that CI does not run are recorded in doc/crossings.md from
+a run before the benches were shortened (doc/notes/chan-06); every tone run there reached its
+30-minute limit and has no figure, and `make crossings` was not run again since.
 
 The tone is at 20 kHz, bin 2 of a 512-cycle record after 128 cycles of settling. Its SNDR counts the
 in-band noise from the one free bin of the band (bin 1), scaled to the band. The harmonics of the

@@ -85,7 +85,8 @@ bench's parameters at tt on the extracted core), with the noise estimate include
 
 ![Magnitude and group delay](img/model_response.png)
 
-Magnitude and group delay of the model at tt, from its response to one packet.
+Magnitude and group delay of the model at tt, from its response to one packet. The -3 dB point is at
+50.8 kHz and the magnitude at 20 kHz is -0.44 dB.
 
 ![Output spectrum](img/tone_spectrum.png)
 
