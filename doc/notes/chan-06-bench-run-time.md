@@ -55,7 +55,7 @@ about 300 s, the noise bench 131 to 557 s and the 20 offset samples about 120 s 
 every stage of the noise bench, and at ff_hot one, still drifts after 60 cycles and gets its
 200-cycle run, in the noise bench and again in the model bench's own noise estimate. After that
 run, `make test` ran pytest and signoff/alcyra_core.toml (on one core) beside
-signoff/alcyra.toml for one CI run (commit bca7571). The contention in the first minutes moved
+signoff/alcyra.toml for one CI run (commit bca7571, 3053 s, exit 0). The contention in the first minutes moved
 the tone runs' start to 1233 to 1325 s, later than before, so `make test` runs them in turn again.
 The next levers are the noise bench's slow common-mode settling at ss_cold, which costs the
 200-cycle runs, and the offset samples.
