@@ -56,7 +56,7 @@ def sndr_against_level(params, folder, output):
 def response(folder, output):
     base = np.loadtxt(folder / "idle.out", ndmin=2)[:, 0]
     kicked = np.loadtxt(folder / "impulse.out", ndmin=2)[:, 0]
-    impulse = (kicked - base)[64:]
+    impulse = model_bench.impulse_response(base, kicked)
     spectrum = np.fft.rfft(impulse)
     frequency = np.fft.rfftfreq(impulse.size, 1 / FS)
     inside = frequency <= 100e3

@@ -95,9 +95,7 @@ def main(argv=None):
         caps = model_bench.capacitors(args)
         gain = model_bench.gains(folder, args)
         (folder / "model.params").write_text(model_bench.parameters(caps, gain, tables))
-        image = folder / "model.vvp"
-        subprocess.run(["iverilog", "-g2012", "-o", str(image), *[str(ROOT / name) for name in model_bench.MODEL_SOURCES]],
-                       check=True)
+        image = model_bench.build_model(folder)
         nominal = model_bench.PHASE * 1e9
         modelled = model_bench.run_model(folder, image, "match", "bit", [(bit, nominal, nominal, 0.0) for bit in bits])
         np.savetxt(folder / "means.txt", np.column_stack([channel, modelled]), header="channel model")

@@ -43,6 +43,7 @@ RECORD = 65536
 WARMUP = 4096
 TONE_BIN = 13
 IMPULSE = 4096
+KICK = 64
 SEED = 20261223
 MODEL_SOURCES = ("rtl/alcyra_ntf_pkg.sv", "rtl/alcyra_modulator.sv", "model/alcyra_model.sv", "model/model_tb.sv")
 SPICEINIT = noise_bench.SPICEINIT
@@ -139,7 +140,7 @@ def pwl(points):
     return " ".join(f"{time:.12g} {level:g}" for time, level in points)
 
 
-def settle_deck(args, clock, bits, stop, options, start, probes=""):
+def settle_deck(args, clock, bits, stop, options, start):
     """Channel deck with a clock and bit PWL; it writes the three stage outputs to settle.txt."""
     lines = ["Model bench, channel with stretched phases", *header_lines(args), options,
              ".param period=195.3125n", inline(ROOT / "spice" / "alcyra.spice"), inline(ROOT / "benches" / "sources.inc"),
@@ -175,7 +176,7 @@ def settling_tables(time, waves, edges, stretch):
                     mean = model.phase_mean(time, wave, edge, PHASE)
                     lags.append((point[0], model.mean_deficit(start, settled, mean)))
     tables = {key: model.table(value) for key, value in points.items()}
-    tables["lag"] = [fraction for _, fraction in sorted(lags)]
+    tables["lag"] = [deficit for _, deficit in sorted(lags)]
     return tables
 
 
@@ -258,10 +259,21 @@ def run_model(folder, image, name, source, rows):
     return out[:, 0]
 
 
-def model_figures(folder, white, flicker, amplitude_db=-6.0):
+def build_model(folder):
+    """Compile the model with the modulator RTL into the run folder."""
     image = folder / "model.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), *[str(ROOT / name) for name in MODEL_SOURCES]],
                    check=True)
+    return image
+
+
+def impulse_response(base, kicked):
+    """Response to one flipped packet: the kicked run less the idle one, from the kick on."""
+    return (np.asarray(kicked) - np.asarray(base))[KICK:]
+
+
+def model_figures(folder, white, flicker, amplitude_db=-6.0):
+    image = build_model(folder)
     rng = np.random.default_rng(SEED)
     cycles = RECORD + WARMUP
     n = np.arange(cycles)
@@ -281,10 +293,10 @@ def model_figures(folder, white, flicker, amplitude_db=-6.0):
     # Impulse: the difference of one packet from an idle pattern of alternating packets
     idle = [k % 2 for k in range(IMPULSE)]
     kicked = list(idle)
-    kicked[64] = 1 - kicked[64]
+    kicked[KICK] = 1 - kicked[KICK]
     base = run_model(folder, image, "idle", "bit", [(bit, nominal, nominal, 0.0) for bit in idle])
     response = run_model(folder, image, "impulse", "bit", [(bit, nominal, nominal, 0.0) for bit in kicked])
-    flatness, delay = model.group_delay_flatness((response - base)[64:], FS, BAND)
+    flatness, delay = model.group_delay_flatness(impulse_response(base, response), FS, BAND)
     return {"sndr_db": sndr, "jitter_loss_db": loss, "gd_flat_pct": flatness,
             "gd_us": delay * 1e6, "tone_dbfs": 20 * math.log10(amplitude / FULL_SCALE)}
 
