@@ -12,6 +12,8 @@ OSR = 128
 LOAD = 2e-12
 BAND = 20e3
 FS = 5.12e6
+# The output gates hold the pins from p1 falling to p1 rising, 106 of 195 ns at tt
+HOLD_FRACTION = 0.54
 CAPACITORS = ("Cd", "Cdamp", "Cint1", "Cin", "Cfb", "CA", "Cc", "Cq", "CB")
 MIM_MODELS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
 CAP_CORNERS = {"typ": "nom", "nom": "nom", "high": "high", "low": "low"}
@@ -317,31 +319,50 @@ def stage_terms(frequency, density, beta, dc_gain, fold_gain, band=BAND, osr=OSR
     return direct, folded
 
 
-def inband(spectra, betas, caps, temperature, osr=OSR, load=LOAD, band=BAND, fs=FS):
+def inband(spectra, sampled, betas, caps, temperature, osr=OSR, load=LOAD, band=BAND, fs=FS,
+           hold_fraction=HOLD_FRACTION):
     """In-band differential output noise terms (V^2) and their sum under "total".
 
     spectra maps ota1, ota2, ota3 (integrating) and ota3_hold to (frequency, density) of the
-    frozen closed-loop output noise; betas maps ota1 to ota3 to their integrating feedback factor.
+    frozen closed-loop output noise; sampled maps the same runs to the density of the voltage that
+    their sampling capacitors take through their switches (for ota3, the output pins); betas maps
+    ota1 to ota3 to their integrating feedback factor. A sample that the output pins hold for a
+    fraction d of the cycle is weighted by d in amplitude.
     """
+    if not 0 < hold_fraction <= 1:
+        raise ValueError(f"hold fraction {hold_fraction!r} is outside (0, 1]")
     gains = ota_gains(caps)
     parts = {}
     for name in ("ota1", "ota2", "ota3", "ota3_hold"):
         if name not in spectra:
             raise ValueError(f"no output noise spectrum given for {name}")
+        if name not in sampled:
+            raise ValueError(f"no sampled noise spectrum given for {name}")
     for name in ("ota1", "ota2", "ota3"):
         if name not in betas:
             raise ValueError(f"no feedback factor given for {name}")
-        frequency, density = spectra[name]
+
+    # OTA1 and OTA2: the virtual ground as Cd, Cdamp or Cin, Cfb take it, in band and folded
+    for name in ("ota1", "ota2"):
+        frequency, density = sampled[name]
         slow = transfers(caps, frequency, fs)[name]
         parts[f"{name}_inband"], parts[f"{name}_folded"] = stage_terms(
-            frequency, density, float(betas[name]), slow, gains[name], band, osr, name)
+            frequency, density, 1.0, slow, gains[name], band, osr, name)
+
+    # OTA3: the slow part from its input-referred output, the sample from the held pins
+    frequency, density = spectra["ota3"]
+    slow = transfers(caps, frequency, fs)["ota3"]
+    parts["ota3_inband"], _ = stage_terms(frequency, density, float(betas["ota3"]), slow, 1.0, band, osr, "ota3")
+    frequency, density = sampled["ota3"]
+    _, parts["ota3_folded"] = stage_terms(frequency, density, 1.0, 0.0, gains["ota3"] * hold_fraction, band, osr,
+                                          "ota3 pins")
 
     # OTA3 holding, sampled by Cfb and Cq: its in-band part is the slow noise counted above
-    frequency, density = spectra["ota3_hold"]
+    frequency, density = sampled["ota3_hold"]
     _, parts["ota3_hold"] = stage_terms(frequency, density, 1.0, 0.0, gains["ota3_hold"], band, osr, "ota3_hold")
 
     parts["ktc"] = ktc_network(temperature, caps["Cd"], caps["Cdamp"], caps["Cin"], osr)
-    parts["hold"] = ktc_hold(temperature, load, osr)
+    parts["hold"] = ktc_hold(temperature, load, osr) * hold_fraction ** 2
     parts["total"] = sum(parts.values())
     return parts
 

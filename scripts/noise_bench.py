@@ -26,7 +26,8 @@ EDGE = 0.5e-9
 SAMPLE = {"p1": P1_RISE + EDGE + PHASE - 1e-9, "p2": P2_RISE + EDGE + PHASE - 1e-9}
 BENCH_PATH = 1e9
 HOLD_PATH = 1e7
-PORTS = ("vgp", "vgn", "outp", "outn", "vcm", "ibias", "p1", "p1b", "p2", "p2b", "vdd", "0")
+# Bench nets on the OTA ports, in the cells' order; the holding and integrating phase ports take p1 or p2
+PORTS = ("vgp", "vgn", "outp", "outn", "vcm", "ibias", "ph", "phb", "pi", "pib", "ch", "chb", "vdd", "0")
 KEY_NODES = ("outp", "outn", "vgp", "vgn")
 CAPACITOR_CELLS = ("dac_array", "integrator", "biquad")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
@@ -41,11 +42,13 @@ class Element:
 
 
 class Stage:
-    def __init__(self, ota, bias, integrating, feedback, elements, output_wires, ground_wires, pins=None):
+    def __init__(self, ota, bias, integrating, feedback, elements, output_wires, ground_wires, pins=None,
+                 chopped=False):
         self.ota = ota
         self.bias = bias
         self.integrating = integrating
         self.holding = "p1" if integrating == "p2" else "p2"
+        self.chopped = chopped
         self.feedback = feedback
         self.elements = elements
         self.output_wires = output_wires
@@ -71,7 +74,7 @@ STAGES = {
         Element("Cin", [("p1", "vcmi", ("biquad", ("XMINCP",))), ("p2", "vcmi", ("biquad", ("XMINGP",)))],
                 [("p1", "out", ("biquad", ("XMNINSP", "XMPINSP"))), ("p2", "short", ("biquad", ("XMNINSH", "XMPINSH")))],
                 (("biquad", "cin_tp"), ("biquad", "cin_bp"))),
-    ], [("integrator", "outp"), ("biquad", "v1p")], [("integrator", "vgp")]),
+    ], [("integrator", "outp"), ("biquad", "v1p")], [("integrator", "vgp")], chopped=True),
     "ota2": Stage("ota2", "ib2", "p2", "CA", [
         Element("Cin", [("p2", "vg", ("biquad", ("XMINGP",))), ("p1", "vcmi", ("biquad", ("XMINCP",)))],
                 [("p2", "short", ("biquad", ("XMNINSH", "XMPINSH"))), ("p1", "vcm", ("biquad", ("XMNINSP", "XMPINSP")))],
@@ -82,7 +85,7 @@ STAGES = {
         Element("Cc", [("p1", "vcmi", ("biquad", ("XMCCGP",))), ("p2", "vcmi", ("biquad", ("XMCCCP",)))],
                 [("p1", "cross", ("biquad", ("XMNCCSP", "XMPCCSP"))), ("p2", "vcm", ("biquad", ("XMNCCRP", "XMPCCRP")))],
                 (("biquad", "cc_tp"), ("biquad", "cc_bp"))),
-    ], [("biquad", "v2p")], [("biquad", "vg2p")]),
+    ], [("biquad", "v2p")], [("biquad", "vg2p")], chopped=True),
     "ota3": Stage("ota3", "ib3", "p1", "CB", [
         Element("Cc", [("p1", "vg", ("biquad", ("XMCCGP",))), ("p2", "vcmi", ("biquad", ("XMCCCP",)))],
                 [("p1", "vcm", ("biquad", ("XMNCCSP", "XMPCCSP"))), ("p2", "vcm", ("biquad", ("XMNCCRP", "XMPCCRP")))],
@@ -95,9 +98,14 @@ STAGES = {
                 (("biquad", "cfb_tp"), ("biquad", "cfb_bp"))),
     ], [("biquad", "v3p")], [("biquad", "vg3p")], pins=("biquad", ("XMNOUTP", "XMPOUTP"))),
 }
-# Runs of the bench: (name, stage, frozen phase)
+# Runs of the bench: (name, stage, frozen phase, what samples the noise at the end of the phase).
+# A tuple names the capacitors whose top plates leave the stage at the phase's end; "pins" is the
+# output load, which the output gates leave holding.
 RUNS = (("ota1", "ota1", "integrating"), ("ota2", "ota2", "integrating"), ("ota3", "ota3", "integrating"),
         ("ota3_hold", "ota3", "holding"))
+# Input pair by instance name, for the excess of white noise over it
+PAIR = ("xmin", "xmip")
+SAMPLED = {"ota1": ("Cd", "Cdamp"), "ota2": ("Cin", "Cfb"), "ota3": "pins", "ota3_hold": ("Cfb", "Cq")}
 
 
 class BenchError(Exception):
@@ -257,6 +265,24 @@ def mim(name, top, bottom, capacitance, layers, area, growth):
 
 def clock_levels(phase):
     return {"p1": phase == "p1", "p1b": phase != "p1", "p2": phase == "p2", "p2b": phase != "p2"}
+
+
+def stage_ports(stage):
+    """Bench nets on the OTA's ports: its holding phase on PH, its integrating phase on PI, and the
+    chopper state held on CH where the OTA has a chopper."""
+    nets = {"ibias": stage.bias, "ph": stage.holding, "phb": stage.holding + "b",
+            "pi": stage.integrating, "pib": stage.integrating + "b"}
+    return [nets.get(node, node) for node in PORTS if stage.chopped or node not in ("ch", "chb")]
+
+
+def port_levels(stage, phase):
+    """Levels of the OTA's own clock ports while the bench holds the given phase."""
+    levels = clock_levels(phase)
+    own = {"ph": levels[stage.holding], "phb": not levels[stage.holding],
+           "pi": levels[stage.integrating], "pib": not levels[stage.integrating]}
+    if stage.chopped:
+        own.update({"ch": True, "chb": False})
+    return own
 
 
 def wire_loads(text, cell):
@@ -451,15 +477,65 @@ def network(stage, caps, layers, area, growth, wires, ron, phase, frozen):
 def hold_plan(text, stage, area, growth, phase):
     """Floating groups of the OTA while frozen, each with its probe node and its coupling weights."""
     ports, body = subcircuit(text, stage.ota)
-    if len(ports) != len(PORTS):
-        raise BenchError(f"{stage.ota} has {len(ports)} ports, expected {len(PORTS)}")
-    outside = dict(zip(ports, [stage.bias if node == "ibias" else node for node in PORTS]))
+    nets = stage_ports(stage)
+    if len(ports) != len(nets):
+        raise BenchError(f"{stage.ota} has {len(ports)} ports, expected {len(nets)}")
+    outside = dict(zip(ports, nets))
     caps = capacitors(body, area, growth)
     plan = []
-    for group in floating_groups(text, stage.ota, clock_levels(phase)):
+    for group in floating_groups(text, stage.ota, port_levels(stage, phase)):
         weights = {outside.get(node, f"xdut.{node}"): weight for node, weight in coupling_weights(group, caps).items()}
         plan.append((f"xdut.{group[0]}", group, weights))
     return plan
+
+
+def sample_node(run):
+    return "pinp,pinn" if SAMPLED[run] == "pins" else "sample"
+
+
+def sample_source(run, caps):
+    """Noiseless source of the differential voltage across the capacitors that leave the stage at the
+    end of the frozen phase, weighted by their charge. Each plate reaches it through its switch, so
+    noise above the switch's cut-off is not taken."""
+    names = SAMPLED[run]
+    if names == "pins":
+        return []
+    terms = []
+    for name in names:
+        key = name.lower()
+        terms.append(f"{caps[name]:.6g}*(v({key}tp)-v({key}bp)-v({key}tn)+v({key}bn))")
+    total = sum(caps[name] for name in names)
+    return [f"bsample sample 0 v = ({' + '.join(terms)})/{total:.6g}"]
+
+
+def device_noise(text):
+    """White and flicker power density (V^2/Hz) per device from ngspice's per-device noise print.
+
+    Thermal channel, resistance and gate-current parts count as white, the 1overf part as flicker.
+    """
+    devices = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*onoise[._](\S+?)\s*=\s*(\S+)\s*", line)
+        if not match or match.group(1) == "spectrum":
+            continue
+        name, value = match.group(1), float(match.group(2))
+        if not math.isfinite(value) or value < 0:
+            raise BenchError(f"device noise {name} is {value}")
+        parts = re.fullmatch(r"m\.(\S+?)\.m[^.]+(?:\.(\w+))?|(\w+?)(?:_(thermal|1overf))?", name)
+        if not parts:
+            raise BenchError(f"cannot read the device noise line {line.strip()!r}")
+        instance, part = (parts.group(1), parts.group(2)) if parts.group(1) else (parts.group(3), parts.group(4))
+        if part is None:
+            continue
+        white, flicker = devices.get(instance, (0.0, 0.0))
+        if part == "1overf":
+            flicker += value ** 2
+        else:
+            white += value ** 2
+        devices[instance] = (white, flicker)
+    if not devices:
+        raise BenchError("the device noise print holds no device")
+    return devices
 
 
 def probes(plan):
@@ -496,10 +572,14 @@ def deck(run, stage, netlist, header, caps, layers, area, growth, wires, ron, ph
             lines.append(f"v{phase_name}b {phase_name}b 0 pulse({{vdd}} 0 {rise:.8g} {EDGE:g} {EDGE:g} {PHASE:g} {PERIOD:.8g})")
         for index, key in enumerate(ron):
             lines.append(f".model sw{index} sw vt={{vdd/2}} vh=0 ron={ron[key]:.6g} roff=1e12")
+    # Hold the chopper in one state: a frozen network has no chopping, and the estimate moves the
+    # flicker of the chopped devices instead
+    if stage.chopped:
+        lines += ["vch ch 0 {vdd}", "vchb chb 0 0"]
     lines.append("")
 
     lines.append("* device under test")
-    lines.append(f"xdut {' '.join(stage.bias if node == 'ibias' else node for node in PORTS)} {stage.ota}")
+    lines.append(f"xdut {' '.join(stage_ports(stage))} {stage.ota}")
     lines.append("")
     lines += network(stage, caps, layers, area, growth, wires, ron, phase, frozen)
     lines.append("")
@@ -513,6 +593,10 @@ def deck(run, stage, netlist, header, caps, layers, area, growth, wires, ron, ph
     lines.append(f"rbatp batp vgn {BENCH_PATH:g} noisy=0")
     lines.append(f"vbatn outn batn {battery['n']:.9g}")
     lines.append(f"rbatn batn vgp {BENCH_PATH:g} noisy=0")
+
+    # Form the charge-weighted voltage across the capacitors that sample the stage
+    if frozen:
+        lines += sample_source(run, caps)
 
     # Hold the charge of each floating group
     if frozen:
@@ -540,7 +624,14 @@ def deck(run, stage, netlist, header, caps, layers, area, growth, wires, ron, ph
                   f"noise v(outp,outn) vcmiref dec {points} {start:g} {stop:g}",
                   "let total = onoise_total",
                   f"echo \"onoise = $&total\" > {run}_onoise.txt",
-                  f"wrdata {run}_spectrum.txt noise1.onoise_spectrum"]
+                  f"wrdata {run}_spectrum.txt noise1.onoise_spectrum",
+                  "", "* noise that the sampling capacitors take through their switches",
+                  f"noise v({sample_node(run)}) vcmiref dec {points} {start:g} {stop:g}",
+                  f"wrdata {run}_sampled.txt noise3.onoise_spectrum",
+                  "", "* contribution of each device at 1 MHz",
+                  "noise v(outp,outn) vcmiref dec 1 1e6 1e6 1",
+                  "setplot noise5",
+                  f"print all > {run}_devices.txt"]
     else:
         stop_time = cycles * PERIOD
         lines += ["* run the clocks until the stage has settled",
@@ -645,7 +736,7 @@ def measure_stage(run, stage, phase, folder, netlist, header, caps, layers, area
     check_rails(last, args.vdd, args.rail_mv * 1e-3, f"{run} settled")
 
     # Freeze the phase, compare and run .noise
-    for suffix in ("op", "onoise", "spectrum"):
+    for suffix in ("op", "onoise", "spectrum", "sampled", "devices"):
         (folder / f"{run}_{suffix}.txt").unlink(missing_ok=True)
     progress(f"{run}: frozen operating point and .noise")
     run_ngspice(folder, f"{run}_frozen", deck(run, *common, settled=last, points=args.points, start=args.start,
@@ -665,7 +756,25 @@ def measure_stage(run, stage, phase, folder, netlist, header, caps, layers, area
              f"{error * 1e3:.3f} mV, drift {drift * 1e3:.3f} mV per cycle")
     progress(f"{run}: " + ", ".join(f"{rms * 1e6:.2f} uV up to {frequency:.0e} Hz"
                                     for frequency, rms in partial_noise(folder / f"{run}_spectrum.txt")))
-    return {f"onoise_{run}": onoise, f"beta_{run}": feedback, f"op_error_{run}_mv": error * 1e3}
+    progress(f"{run}: across the sampling capacitors " + ", ".join(
+        f"{rms * 1e6:.2f} uV up to {frequency:.0e} Hz" for frequency, rms in partial_noise(folder / f"{run}_sampled.txt")))
+    figures = {f"onoise_{run}": onoise, f"beta_{run}": feedback, f"op_error_{run}_mv": error * 1e3}
+
+    # Rank the devices by their white noise at 1 MHz
+    path = folder / f"{run}_devices.txt"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    devices = device_noise(path.read_text(errors="replace"))
+    white = sum(power for power, _ in devices.values())
+    ranked = sorted(devices.items(), key=lambda item: -item[1][0])
+    progress(f"{run}: white noise at 1 MHz by device, share of {math.sqrt(white) * 1e9:.2f} nV/rtHz: "
+             + ", ".join(f"{name} {power / white:.1%}" for name, (power, _) in ranked[:8]))
+    pair = [devices[name] for name in (f"xdut.{device}" for device in PAIR) if name in devices]
+    if len(pair) == len(PAIR) and phase == "integrating":
+        figures[f"{run}_white_excess"] = white / sum(power for power, _ in pair)
+    elif phase == "integrating":
+        progress(f"{run}: input pair {'/'.join(PAIR)} not found by name, so no excess figure")
+    return figures
 
 
 def arguments(argv):

@@ -27,6 +27,8 @@ def arguments(argv):
     parser.add_argument("--cells", nargs="+", help="read the capacitors only inside these subcircuits")
     parser.add_argument("--osr", type=float, default=noise.OSR)
     parser.add_argument("--load", type=float, default=noise.LOAD, help="output pin load per side in F")
+    parser.add_argument("--hold-fraction", type=float, default=noise.HOLD_FRACTION,
+                        help="share of the cycle that the output pins hold their sample")
     return parser.parse_args(argv)
 
 
@@ -59,16 +61,17 @@ def measure(args):
     if not log.is_file():
         raise ValueError(f"{log}: bench output not found")
     betas = noise.read_figures(log.read_text(errors="replace"), [f"beta_{ota}" for ota in OTAS])
-    spectra = {}
+    spectra, sampled = {}, {}
     for run in RUNS:
-        path = pathlib.Path(args.spectra) / f"{run}_spectrum.txt"
-        if not path.is_file():
-            raise ValueError(f"{path}: output noise spectrum not found")
-        spectra[run] = read_wave(path)
+        for kind, found, what in (("spectrum", spectra, "output"), ("sampled", sampled, "sampled")):
+            path = pathlib.Path(args.spectra) / f"{run}_{kind}.txt"
+            if not path.is_file():
+                raise ValueError(f"{path}: {what} noise spectrum not found")
+            found[run] = read_wave(path)
 
     # Split, fold and sum
-    parts = noise.inband(spectra, {ota: betas[f"beta_{ota}"] for ota in OTAS}, caps, temperature, args.osr,
-                         args.load)
+    parts = noise.inband(spectra, sampled, {ota: betas[f"beta_{ota}"] for ota in OTAS}, caps, temperature,
+                         args.osr, args.load, hold_fraction=args.hold_fraction)
     print(f"noise_post: {temperature:.2f} K, OSR {args.osr:g}, band {noise.BAND:g} Hz", flush=True)
     figures = {f"{name.lower()}_pf": caps[name] * 1e12 for name in NEEDED}
     for run in RUNS:

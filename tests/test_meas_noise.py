@@ -160,27 +160,48 @@ def spectra_of(levels, frequency=np.logspace(0, 10, 201)):
 def test_contributions_sum_in_power():
     caps = channel_caps(Cfb=6)
     levels = {"ota1": 10e-9, "ota2": 20e-9, "ota3": 30e-9, "ota3_hold": 40e-9}
+    taken = {"ota1": 5e-9, "ota2": 7e-9, "ota3": 9e-9, "ota3_hold": 11e-9}
     betas = {"ota1": 0.8, "ota2": 0.5, "ota3": 0.25}
-    parts = noise.inband(spectra_of(levels), betas, caps, 300.0)
+    parts = noise.inband(spectra_of(levels), spectra_of(taken), betas, caps, 300.0, hold_fraction=0.5)
     above = 1e10 - 20e3
-    assert parts["ota1_folded"] == pytest.approx((0.8 * 10e-9) ** 2 * above / 128 * (19 / 9 * 9 / 6) ** 2, rel=1e-6)
-    assert parts["ota2_folded"] == pytest.approx((0.5 * 20e-9) ** 2 * above / 128 * (15 / 6) ** 2, rel=1e-6)
-    assert parts["ota3_folded"] == pytest.approx((0.25 * 30e-9) ** 2 * above / 128, rel=1e-6)
-    assert parts["ota3_hold"] == pytest.approx((40e-9) ** 2 * above / 128, rel=1e-6)
-    assert parts["ota2_inband"] == pytest.approx((0.5 * 20e-9) ** 2 * 20e3 * 2.5 ** 2, rel=0.01)
+    assert parts["ota1_folded"] == pytest.approx((5e-9) ** 2 * above / 128 * (19 / 9 * 9 / 6) ** 2, rel=1e-6)
+    assert parts["ota2_folded"] == pytest.approx((7e-9) ** 2 * above / 128 * (15 / 6) ** 2, rel=1e-6)
+    # the pins hold their sample for half the cycle, a quarter of its power
+    assert parts["ota3_folded"] == pytest.approx(0.25 * (9e-9) ** 2 * above / 128, rel=1e-6)
+    assert parts["ota3_hold"] == pytest.approx((11e-9) ** 2 * above / 128, rel=1e-6)
+    assert parts["hold"] == pytest.approx(0.25 * noise.ktc_hold(300.0), rel=1e-9)
+    assert parts["ota2_inband"] == pytest.approx((7e-9) ** 2 * 20e3 * 2.5 ** 2, rel=0.01)
     grid = np.linspace(1.0, 20e3, 20001)
     weight = np.trapezoid(noise.transfers(caps, grid)["ota3"] ** 2, grid)
     assert parts["ota3_inband"] == pytest.approx((0.25 * 30e-9) ** 2 * weight, rel=0.01)
     assert parts["total"] == pytest.approx(sum(value for name, value in parts.items() if name != "total"))
 
-    # Swapping the OTA1 and OTA2 spectra swaps their shares in proportion
-    swapped = noise.inband(spectra_of({**levels, "ota1": 20e-9, "ota2": 10e-9}), betas, caps, 300.0)
-    assert swapped["ota1_folded"] == pytest.approx(4 * parts["ota1_folded"])
-    assert swapped["ota2_folded"] == pytest.approx(parts["ota2_folded"] / 4)
-    with pytest.raises(ValueError, match="ota3_hold"):
-        noise.inband(spectra_of({name: 1e-9 for name in ("ota1", "ota2", "ota3")}), betas, caps, 300.0)
+    # Swapping the OTA1 and OTA2 samples swaps their shares in proportion
+    swapped = noise.inband(spectra_of(levels), spectra_of({**taken, "ota1": 7e-9, "ota2": 5e-9}), betas, caps,
+                           300.0, hold_fraction=0.5)
+    assert swapped["ota1_folded"] == pytest.approx(parts["ota1_folded"] * (7 / 5) ** 2)
+    assert swapped["ota2_folded"] == pytest.approx(parts["ota2_folded"] * (5 / 7) ** 2)
+    short = {name: 1e-9 for name in ("ota1", "ota2", "ota3")}
+    with pytest.raises(ValueError, match="output noise spectrum given for ota3_hold"):
+        noise.inband(spectra_of(short), spectra_of(taken), betas, caps, 300.0)
+    with pytest.raises(ValueError, match="sampled noise spectrum given for ota3_hold"):
+        noise.inband(spectra_of(levels), spectra_of(short), betas, caps, 300.0)
     with pytest.raises(ValueError, match="feedback factor given for ota2"):
-        noise.inband(spectra_of(levels), {"ota1": 0.8, "ota3": 0.3}, caps, 300.0)
+        noise.inband(spectra_of(levels), spectra_of(taken), {"ota1": 0.8, "ota3": 0.3}, caps, 300.0)
+    with pytest.raises(ValueError, match="hold fraction"):
+        noise.inband(spectra_of(levels), spectra_of(taken), betas, caps, 300.0, hold_fraction=1.5)
+
+
+def test_switch_pole_limits_the_folded_noise():
+    # 10 nV/rtHz white on a virtual ground, taken by a capacitor through a switch with its pole at
+    # 44 MHz: the folded variance is S*fc*pi/2 over the OSR, not S times the 10 GHz of the sweep
+    frequency = np.logspace(0, 10, 401)
+    corner = 44e6
+    density = 10e-9 / np.sqrt(1 + (frequency / corner) ** 2)
+    _, folded = noise.stage_terms(frequency, density, 1.0, 1.0, 1.0, band=20e3, osr=128)
+    assert folded == pytest.approx((10e-9) ** 2 * corner * (math.pi / 2 - math.atan(20e3 / corner)) / 128, rel=0.01)
+    _, unfiltered = noise.stage_terms(frequency, np.full_like(frequency, 10e-9), 1.0, 1.0, 1.0, band=20e3, osr=128)
+    assert unfiltered / folded == pytest.approx(1e10 / (corner * math.pi / 2), rel=0.01)
 
 
 def test_kit_mim_parameters_give_the_unit_capacitor():

@@ -228,7 +228,9 @@ def test_settling_deck_runs_the_clocks(stage_decks):
     assert "pulse(0 {vdd}" in settling
     assert ".model sw0 sw vt={vdd/2} vh=0 ron=300 roff=1e12" in settling
     assert "xbias ibin vdd vdd ib3 0 bias" in settling
-    assert "xdut vgp vgn outp outn vcm ib3 p1 p1b p2 p2b vdd 0 ota3" in settling
+    # OTA3 holds in p2, so p2 drives its PH port, and it has no chopper
+    assert "xdut vgp vgn outp outn vcm ib3 p2 p2b p1 p1b vdd 0 ota3" in settling
+    assert "vch " not in settling
     # OTA3 integrates in p1, so its last sample sits 1 ns before p1 ends in cycle 39
     assert f"at={39 * 195.3125e-9 + 94.5e-9:.9g}" in settling
     assert "noise " not in settling and "bhold" not in settling
@@ -238,7 +240,8 @@ def test_frozen_deck_holds_the_integrating_state(stage_decks):
     _, frozen, _, ron = stage_decks
     lines = frozen.splitlines()
     assert "vp1 p1 0 {vdd}" in lines and "vp2 p2 0 0" in lines
-    assert not any(line.startswith("s") for line in lines) and "klu" not in frozen.lower() and ".options sparse" in lines
+    assert not any(line.startswith("s") and not line.startswith("setplot") for line in lines)
+    assert "klu" not in frozen.lower() and ".options sparse" in lines
     pin = ron[("biquad", ("XMNOUTP", "XMPOUTP"), "vcm")]
     # pins joined through their own switch, Cc and Cq on the virtual ground, Cq's bottoms shorted
     assert f"rpinp outp pinp {pin:g} noisy=0" in lines
@@ -253,6 +256,10 @@ def test_frozen_deck_holds_the_integrating_state(stage_decks):
     resistors = [line for line in lines if line.startswith("r")]
     assert resistors and all(line.endswith("noisy=0") for line in resistors)
     assert "noise v(outp,outn) vcmiref dec 20 1 1e+10" in lines
+    # the held pins take OTA3's sample, and every device is listed at 1 MHz
+    assert "noise v(pinp,pinn) vcmiref dec 20 1 1e+10" in lines
+    assert "wrdata ota3_sampled.txt noise3.onoise_spectrum" in lines
+    assert "noise v(outp,outn) vcmiref dec 1 1e6 1e6 1" in lines and "print all > ota3_devices.txt" in lines
     # the operating point starts from every settled level it has
     assert ".nodeset v(outp)=0.81 v(outn)=0.79 v(vgp)=0.5 v(vgn)=0.49 v(xdut.g)=1.2 v(xdut.x)=0.6" in lines
 
@@ -270,6 +277,43 @@ def test_holding_deck_loads_the_output(stage_decks):
     assert not any(line.startswith("rpinp ") for line in lines)
     assert "rdcpinp pinp vcm 1e+09 noisy=0" in lines
     assert "wrdata ota3_hold_spectrum.txt noise1.onoise_spectrum" in lines
+    # Cfb and Cq take the holding output through their switches, weighted by their charge
+    assert "bsample sample 0 v = (1e-12*(v(cfbtp)-v(cfbbp)-v(cfbtn)+v(cfbbn)) + " \
+           "1e-12*(v(cqtp)-v(cqbp)-v(cqtn)+v(cqbn)))/2e-12" in lines
+    assert "noise v(sample) vcmiref dec 20 1 1e+10" in lines
+
+
+def test_chopped_stage_holds_its_chopper():
+    stage = noise_bench.STAGES["ota1"]
+    assert noise_bench.stage_ports(stage) == ["vgp", "vgn", "outp", "outn", "vcm", "ib1", "p1", "p1b", "p2", "p2b",
+                                              "ch", "chb", "vdd", "0"]
+    levels = noise_bench.port_levels(stage, "p2")
+    assert levels == {"ph": False, "phb": True, "pi": True, "pib": False, "ch": True, "chb": False}
+    assert noise_bench.port_levels(noise_bench.STAGES["ota3"], "p2") == {"ph": True, "phb": False, "pi": False,
+                                                                         "pib": True}
+
+
+def test_device_noise_splits_white_and_flicker():
+    text = """frequency = 1.000000e+06
+inoise_spectrum = 5.0e-08
+onoise.m.xdut.xmin.msky130_fd_pr__pfet_01v8_lvt = 3.0e-08
+onoise.m.xdut.xmin.msky130_fd_pr__pfet_01v8_lvt.1overf = 1.0e-08
+onoise.m.xdut.xmin.msky130_fd_pr__pfet_01v8_lvt.id = 2.0e-08
+onoise.m.xdut.xmin.msky130_fd_pr__pfet_01v8_lvt.rs = 1.0e-09
+onoise.m.xdut.xmln.msky130_fd_pr__nfet_01v8.id = 4.0e-08
+onoise_rx = 3.0e-09
+onoise_rx_1overf = 0.0
+onoise_rx_thermal = 3.0e-09
+onoise_spectrum = 5.0e-08
+"""
+    devices = noise_bench.device_noise(text)
+    assert devices["xdut.xmin"] == pytest.approx(((2e-8) ** 2 + (1e-9) ** 2, (1e-8) ** 2))
+    assert devices["xdut.xmln"] == pytest.approx(((4e-8) ** 2, 0.0))
+    assert devices["rx"] == pytest.approx(((3e-9) ** 2, 0.0))
+    with pytest.raises(noise_bench.BenchError, match="no device"):
+        noise_bench.device_noise("frequency = 1e6\nonoise_spectrum = 1e-8\n")
+    with pytest.raises(noise_bench.BenchError, match="is -1"):
+        noise_bench.device_noise("onoise.m.xdut.xmin.mpfet.id = -1\n")
 
 
 def test_partial_noise_of_a_flat_spectrum(tmp_path):

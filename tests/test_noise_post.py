@@ -19,6 +19,7 @@ UNIT = 444.3664e-15
 UNITS = {"Cd": 10, "Cdamp": 9, "Cint1": 111, "Cin": 9, "Cfb": 9, "CA": 146, "CB": 101, "Cc": 13, "Cq": 13}
 LOG = "Circuit: noise bench\nbeta_ota1 = 0.85\nbeta_ota2 = 0.8\nbeta_ota3 = 0.75\nonoise_ota1 = 1e-4\n"
 WHITE = {"ota1": 2e-9, "ota2": 1.5e-9, "ota3": 1e-9, "ota3_hold": 1.2e-9}
+TAKEN = {"ota1": 1.7e-9, "ota2": 1.2e-9, "ota3": 0.9e-9, "ota3_hold": 1.1e-9}
 FREQUENCY = np.logspace(0, 10, 201)
 
 
@@ -38,6 +39,7 @@ def bench(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text(LOG)
     for run, level in WHITE.items():
         write_spectrum(tmp_path / f"{run}_spectrum.txt", level)
+        write_spectrum(tmp_path / f"{run}_sampled.txt", TAKEN[run])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
@@ -46,9 +48,9 @@ def bench(tmp_path, monkeypatch):
 
 
 def expected_folded_uv(run, unit=UNIT):
-    gain = {"ota1": 19 / 9, "ota2": 2.0, "ota3": 1.0, "ota3_hold": 1.0}[run]
-    beta = {"ota1": 0.85, "ota2": 0.8, "ota3": 0.75, "ota3_hold": 1.0}[run]
-    return 1e6 * beta * gain * WHITE[run] * math.sqrt((1e10 - 20e3) / 128)
+    # the held pins weigh OTA3's sample by the hold fraction
+    gain = {"ota1": 19 / 9, "ota2": 2.0, "ota3": noise.HOLD_FRACTION, "ota3_hold": 1.0}[run]
+    return 1e6 * gain * TAKEN[run] * math.sqrt((1e10 - 20e3) / 128)
 
 
 def run(argv, capsys):
@@ -65,8 +67,9 @@ def test_total_and_contributions(bench, capsys):
     for name in ("ota1", "ota2", "ota3"):
         assert found[f"{name}_folded_uv"] == pytest.approx(expected_folded_uv(name), rel=1e-5)
     assert found["ota3_hold_uv"] == pytest.approx(expected_folded_uv("ota3_hold"), rel=1e-5)
-    assert found["ota2_inband_uv"] == pytest.approx(1e6 * 0.8 * 2 * 1.5e-9 * math.sqrt(20e3), rel=0.01)
-    assert found["hold_uv"] == pytest.approx(1e6 * math.sqrt(2 * K * 300.15 / 2e-12 / 128), rel=1e-6)
+    assert found["ota2_inband_uv"] == pytest.approx(1e6 * 2 * 1.2e-9 * math.sqrt(20e3), rel=0.01)
+    assert found["hold_uv"] == pytest.approx(1e6 * noise.HOLD_FRACTION * math.sqrt(2 * K * 300.15 / 2e-12 / 128),
+                                             rel=1e-5)
     assert found["ota3_hold_wideband_uv"] == pytest.approx(1e6 * 1.2e-9 * math.sqrt(1e10 - 1), rel=1e-6)
     parts = [name for name in found if name.endswith("_uv") and "wideband" not in name and name != "inband_uv"]
     assert len(parts) == 9
@@ -74,16 +77,16 @@ def test_total_and_contributions(bench, capsys):
 
 
 def test_flicker_counts_undivided(bench, capsys):
-    # 100 nV/rtHz of 1/f at 1 kHz at OTA2's output adds beta*2 times its in-band rms, not over the OSR
+    # 100 nV/rtHz of 1/f at 1 kHz on OTA2's sampling capacitors adds 2 times its in-band rms, not over the OSR
     _, before, _ = run([], capsys)
-    write_spectrum(bench / "ota2_spectrum.txt", 1.5e-9, flicker=100e-9)
+    write_spectrum(bench / "ota2_sampled.txt", 1.2e-9, flicker=100e-9)
     code, after, error = run([], capsys)
     assert code == 0, error
     flicker = (100e-9) ** 2 * 1e3 * math.log(20e3)
     added = (after["ota2_inband_uv"] * 1e-6) ** 2 - (before["ota2_inband_uv"] * 1e-6) ** 2
-    assert added == pytest.approx(0.8 ** 2 * 4 * flicker, rel=0.01)
+    assert added == pytest.approx(4 * flicker, rel=0.01)
     folded = (after["ota2_folded_uv"] * 1e-6) ** 2 - (before["ota2_folded_uv"] * 1e-6) ** 2
-    assert folded == pytest.approx(0.8 ** 2 * 4 * (100e-9) ** 2 * 1e3 * math.log(1e10 / 20e3) / 128, rel=0.01)
+    assert folded == pytest.approx(4 * (100e-9) ** 2 * 1e3 * math.log(1e10 / 20e3) / 128, rel=0.01)
 
 
 def test_hot_corner_with_high_capacitance(bench, capsys, monkeypatch):
@@ -103,6 +106,7 @@ def test_hot_corner_with_high_capacitance(bench, capsys, monkeypatch):
     ("no figure", "beta_ota3"),
     ("nan figure", "beta_ota2 is nan"),
     ("no spectrum", "ota3_hold_spectrum.txt: output noise spectrum not found"),
+    ("no sample", "ota1_sampled.txt: sampled noise spectrum not found"),
     ("garbled spectrum", "NaN"),
     ("no temperature", "no temperature"),
 ])
@@ -121,6 +125,8 @@ def test_missing_input_fails(bench, capsys, monkeypatch, change, message):
         (bench / "run.log").write_text(LOG.replace("= 0.8\n", "= nan\n"))
     elif change == "no spectrum":
         (bench / "ota3_hold_spectrum.txt").unlink()
+    elif change == "no sample":
+        (bench / "ota1_sampled.txt").unlink()
     elif change == "garbled spectrum":
         write_spectrum(bench / "ota1_spectrum.txt", math.nan)
     elif change == "no temperature":

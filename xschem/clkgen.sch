@@ -14,6 +14,8 @@ C {opin.sym} -400 -400 0 0 {name=p6 lab=P2}
 C {opin.sym} -400 -380 0 0 {name=p7 lab=P2B}
 C {opin.sym} -400 -360 0 0 {name=p8 lab=P2D}
 C {opin.sym} -400 -340 0 0 {name=p9 lab=P2DB}
+C {opin.sym} -400 -280 0 0 {name=p12 lab=CH}
+C {opin.sym} -400 -260 0 0 {name=p13 lab=CHB}
 C {iopin.sym} -400 -320 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -400 -300 0 0 {name=p11 lab=VSS}
 T {Input buffer} 0 -440 0 0 0.2 0.2 {}
@@ -448,3 +450,261 @@ C {lab_pin.sym} 2320 530 0 0 {name=l216 lab=f2}
 C {lab_pin.sym} 2280 500 0 0 {name=l217 lab=t22}
 C {lab_pin.sym} 2320 470 0 0 {name=l218 lab=VDD}
 C {lab_pin.sym} 2320 500 0 0 {name=l219 lab=VDD}
+T {Chopper clock: divide by two on p2d falling} 0 740 0 0 0.3 0.3 {}
+T {flips in the dead time before p1, once a period, for the choppers of OTA1 and OTA2} 0 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1160 0 0 {name=MNDW0 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1130 2 0 {name=l1000 lab=win}
+C {lab_pin.sym} -20 1160 0 0 {name=l1001 lab=ckb}
+C {lab_pin.sym} 20 1190 2 0 {name=l1002 lab=VSS}
+C {lab_pin.sym} 20 1160 2 0 {name=l1003 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1160 0 0 {name=MNDW1 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1130 2 0 {name=l1004 lab=win}
+C {lab_pin.sym} 80 1160 0 0 {name=l1005 lab=P1}
+C {lab_pin.sym} 120 1190 2 0 {name=l1006 lab=VSS}
+C {lab_pin.sym} 120 1160 2 0 {name=l1007 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1160 0 0 {name=MNDW2 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1130 2 0 {name=l1008 lab=win}
+C {lab_pin.sym} 180 1160 0 0 {name=l1009 lab=P2D}
+C {lab_pin.sym} 220 1190 2 0 {name=l1010 lab=VSS}
+C {lab_pin.sym} 220 1160 2 0 {name=l1011 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MPDW0 L=0.15 W=1.26 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1010 2 0 {name=l1012 lab=VDD}
+C {lab_pin.sym} -20 1040 0 0 {name=l1013 lab=ckb}
+C {lab_pin.sym} 20 1070 2 0 {name=l1014 lab=w1}
+C {lab_pin.sym} 20 1040 2 0 {name=l1015 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1040 0 0 {name=MPDW1 L=0.15 W=1.26 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1010 2 0 {name=l1016 lab=w1}
+C {lab_pin.sym} 80 1040 0 0 {name=l1017 lab=P1}
+C {lab_pin.sym} 120 1070 2 0 {name=l1018 lab=w2}
+C {lab_pin.sym} 120 1040 2 0 {name=l1019 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1040 0 0 {name=MPDW2 L=0.15 W=1.26 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1010 2 0 {name=l1020 lab=w2}
+C {lab_pin.sym} 180 1040 0 0 {name=l1021 lab=P2D}
+C {lab_pin.sym} 220 1070 2 0 {name=l1022 lab=win}
+C {lab_pin.sym} 220 1040 2 0 {name=l1023 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 960 0 0 {name=MNDW L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 930 2 0 {name=l1024 lab=winb}
+C {lab_pin.sym} 580 960 0 0 {name=l1025 lab=win}
+C {lab_pin.sym} 620 990 2 0 {name=l1026 lab=VSS}
+C {lab_pin.sym} 620 960 2 0 {name=l1027 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=MPDW L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 870 2 0 {name=l1028 lab=VDD}
+C {lab_pin.sym} 580 900 0 0 {name=l1029 lab=win}
+C {lab_pin.sym} 620 930 2 0 {name=l1030 lab=winb}
+C {lab_pin.sym} 620 900 2 0 {name=l1031 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 960 0 0 {name=MNDM L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 930 2 0 {name=l1032 lab=dm}
+C {lab_pin.sym} 880 960 0 0 {name=l1033 lab=P2}
+C {lab_pin.sym} 920 990 2 0 {name=l1034 lab=qb}
+C {lab_pin.sym} 920 960 2 0 {name=l1035 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 900 900 0 0 {name=MPDM L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 870 2 0 {name=l1036 lab=qb}
+C {lab_pin.sym} 880 900 0 0 {name=l1037 lab=P2B}
+C {lab_pin.sym} 920 930 2 0 {name=l1038 lab=dm}
+C {lab_pin.sym} 920 900 2 0 {name=l1039 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=MNDM1 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 930 2 0 {name=l1040 lab=dmb}
+C {lab_pin.sym} 1180 960 0 0 {name=l1041 lab=dm}
+C {lab_pin.sym} 1220 990 2 0 {name=l1042 lab=VSS}
+C {lab_pin.sym} 1220 960 2 0 {name=l1043 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MPDM1 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 870 2 0 {name=l1044 lab=VDD}
+C {lab_pin.sym} 1180 900 0 0 {name=l1045 lab=dm}
+C {lab_pin.sym} 1220 930 2 0 {name=l1046 lab=dmb}
+C {lab_pin.sym} 1220 900 2 0 {name=l1047 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 960 0 0 {name=MNDM2 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 930 2 0 {name=l1048 lab=dmf}
+C {lab_pin.sym} 1480 960 0 0 {name=l1049 lab=dmb}
+C {lab_pin.sym} 1520 990 2 0 {name=l1050 lab=VSS}
+C {lab_pin.sym} 1520 960 2 0 {name=l1051 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 900 0 0 {name=MPDM2 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 870 2 0 {name=l1052 lab=VDD}
+C {lab_pin.sym} 1480 900 0 0 {name=l1053 lab=dmb}
+C {lab_pin.sym} 1520 930 2 0 {name=l1054 lab=dmf}
+C {lab_pin.sym} 1520 900 2 0 {name=l1055 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 960 0 0 {name=MNDMF L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 930 2 0 {name=l1056 lab=dm}
+C {lab_pin.sym} 1780 960 0 0 {name=l1057 lab=P2B}
+C {lab_pin.sym} 1820 990 2 0 {name=l1058 lab=dmf}
+C {lab_pin.sym} 1820 960 2 0 {name=l1059 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 900 0 0 {name=MPDMF L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 870 2 0 {name=l1060 lab=dmf}
+C {lab_pin.sym} 1780 900 0 0 {name=l1061 lab=P2}
+C {lab_pin.sym} 1820 930 2 0 {name=l1062 lab=dm}
+C {lab_pin.sym} 1820 900 2 0 {name=l1063 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 960 0 0 {name=MNDS L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 930 2 0 {name=l1064 lab=ds}
+C {lab_pin.sym} 2080 960 0 0 {name=l1065 lab=win}
+C {lab_pin.sym} 2120 990 2 0 {name=l1066 lab=dmb}
+C {lab_pin.sym} 2120 960 2 0 {name=l1067 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 900 0 0 {name=MPDS L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 870 2 0 {name=l1068 lab=dmb}
+C {lab_pin.sym} 2080 900 0 0 {name=l1069 lab=winb}
+C {lab_pin.sym} 2120 930 2 0 {name=l1070 lab=ds}
+C {lab_pin.sym} 2120 900 2 0 {name=l1071 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 960 0 0 {name=MNDS1 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 930 2 0 {name=l1072 lab=dq}
+C {lab_pin.sym} 2380 960 0 0 {name=l1073 lab=ds}
+C {lab_pin.sym} 2420 990 2 0 {name=l1074 lab=VSS}
+C {lab_pin.sym} 2420 960 2 0 {name=l1075 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 900 0 0 {name=MPDS1 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 870 2 0 {name=l1076 lab=VDD}
+C {lab_pin.sym} 2380 900 0 0 {name=l1077 lab=ds}
+C {lab_pin.sym} 2420 930 2 0 {name=l1078 lab=dq}
+C {lab_pin.sym} 2420 900 2 0 {name=l1079 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 960 0 0 {name=MNDS2 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 930 2 0 {name=l1080 lab=qb}
+C {lab_pin.sym} 2680 960 0 0 {name=l1081 lab=dq}
+C {lab_pin.sym} 2720 990 2 0 {name=l1082 lab=VSS}
+C {lab_pin.sym} 2720 960 2 0 {name=l1083 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 900 0 0 {name=MPDS2 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 870 2 0 {name=l1084 lab=VDD}
+C {lab_pin.sym} 2680 900 0 0 {name=l1085 lab=dq}
+C {lab_pin.sym} 2720 930 2 0 {name=l1086 lab=qb}
+C {lab_pin.sym} 2720 900 2 0 {name=l1087 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 960 0 0 {name=MNDSF L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 930 2 0 {name=l1088 lab=ds}
+C {lab_pin.sym} 2980 960 0 0 {name=l1089 lab=winb}
+C {lab_pin.sym} 3020 990 2 0 {name=l1090 lab=qb}
+C {lab_pin.sym} 3020 960 2 0 {name=l1091 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 900 0 0 {name=MPDSF L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 870 2 0 {name=l1092 lab=qb}
+C {lab_pin.sym} 2980 900 0 0 {name=l1093 lab=win}
+C {lab_pin.sym} 3020 930 2 0 {name=l1094 lab=ds}
+C {lab_pin.sym} 3020 900 2 0 {name=l1095 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 960 0 0 {name=MNDO1 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 930 2 0 {name=l1096 lab=chx}
+C {lab_pin.sym} 3280 960 0 0 {name=l1097 lab=dq}
+C {lab_pin.sym} 3320 990 2 0 {name=l1098 lab=VSS}
+C {lab_pin.sym} 3320 960 2 0 {name=l1099 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 900 0 0 {name=MPDO1 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 870 2 0 {name=l1100 lab=VDD}
+C {lab_pin.sym} 3280 900 0 0 {name=l1101 lab=dq}
+C {lab_pin.sym} 3320 930 2 0 {name=l1102 lab=chx}
+C {lab_pin.sym} 3320 900 2 0 {name=l1103 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 960 0 0 {name=MNDO2 L=0.15 W=1.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 930 2 0 {name=l1104 lab=CHB}
+C {lab_pin.sym} 3580 960 0 0 {name=l1105 lab=chx}
+C {lab_pin.sym} 3620 990 2 0 {name=l1106 lab=VSS}
+C {lab_pin.sym} 3620 960 2 0 {name=l1107 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 900 0 0 {name=MPDO2 L=0.15 W=2.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 870 2 0 {name=l1108 lab=VDD}
+C {lab_pin.sym} 3580 900 0 0 {name=l1109 lab=chx}
+C {lab_pin.sym} 3620 930 2 0 {name=l1110 lab=CHB}
+C {lab_pin.sym} 3620 900 2 0 {name=l1111 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 960 0 0 {name=MNDO3 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3920 930 2 0 {name=l1112 lab=chbx}
+C {lab_pin.sym} 3880 960 0 0 {name=l1113 lab=qb}
+C {lab_pin.sym} 3920 990 2 0 {name=l1114 lab=VSS}
+C {lab_pin.sym} 3920 960 2 0 {name=l1115 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 900 0 0 {name=MPDO3 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3920 870 2 0 {name=l1116 lab=VDD}
+C {lab_pin.sym} 3880 900 0 0 {name=l1117 lab=qb}
+C {lab_pin.sym} 3920 930 2 0 {name=l1118 lab=chbx}
+C {lab_pin.sym} 3920 900 2 0 {name=l1119 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 960 0 0 {name=MNDO4 L=0.15 W=1.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 930 2 0 {name=l1120 lab=CH}
+C {lab_pin.sym} 4180 960 0 0 {name=l1121 lab=chbx}
+C {lab_pin.sym} 4220 990 2 0 {name=l1122 lab=VSS}
+C {lab_pin.sym} 4220 960 2 0 {name=l1123 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 900 0 0 {name=MPDO4 L=0.15 W=2.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 870 2 0 {name=l1124 lab=VDD}
+C {lab_pin.sym} 4180 900 0 0 {name=l1125 lab=chbx}
+C {lab_pin.sym} 4220 930 2 0 {name=l1126 lab=CH}
+C {lab_pin.sym} 4220 900 2 0 {name=l1127 lab=VDD}

@@ -11,10 +11,12 @@ C {opin.sym} -600 -1260 0 0 {name=p3 lab=OUTP}
 C {opin.sym} -600 -1240 0 0 {name=p4 lab=OUTN}
 C {ipin.sym} -600 -1220 0 0 {name=p5 lab=VCM}
 C {iopin.sym} -600 -1200 0 0 {name=p6 lab=IBIAS}
-C {ipin.sym} -600 -1180 0 0 {name=p7 lab=P1}
-C {ipin.sym} -600 -1160 0 0 {name=p8 lab=P1B}
-C {ipin.sym} -600 -1140 0 0 {name=p9 lab=P2}
-C {ipin.sym} -600 -1120 0 0 {name=p10 lab=P2B}
+C {ipin.sym} -600 -1180 0 0 {name=p7 lab=PH}
+C {ipin.sym} -600 -1160 0 0 {name=p8 lab=PHB}
+C {ipin.sym} -600 -1140 0 0 {name=p9 lab=PI}
+C {ipin.sym} -600 -1120 0 0 {name=p10 lab=PIB}
+C {ipin.sym} -600 -1060 0 0 {name=p13 lab=CH}
+C {ipin.sym} -600 -1040 0 0 {name=p14 lab=CHB}
 C {iopin.sym} -600 -1100 0 0 {name=p11 lab=VDD}
 C {iopin.sym} -600 -1080 0 0 {name=p12 lab=VSS}
 T {Bias from the 4 uA sink on IBIAS} -200 -1320 0 0 0.3 0.3 {}
@@ -225,7 +227,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 230 2 0 {name=l75 lab=ban}
-C {lab_pin.sym} -220 260 0 0 {name=l76 lab=P1}
+C {lab_pin.sym} -220 260 0 0 {name=l76 lab=PI}
 C {lab_pin.sym} -180 290 2 0 {name=l77 lab=vx}
 C {lab_pin.sym} -180 260 2 0 {name=l78 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -60 260 0 0 {name=MPB1N L=0.15 W=0.84 nf=1 mult=1
@@ -233,7 +235,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -40 290 2 0 {name=l79 lab=ban}
-C {lab_pin.sym} -80 260 0 0 {name=l80 lab=P1B}
+C {lab_pin.sym} -80 260 0 0 {name=l80 lab=PIB}
 C {lab_pin.sym} -40 230 2 0 {name=l81 lab=vx}
 C {lab_pin.sym} -40 260 2 0 {name=l82 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -200 380 0 0 {name=MNB2N L=0.15 W=0.42 nf=1 mult=1
@@ -241,7 +243,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 350 2 0 {name=l83 lab=bbn}
-C {lab_pin.sym} -220 380 0 0 {name=l84 lab=P1}
+C {lab_pin.sym} -220 380 0 0 {name=l84 lab=PI}
 C {lab_pin.sym} -180 410 2 0 {name=l85 lab=gr}
 C {lab_pin.sym} -180 380 2 0 {name=l86 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -60 380 0 0 {name=MPB2N L=0.15 W=0.84 nf=1 mult=1
@@ -249,7 +251,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -40 410 2 0 {name=l87 lab=bbn}
-C {lab_pin.sym} -80 380 0 0 {name=l88 lab=P1B}
+C {lab_pin.sym} -80 380 0 0 {name=l88 lab=PIB}
 C {lab_pin.sym} -40 350 2 0 {name=l89 lab=gr}
 C {lab_pin.sym} -40 380 2 0 {name=l90 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -200 500 0 0 {name=MNB3N L=0.15 W=0.42 nf=1 mult=1
@@ -257,7 +259,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 470 2 0 {name=l91 lab=ban}
-C {lab_pin.sym} -220 500 0 0 {name=l92 lab=P2}
+C {lab_pin.sym} -220 500 0 0 {name=l92 lab=PH}
 C {lab_pin.sym} -180 530 2 0 {name=l93 lab=xn}
 C {lab_pin.sym} -180 500 2 0 {name=l94 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -60 500 0 0 {name=MPB3N L=0.15 W=0.84 nf=1 mult=1
@@ -265,7 +267,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -40 530 2 0 {name=l95 lab=ban}
-C {lab_pin.sym} -80 500 0 0 {name=l96 lab=P2B}
+C {lab_pin.sym} -80 500 0 0 {name=l96 lab=PHB}
 C {lab_pin.sym} -40 470 2 0 {name=l97 lab=xn}
 C {lab_pin.sym} -40 500 2 0 {name=l98 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -200 620 0 0 {name=MNB4N L=0.15 W=0.42 nf=1 mult=1
@@ -273,7 +275,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 590 2 0 {name=l99 lab=bbn}
-C {lab_pin.sym} -220 620 0 0 {name=l100 lab=P2}
+C {lab_pin.sym} -220 620 0 0 {name=l100 lab=PH}
 C {lab_pin.sym} -180 650 2 0 {name=l101 lab=gn}
 C {lab_pin.sym} -180 620 2 0 {name=l102 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -60 620 0 0 {name=MPB4N L=0.15 W=0.84 nf=1 mult=1
@@ -281,7 +283,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -40 650 2 0 {name=l103 lab=bbn}
-C {lab_pin.sym} -80 620 0 0 {name=l104 lab=P2B}
+C {lab_pin.sym} -80 620 0 0 {name=l104 lab=PHB}
 C {lab_pin.sym} -40 590 2 0 {name=l105 lab=gn}
 C {lab_pin.sym} -40 620 2 0 {name=l106 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -320 0 0 {name=MOPP L=1 W=60 nf=15 mult=1
@@ -314,7 +316,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 230 2 0 {name=l125 lab=bap}
-C {lab_pin.sym} 580 260 0 0 {name=l126 lab=P1}
+C {lab_pin.sym} 580 260 0 0 {name=l126 lab=PI}
 C {lab_pin.sym} 620 290 2 0 {name=l127 lab=vx}
 C {lab_pin.sym} 620 260 2 0 {name=l128 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 740 260 0 0 {name=MPB1P L=0.15 W=0.84 nf=1 mult=1
@@ -322,7 +324,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 760 290 2 0 {name=l129 lab=bap}
-C {lab_pin.sym} 720 260 0 0 {name=l130 lab=P1B}
+C {lab_pin.sym} 720 260 0 0 {name=l130 lab=PIB}
 C {lab_pin.sym} 760 230 2 0 {name=l131 lab=vx}
 C {lab_pin.sym} 760 260 2 0 {name=l132 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 380 0 0 {name=MNB2P L=0.15 W=0.42 nf=1 mult=1
@@ -330,7 +332,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 350 2 0 {name=l133 lab=bbp}
-C {lab_pin.sym} 580 380 0 0 {name=l134 lab=P1}
+C {lab_pin.sym} 580 380 0 0 {name=l134 lab=PI}
 C {lab_pin.sym} 620 410 2 0 {name=l135 lab=gr}
 C {lab_pin.sym} 620 380 2 0 {name=l136 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 740 380 0 0 {name=MPB2P L=0.15 W=0.84 nf=1 mult=1
@@ -338,7 +340,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 760 410 2 0 {name=l137 lab=bbp}
-C {lab_pin.sym} 720 380 0 0 {name=l138 lab=P1B}
+C {lab_pin.sym} 720 380 0 0 {name=l138 lab=PIB}
 C {lab_pin.sym} 760 350 2 0 {name=l139 lab=gr}
 C {lab_pin.sym} 760 380 2 0 {name=l140 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MNB3P L=0.15 W=0.42 nf=1 mult=1
@@ -346,7 +348,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 470 2 0 {name=l141 lab=bap}
-C {lab_pin.sym} 580 500 0 0 {name=l142 lab=P2}
+C {lab_pin.sym} 580 500 0 0 {name=l142 lab=PH}
 C {lab_pin.sym} 620 530 2 0 {name=l143 lab=xp}
 C {lab_pin.sym} 620 500 2 0 {name=l144 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 740 500 0 0 {name=MPB3P L=0.15 W=0.84 nf=1 mult=1
@@ -354,7 +356,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 760 530 2 0 {name=l145 lab=bap}
-C {lab_pin.sym} 720 500 0 0 {name=l146 lab=P2B}
+C {lab_pin.sym} 720 500 0 0 {name=l146 lab=PHB}
 C {lab_pin.sym} 760 470 2 0 {name=l147 lab=xp}
 C {lab_pin.sym} 760 500 2 0 {name=l148 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 620 0 0 {name=MNB4P L=0.15 W=0.42 nf=1 mult=1
@@ -362,7 +364,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 590 2 0 {name=l149 lab=bbp}
-C {lab_pin.sym} 580 620 0 0 {name=l150 lab=P2}
+C {lab_pin.sym} 580 620 0 0 {name=l150 lab=PH}
 C {lab_pin.sym} 620 650 2 0 {name=l151 lab=gp}
 C {lab_pin.sym} 620 620 2 0 {name=l152 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 740 620 0 0 {name=MPB4P L=0.15 W=0.84 nf=1 mult=1
@@ -370,7 +372,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 760 650 2 0 {name=l153 lab=bbp}
-C {lab_pin.sym} 720 620 0 0 {name=l154 lab=P2B}
+C {lab_pin.sym} 720 620 0 0 {name=l154 lab=PHB}
 C {lab_pin.sym} 760 590 2 0 {name=l155 lab=gp}
 C {lab_pin.sym} 760 620 2 0 {name=l156 lab=VDD}
 T {Switched-capacitor CMFB} -200 760 0 0 0.3 0.3 {}
@@ -387,7 +389,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 1010 2 0 {name=l161 lab=can}
-C {lab_pin.sym} -220 1040 0 0 {name=l162 lab=P1}
+C {lab_pin.sym} -220 1040 0 0 {name=l162 lab=PI}
 C {lab_pin.sym} -180 1070 2 0 {name=l163 lab=VCM}
 C {lab_pin.sym} -180 1040 2 0 {name=l164 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -60 1040 0 0 {name=MPC1N L=0.15 W=0.84 nf=1 mult=1
@@ -395,7 +397,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -40 1070 2 0 {name=l165 lab=can}
-C {lab_pin.sym} -80 1040 0 0 {name=l166 lab=P1B}
+C {lab_pin.sym} -80 1040 0 0 {name=l166 lab=PIB}
 C {lab_pin.sym} -40 1010 2 0 {name=l167 lab=VCM}
 C {lab_pin.sym} -40 1040 2 0 {name=l168 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -200 1160 0 0 {name=MNC2N L=0.15 W=0.42 nf=1 mult=1
@@ -403,7 +405,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 1130 2 0 {name=l169 lab=cbn}
-C {lab_pin.sym} -220 1160 0 0 {name=l170 lab=P1}
+C {lab_pin.sym} -220 1160 0 0 {name=l170 lab=PI}
 C {lab_pin.sym} -180 1190 2 0 {name=l171 lab=vref}
 C {lab_pin.sym} -180 1160 2 0 {name=l172 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -60 1160 0 0 {name=MPC2N L=0.15 W=0.84 nf=1 mult=1
@@ -411,7 +413,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -40 1190 2 0 {name=l173 lab=cbn}
-C {lab_pin.sym} -80 1160 0 0 {name=l174 lab=P1B}
+C {lab_pin.sym} -80 1160 0 0 {name=l174 lab=PIB}
 C {lab_pin.sym} -40 1130 2 0 {name=l175 lab=vref}
 C {lab_pin.sym} -40 1160 2 0 {name=l176 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -200 1280 0 0 {name=MNC3N L=0.15 W=0.42 nf=1 mult=1
@@ -419,7 +421,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 1250 2 0 {name=l177 lab=can}
-C {lab_pin.sym} -220 1280 0 0 {name=l178 lab=P2}
+C {lab_pin.sym} -220 1280 0 0 {name=l178 lab=PH}
 C {lab_pin.sym} -180 1310 2 0 {name=l179 lab=OUTN}
 C {lab_pin.sym} -180 1280 2 0 {name=l180 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -60 1280 0 0 {name=MPC3N L=0.15 W=0.84 nf=1 mult=1
@@ -427,7 +429,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -40 1310 2 0 {name=l181 lab=can}
-C {lab_pin.sym} -80 1280 0 0 {name=l182 lab=P2B}
+C {lab_pin.sym} -80 1280 0 0 {name=l182 lab=PHB}
 C {lab_pin.sym} -40 1250 2 0 {name=l183 lab=OUTN}
 C {lab_pin.sym} -40 1280 2 0 {name=l184 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -200 1400 0 0 {name=MNC4N L=0.15 W=0.42 nf=1 mult=1
@@ -435,7 +437,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 1370 2 0 {name=l185 lab=cbn}
-C {lab_pin.sym} -220 1400 0 0 {name=l186 lab=P2}
+C {lab_pin.sym} -220 1400 0 0 {name=l186 lab=PH}
 C {lab_pin.sym} -180 1430 2 0 {name=l187 lab=vcmfb}
 C {lab_pin.sym} -180 1400 2 0 {name=l188 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -60 1400 0 0 {name=MPC4N L=0.15 W=0.84 nf=1 mult=1
@@ -443,7 +445,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -40 1430 2 0 {name=l189 lab=cbn}
-C {lab_pin.sym} -80 1400 0 0 {name=l190 lab=P2B}
+C {lab_pin.sym} -80 1400 0 0 {name=l190 lab=PHB}
 C {lab_pin.sym} -40 1370 2 0 {name=l191 lab=vcmfb}
 C {lab_pin.sym} -40 1400 2 0 {name=l192 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 900 0 0 {name=CSP model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
@@ -457,7 +459,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1010 2 0 {name=l197 lab=cap}
-C {lab_pin.sym} 580 1040 0 0 {name=l198 lab=P1}
+C {lab_pin.sym} 580 1040 0 0 {name=l198 lab=PI}
 C {lab_pin.sym} 620 1070 2 0 {name=l199 lab=VCM}
 C {lab_pin.sym} 620 1040 2 0 {name=l200 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 740 1040 0 0 {name=MPC1P L=0.15 W=0.84 nf=1 mult=1
@@ -465,7 +467,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 760 1070 2 0 {name=l201 lab=cap}
-C {lab_pin.sym} 720 1040 0 0 {name=l202 lab=P1B}
+C {lab_pin.sym} 720 1040 0 0 {name=l202 lab=PIB}
 C {lab_pin.sym} 760 1010 2 0 {name=l203 lab=VCM}
 C {lab_pin.sym} 760 1040 2 0 {name=l204 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1160 0 0 {name=MNC2P L=0.15 W=0.42 nf=1 mult=1
@@ -473,7 +475,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1130 2 0 {name=l205 lab=cbp}
-C {lab_pin.sym} 580 1160 0 0 {name=l206 lab=P1}
+C {lab_pin.sym} 580 1160 0 0 {name=l206 lab=PI}
 C {lab_pin.sym} 620 1190 2 0 {name=l207 lab=vref}
 C {lab_pin.sym} 620 1160 2 0 {name=l208 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 740 1160 0 0 {name=MPC2P L=0.15 W=0.84 nf=1 mult=1
@@ -481,7 +483,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 760 1190 2 0 {name=l209 lab=cbp}
-C {lab_pin.sym} 720 1160 0 0 {name=l210 lab=P1B}
+C {lab_pin.sym} 720 1160 0 0 {name=l210 lab=PIB}
 C {lab_pin.sym} 760 1130 2 0 {name=l211 lab=vref}
 C {lab_pin.sym} 760 1160 2 0 {name=l212 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1280 0 0 {name=MNC3P L=0.15 W=0.42 nf=1 mult=1
@@ -489,7 +491,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1250 2 0 {name=l213 lab=cap}
-C {lab_pin.sym} 580 1280 0 0 {name=l214 lab=P2}
+C {lab_pin.sym} 580 1280 0 0 {name=l214 lab=PH}
 C {lab_pin.sym} 620 1310 2 0 {name=l215 lab=OUTP}
 C {lab_pin.sym} 620 1280 2 0 {name=l216 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 740 1280 0 0 {name=MPC3P L=0.15 W=0.84 nf=1 mult=1
@@ -497,7 +499,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 760 1310 2 0 {name=l217 lab=cap}
-C {lab_pin.sym} 720 1280 0 0 {name=l218 lab=P2B}
+C {lab_pin.sym} 720 1280 0 0 {name=l218 lab=PHB}
 C {lab_pin.sym} 760 1250 2 0 {name=l219 lab=OUTP}
 C {lab_pin.sym} 760 1280 2 0 {name=l220 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=MNC4P L=0.15 W=0.42 nf=1 mult=1
@@ -505,7 +507,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1370 2 0 {name=l221 lab=cbp}
-C {lab_pin.sym} 580 1400 0 0 {name=l222 lab=P2}
+C {lab_pin.sym} 580 1400 0 0 {name=l222 lab=PH}
 C {lab_pin.sym} 620 1430 2 0 {name=l223 lab=vcmfb}
 C {lab_pin.sym} 620 1400 2 0 {name=l224 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 740 1400 0 0 {name=MPC4P L=0.15 W=0.84 nf=1 mult=1
@@ -513,7 +515,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 760 1430 2 0 {name=l225 lab=cbp}
-C {lab_pin.sym} 720 1400 0 0 {name=l226 lab=P2B}
+C {lab_pin.sym} 720 1400 0 0 {name=l226 lab=PHB}
 C {lab_pin.sym} 760 1370 2 0 {name=l227 lab=vcmfb}
 C {lab_pin.sym} 760 1400 2 0 {name=l228 lab=VDD}
 T {Estimated wire loads} 1400 -800 0 0 0.3 0.3 {}
