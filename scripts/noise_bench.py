@@ -100,12 +100,13 @@ STAGES = {
 }
 # Runs of the bench: (name, stage, frozen phase, what samples the noise at the end of the phase).
 # A tuple names the capacitors whose top plates leave the stage at the phase's end; "pins" is the
-# output load, which the output gates leave holding.
+# output load, which the output gates leave holding. While OTA3 holds, Cfb and Cq take the same
+# output noise into two integrators, so Cfb alone stands for it with the gain of both.
 RUNS = (("ota1", "ota1", "integrating"), ("ota2", "ota2", "integrating"), ("ota3", "ota3", "integrating"),
         ("ota3_hold", "ota3", "holding"))
-# Input pair by instance name, for the excess of white noise over it
-PAIR = ("xmin", "xmip")
-SAMPLED = {"ota1": ("Cd", "Cdamp"), "ota2": ("Cin", "Cfb"), "ota3": "pins", "ota3_hold": ("Cfb", "Cq")}
+# Gate nets of the input pair inside each OTA, for the excess of white noise over the pair
+PAIR_GATES = {"ota1": ("inp", "inn"), "ota2": ("inp", "inn"), "ota3": ("inp", "inn")}
+SAMPLED = {"ota1": ("Cd", "Cdamp"), "ota2": ("Cin", "Cfb"), "ota3": "pins", "ota3_hold": ("Cfb",)}
 
 
 class BenchError(Exception):
@@ -508,6 +509,19 @@ def sample_source(run, caps):
     return [f"bsample sample 0 v = ({' + '.join(terms)})/{total:.6g}"]
 
 
+def gate_devices(text, cell, gates):
+    """Instance names (lower case) of the transistors of a cell whose gate is one of the given nets."""
+    _, body = subcircuit(text, cell)
+    found = []
+    for words in body:
+        if words[0][0].lower() != "x":
+            continue
+        nodes, model = _nodes_and_model(words)
+        if "fet" in model and len(nodes) == 4 and nodes[1] in gates:
+            found.append(words[0].lower())
+    return found
+
+
 def device_noise(text):
     """White and flicker power density (V^2/Hz) per device from ngspice's per-device noise print.
 
@@ -769,11 +783,13 @@ def measure_stage(run, stage, phase, folder, netlist, header, caps, layers, area
     ranked = sorted(devices.items(), key=lambda item: -item[1][0])
     progress(f"{run}: white noise at 1 MHz by device, share of {math.sqrt(white) * 1e9:.2f} nV/rtHz: "
              + ", ".join(f"{name} {power / white:.1%}" for name, (power, _) in ranked[:8]))
-    pair = [devices[name] for name in (f"xdut.{device}" for device in PAIR) if name in devices]
-    if len(pair) == len(PAIR) and phase == "integrating":
-        figures[f"{run}_white_excess"] = white / sum(power for power, _ in pair)
-    elif phase == "integrating":
-        progress(f"{run}: input pair {'/'.join(PAIR)} not found by name, so no excess figure")
+    if phase == "integrating":
+        gates = PAIR_GATES[stage.ota]
+        pair = gate_devices(pathlib.Path(netlist).read_text(errors="replace"), stage.ota, gates)
+        found = [devices[f"xdut.{name}"][0] for name in pair if f"xdut.{name}" in devices]
+        if not found:
+            raise BenchError(f"{run}: no device of {stage.ota} with its gate on {'/'.join(gates)} made noise")
+        figures[f"{run}_white_excess"] = white / sum(found)
     return figures
 
 

@@ -278,8 +278,8 @@ def test_holding_deck_loads_the_output(stage_decks):
     assert "rdcpinp pinp vcm 1e+09 noisy=0" in lines
     assert "wrdata ota3_hold_spectrum.txt noise1.onoise_spectrum" in lines
     # Cfb and Cq take the holding output through their switches, weighted by their charge
-    assert "bsample sample 0 v = (1e-12*(v(cfbtp)-v(cfbbp)-v(cfbtn)+v(cfbbn)) + " \
-           "1e-12*(v(cqtp)-v(cqbp)-v(cqtn)+v(cqbn)))/2e-12" in lines
+    # Cfb takes the holding output through its switches; Cq takes the same noise from the other side
+    assert "bsample sample 0 v = (1e-12*(v(cfbtp)-v(cfbbp)-v(cfbtn)+v(cfbbn)))/1e-12" in lines
     assert "noise v(sample) vcmiref dec 20 1 1e+10" in lines
 
 
@@ -291,6 +291,18 @@ def test_chopped_stage_holds_its_chopper():
     assert levels == {"ph": False, "phb": True, "pi": True, "pib": False, "ch": True, "chb": False}
     assert noise_bench.port_levels(noise_bench.STAGES["ota3"], "p2") == {"ph": True, "phb": False, "pi": False,
                                                                          "pib": True}
+
+
+def test_pair_found_by_its_gate_nets():
+    text = """.subckt ota INP INN OUTP OUTN VDD VSS
+x1 a INP tail VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=20
+x2 b INN tail VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=20
+x3 a bias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4
+xc1 INP a sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+.ends
+"""
+    assert noise_bench.gate_devices(text, "ota", ("inp", "inn")) == ["x1", "x2"]
+    assert noise_bench.gate_devices(text, "ota", ("nowhere",)) == []
 
 
 def test_device_noise_splits_white_and_flicker():
