@@ -44,9 +44,11 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 * Output common mode of each OTA, judged per clock cycle
+* The record ends 22 us after the ramp: a common mode still out of band there misses the 20 us row
+* either way, so a longer run would change no verdict.
 .control
 save v(xdut.v1p) v(xdut.v1n) v(xdut.xfilter.v2p) v(xdut.xfilter.v2n) v(xdut.xfilter.v3p) v(xdut.xfilter.v3n) v(vcm)
-tran 1n 30u
+tran 1n 24u
 let cm1 = (v(xdut.v1p) + v(xdut.v1n)) / 2 - v(vcm)
 let cm2 = (v(xdut.xfilter.v2p) + v(xdut.xfilter.v2n)) / 2 - v(vcm)
 let cm3 = (v(xdut.xfilter.v3p) + v(xdut.xfilter.v3n)) / 2 - v(vcm)

@@ -319,15 +319,40 @@ def stage_terms(frequency, density, beta, dc_gain, fold_gain, band=BAND, osr=OSR
     return direct, folded
 
 
+def unchopped(frequency, density, chopped, band=BAND):
+    """Power density of a sampled spectrum with the chopped devices' flicker moved out of the band.
+
+    chopped is (frequency, density) of that flicker, run over the band. Inside the band its power is
+    taken off, interpolated on log scales. Below the sweep's end the chopper brings back what the
+    same devices make near fs/2, which is left to the caller.
+    """
+    frequency, power = _spectrum(frequency, np.square(np.asarray(density, dtype=float)), "sampled spectrum")
+    chop_frequency, chop_power = _spectrum(chopped[0], np.square(np.asarray(chopped[1], dtype=float)),
+                                           "chopped flicker")
+    if chop_frequency[0] > frequency[0] * (1 + 1e-9) or chop_frequency[-1] < band * (1 - 1e-9):
+        raise ValueError(f"the chopped flicker covers {chop_frequency[0]:g} to {chop_frequency[-1]:g} Hz, "
+                         f"not the band from {frequency[0]:g} to {band:g} Hz")
+    inside = frequency <= band * (1 + 1e-9)
+    with np.errstate(divide="ignore"):
+        removed = np.exp(np.interp(np.log(frequency[inside]), np.log(chop_frequency), np.log(chop_power)))
+    left = power.copy()
+    left[inside] = power[inside] - removed
+    if np.any(left < -1e-6 * power):
+        raise ValueError("the chopped flicker exceeds the sampled spectrum it is part of")
+    return frequency, np.maximum(left, 0.0)
+
+
 def inband(spectra, sampled, betas, caps, temperature, osr=OSR, load=LOAD, band=BAND, fs=FS,
-           hold_fraction=HOLD_FRACTION):
+           hold_fraction=HOLD_FRACTION, chopped=None):
     """In-band differential output noise terms (V^2) and their sum under "total".
 
     spectra maps ota1, ota2, ota3 (integrating) and ota3_hold to (frequency, density) of the
     frozen closed-loop output noise; sampled maps the same runs to the density of the voltage that
     their sampling capacitors take through their switches (for ota3, the output pins); betas maps
     ota1 to ota3 to their integrating feedback factor. A sample that the output pins hold for a
-    fraction d of the cycle is weighted by d in amplitude.
+    fraction d of the cycle is weighted by d in amplitude. chopped maps a chopped OTA's run to the
+    (frequency, density) of its chopped devices' flicker over the band; the chopper moves that out of
+    the band and brings back in its place what lies near fs/2, taken as 1/f from the band's top.
     """
     if not 0 < hold_fraction <= 1:
         raise ValueError(f"hold fraction {hold_fraction!r} is outside (0, 1]")
@@ -343,11 +368,20 @@ def inband(spectra, sampled, betas, caps, temperature, osr=OSR, load=LOAD, band=
             raise ValueError(f"no feedback factor given for {name}")
 
     # OTA1 and OTA2: the virtual ground as Cd, Cdamp or Cin, Cfb take it, in band and folded
+    chopped = chopped or {}
     for name in ("ota1", "ota2"):
         frequency, density = sampled[name]
         slow = transfers(caps, frequency, fs)[name]
         parts[f"{name}_inband"], parts[f"{name}_folded"] = stage_terms(
             frequency, density, 1.0, slow, gains[name], band, osr, name)
+        if name in chopped:
+            frequency, left = unchopped(frequency, density, chopped[name], band)
+            parts[f"{name}_inband"], _ = stage_terms(frequency, np.sqrt(left), 1.0, slow, gains[name], band, osr,
+                                                     name)
+            top = np.interp(band, chopped[name][0], np.square(chopped[name][1]))
+            grid = np.linspace(frequency[0], band, 201)
+            weight = integrate(grid, np.square(transfers(caps, grid, fs)[name]) + 1e-30, grid[0], band, name)
+            parts[f"{name}_inband"] += top * band / (fs / 2) * weight
 
     # OTA3: the slow part from its input-referred output, the sample from the held pins
     frequency, density = spectra["ota3"]

@@ -105,7 +105,10 @@ STAGES = {
 RUNS = (("ota1", "ota1", "integrating"), ("ota2", "ota2", "integrating"), ("ota3", "ota3", "integrating"),
         ("ota3_hold", "ota3", "holding"))
 # Gate nets of the input pair inside each OTA, for the excess of white noise over the pair
-PAIR_GATES = {"ota1": ("inp", "inn"), "ota2": ("inp", "inn"), "ota3": ("inp", "inn")}
+PAIR_GATES = {"ota1": ("gip", "gin"), "ota2": ("gip", "gin"), "ota3": ("inp", "inn")}
+# Nets between the two choppers where the pair's drains meet the loads; every transistor on them
+# but the chopper switches is chopped
+FOLD_NETS = {"ota1": ("fp", "fn"), "ota2": ("fp", "fn")}
 SAMPLED = {"ota1": ("Cd", "Cdamp"), "ota2": ("Cin", "Cfb"), "ota3": "pins", "ota3_hold": ("Cfb",)}
 
 
@@ -509,6 +512,59 @@ def sample_source(run, caps):
     return [f"bsample sample 0 v = ({' + '.join(terms)})/{total:.6g}"]
 
 
+def read_raw(text):
+    """Vectors of an ASCII raw file of real values, by name."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        values = [float(line.split()[-1]) for line in lines[lines.index("Values:") + 1:] if line.strip()]
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError("cannot read the raw file") from None
+    if len(values) != count * points or points < 2:
+        raise BenchError(f"the raw file holds {len(values)} values for {count} vectors of {points} points")
+    table = np.array(values).reshape(points, count)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def chopped_devices(text, cell, nets):
+    """Transistors of a cell with a drain or source on the chopped nets, less the chopper switches."""
+    _, body = subcircuit(text, cell)
+    found = []
+    for words in body:
+        if words[0][0].lower() != "x":
+            continue
+        nodes, model = _nodes_and_model(words)
+        if "fet" in model and len(nodes) == 4 and nodes[1] not in ("ch", "chb") and {nodes[0], nodes[2]} & set(nets):
+            found.append(words[0].lower())
+    return found
+
+
+def chopped_flicker(vectors, devices):
+    """Frequency, and the flicker power density of the listed devices (xdut instances) and of every
+    device."""
+    frequency = vectors.get("frequency")
+    if frequency is None:
+        raise BenchError("the raw file has no frequency")
+    chopped = np.zeros_like(frequency)
+    every = np.zeros_like(frequency)
+    found = set()
+    for name, values in vectors.items():
+        match = re.fullmatch(r"onoise\.m\.(\S+?)\.m[^.]+\.1overf", name)
+        if not match:
+            continue
+        every += values ** 2
+        instance = match.group(1)
+        if instance.startswith("xdut.") and instance[5:] in devices:
+            chopped += values ** 2
+            found.add(instance)
+    if not found:
+        raise BenchError(f"none of the chopped devices {', '.join(devices)} made flicker noise")
+    return frequency, chopped, every
+
+
 def gate_devices(text, cell, gates):
     """Instance names (lower case) of the transistors of a cell whose gate is one of the given nets."""
     _, body = subcircuit(text, cell)
@@ -646,6 +702,10 @@ def deck(run, stage, netlist, header, caps, layers, area, growth, wires, ron, ph
                   "noise v(outp,outn) vcmiref dec 1 1e6 1e6 1",
                   "setplot noise5",
                   f"print all > {run}_devices.txt"]
+        if stage.chopped and phase == stage.integrating:
+            lines += ["", "* flicker of each device in the band, for the chopped ones",
+                      f"noise v({sample_node(run)}) vcmiref dec {points} {start:g} {noise.BAND:g} 1",
+                      "setplot noise7", "set filetype=ascii", f"write {run}_band.raw"]
     else:
         stop_time = cycles * PERIOD
         lines += ["* run the clocks until the stage has settled",
@@ -750,7 +810,7 @@ def measure_stage(run, stage, phase, folder, netlist, header, caps, layers, area
     check_rails(last, args.vdd, args.rail_mv * 1e-3, f"{run} settled")
 
     # Freeze the phase, compare and run .noise
-    for suffix in ("op", "onoise", "spectrum", "sampled", "devices"):
+    for suffix in ("op", "onoise", "spectrum", "sampled", "devices", "chopped"):
         (folder / f"{run}_{suffix}.txt").unlink(missing_ok=True)
     progress(f"{run}: frozen operating point and .noise")
     run_ngspice(folder, f"{run}_frozen", deck(run, *common, settled=last, points=args.points, start=args.start,
@@ -773,6 +833,17 @@ def measure_stage(run, stage, phase, folder, netlist, header, caps, layers, area
     progress(f"{run}: across the sampling capacitors " + ", ".join(
         f"{rms * 1e6:.2f} uV up to {frequency:.0e} Hz" for frequency, rms in partial_noise(folder / f"{run}_sampled.txt")))
     figures = {f"onoise_{run}": onoise, f"beta_{run}": feedback, f"op_error_{run}_mv": error * 1e3}
+
+    # Split off the in-band flicker of the chopped devices, which the chopper moves to fs/2
+    if stage.chopped and phase == "integrating":
+        path = folder / f"{run}_band.raw"
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+        text = pathlib.Path(netlist).read_text(errors="replace")
+        devices = chopped_devices(text, stage.ota, FOLD_NETS[stage.ota])
+        frequency, chopped, every = chopped_flicker(read_raw(path.read_text(errors="replace")), devices)
+        np.savetxt(folder / f"{run}_chopped.txt", np.column_stack([frequency, np.sqrt(chopped), np.sqrt(every)]))
+        progress(f"{run}: chopped devices {', '.join(devices)}")
 
     # Rank the devices by their white noise at 1 MHz
     path = folder / f"{run}_devices.txt"
@@ -865,8 +936,9 @@ def main(argv=None):
     log = folder / "noise.log"
     log.write_text("".join(f"{name} = {value:.9g}\n" for name, value in figures.items()))
     post = pathlib.Path(__file__).resolve().parent / "noise_post.py"
+    chopped = [run for run, stage, phase in RUNS if STAGES[stage].chopped and phase == "integrating"]
     result = subprocess.run([sys.executable, str(post), "--log", str(log), "--spectra", str(folder),
-                             "--netlist", args.netlist, "--cells", *CAPACITOR_CELLS])
+                             "--netlist", args.netlist, "--cells", *CAPACITOR_CELLS, "--chopped", *chopped])
     return result.returncode
 
 

@@ -7,6 +7,8 @@ import os
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from meas import noise, print_figures  # noqa: E402
@@ -27,6 +29,8 @@ def arguments(argv):
     parser.add_argument("--cells", nargs="+", help="read the capacitors only inside these subcircuits")
     parser.add_argument("--osr", type=float, default=noise.OSR)
     parser.add_argument("--load", type=float, default=noise.LOAD, help="output pin load per side in F")
+    parser.add_argument("--chopped", nargs="*", default=[], choices=OTAS,
+                        help="chopped OTAs, each with its RUN_chopped.txt of chopped flicker over the band")
     parser.add_argument("--hold-fraction", type=float, default=noise.HOLD_FRACTION,
                         help="share of the cycle that the output pins hold their sample")
     return parser.parse_args(argv)
@@ -69,9 +73,19 @@ def measure(args):
                 raise ValueError(f"{path}: {what} noise spectrum not found")
             found[run] = read_wave(path)
 
+    chopped, flicker = {}, {}
+    for run in args.chopped:
+        path = pathlib.Path(args.spectra) / f"{run}_chopped.txt"
+        if not path.is_file():
+            raise ValueError(f"{path}: chopped flicker not found")
+        frequency, density = read_wave(path, 1)
+        _, every = read_wave(path, 2)
+        chopped[run] = (frequency, density)
+        flicker[run] = (frequency, np.sqrt(np.maximum(every ** 2 - density ** 2, 0.0)))
+
     # Split, fold and sum
     parts = noise.inband(spectra, sampled, {ota: betas[f"beta_{ota}"] for ota in OTAS}, caps, temperature,
-                         args.osr, args.load, hold_fraction=args.hold_fraction)
+                         args.osr, args.load, hold_fraction=args.hold_fraction, chopped=chopped)
     print(f"noise_post: {temperature:.2f} K, OSR {args.osr:g}, band {noise.BAND:g} Hz", flush=True)
     figures = {f"{name.lower()}_pf": caps[name] * 1e12 for name in NEEDED}
     for run in RUNS:
@@ -81,6 +95,12 @@ def measure(args):
     figures.update({f"beta_{ota}": betas[f"beta_{ota}"] for ota in OTAS})
     figures.update({f"{name}_uv": 1e6 * math.sqrt(power) for name, power in parts.items() if name != "total"})
     figures["inband_uv"] = 1e6 * math.sqrt(parts["total"])
+
+    # In-band flicker that the choppers leave, at the pins
+    for run, (frequency, density) in flicker.items():
+        weight = np.square(noise.transfers(caps, frequency)[run])
+        figures[f"{run}_flicker_uv"] = 1e6 * math.sqrt(noise.integrate(frequency, density ** 2 * weight + 1e-40,
+                                                                        frequency[0], noise.BAND, run))
     return figures
 
 

@@ -341,3 +341,32 @@ def test_plate_nets_only_count_in_their_own_cell():
             ".ends biquad\n")
     values, _ = noise.read_capacitors(text, 2e-15, 0.15)
     assert "Cd" not in values
+
+
+def test_chopping_moves_the_flicker_out_of_the_band():
+    # 100 nV/rtHz of 1/f at 1 kHz on 10 nV/rtHz white; the chopper takes the flicker out of the band and
+    # brings back what it makes near fs/2, which is 20 kHz / 2.56 MHz of its level at 20 kHz
+    caps = channel_caps()
+    frequency = np.logspace(0, 10, 201)
+    flicker = (100e-9) ** 2 * 1e3 / frequency
+    density = np.sqrt(flicker + (10e-9) ** 2)
+    band = np.logspace(0, math.log10(20e3), 41)
+    chopped = (band, np.sqrt((100e-9) ** 2 * 1e3 / band))
+    levels = {name: (frequency, density) for name in ("ota1", "ota2", "ota3", "ota3_hold")}
+    betas = {"ota1": 0.8, "ota2": 0.5, "ota3": 0.25}
+    plain = noise.inband(levels, levels, betas, caps, 300.0)
+    done = noise.inband(levels, levels, betas, caps, 300.0, chopped={"ota1": chopped})
+    grid = np.linspace(1.0, 20e3, 20001)
+    weight = np.trapezoid(noise.transfers(caps, grid)["ota1"] ** 2, grid)
+    top = (100e-9) ** 2 * 1e3 / 20e3 * 20e3 / 2.56e6
+    assert done["ota1_inband"] == pytest.approx(((10e-9) ** 2 + top) * weight, rel=0.02)
+    assert plain["ota1_inband"] > 40 * done["ota1_inband"]
+    # the folded part and the unchopped OTA2 stay as they were
+    assert done["ota1_folded"] == pytest.approx(plain["ota1_folded"])
+    assert done["ota2_inband"] == pytest.approx(plain["ota2_inband"])
+
+    # a chopped flicker above the spectrum it belongs to, or one that misses the band, fails
+    with pytest.raises(ValueError, match="exceeds"):
+        noise.unchopped(frequency, density, (band, 2 * chopped[1]))
+    with pytest.raises(ValueError, match="not the band"):
+        noise.unchopped(frequency, density, (band[:20], chopped[1][:20]))

@@ -401,3 +401,51 @@ def test_a_drifting_stage_gets_one_longer_run(tmp_path, monkeypatch, drifts, run
                                   {}, {}, 2e-15, 0.15, {}, {}, args)
     assert [cycles for cycles in made if cycles] == runs
     assert ("has not settled" in str(failure.value)) == fails
+
+
+RAW = """Title: band
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise.m.xdut.xmin.msky130_fd_pr__pfet_01v8_lvt.1overf\tvoltage-density
+\t2\tonoise.m.xdut.xmtn.msky130_fd_pr__pfet_01v8.1overf\tvoltage-density
+\t3\tonoise.m.xbias.xmd.msky130_fd_pr__nfet_01v8.1overf\tvoltage-density
+Values:
+ 0\t1.0e+00
+\t3.0e-06
+\t4.0e-06
+\t1.0e-06
+ 1\t1.0e+01
+\t3.0e-07
+\t4.0e-07
+\t1.0e-07
+"""
+
+
+def test_chopped_flicker_from_the_raw_file():
+    vectors = noise_bench.read_raw(RAW)
+    assert list(vectors["frequency"]) == [1.0, 10.0]
+    frequency, chopped, every = noise_bench.chopped_flicker(vectors, ["xmin"])
+    assert chopped == pytest.approx([9e-12, 9e-14])
+    assert every == pytest.approx([26e-12, 26e-14])
+    with pytest.raises(noise_bench.BenchError, match="none of the chopped devices"):
+        noise_bench.chopped_flicker(vectors, ["xmlp"])
+    with pytest.raises(noise_bench.BenchError, match="holds 7 values"):
+        noise_bench.read_raw(RAW[:RAW.rindex("\t1.0e-07")])
+    with pytest.raises(noise_bench.BenchError, match="cannot read"):
+        noise_bench.read_raw("garbage\n")
+
+
+def test_chopped_devices_sit_on_the_fold_nets():
+    text = """.subckt ota INP INN CH CHB VDD VSS
+xmin fn gin tail VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=20
+xmln fn vbn VSS VSS sky130_fd_pr__nfet_01v8 L=6 W=10
+xmsfn fn CH sn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4
+xmcn xn vcas sn VSS sky130_fd_pr__nfet_01v8 L=0.5 W=16
+xcm sn OUTN sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+.ends
+"""
+    assert noise_bench.chopped_devices(text, "ota", ("fp", "fn")) == ["xmin", "xmln"]

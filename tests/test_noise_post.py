@@ -154,3 +154,22 @@ def test_cells_option_skips_other_subcircuits(bench, capsys):
     code, found, error = run(["--cells", "filter"], capsys)
     assert code == 0, error
     assert found["ota1_folded_uv"] == pytest.approx(expected_folded_uv("ota1"), rel=1e-5)
+
+
+def test_chopped_flicker_leaves_the_band(bench, capsys):
+    # OTA1's sampled spectrum carries 100 nV/rtHz of 1/f at 1 kHz, half of it from chopped devices
+    write_spectrum(bench / "ota1_sampled.txt", 1.7e-9, flicker=100e-9)
+    _, plain, _ = run([], capsys)
+    band = np.logspace(0, math.log10(20e3), 41)
+    half = np.sqrt(0.5 * (100e-9) ** 2 * 1e3 / band)
+    np.savetxt(bench / "ota1_chopped.txt", np.column_stack([band, half, np.sqrt(2) * half]))
+    code, found, error = run(["--chopped", "ota1"], capsys)
+    assert code == 0, error
+    removed = (plain["ota1_inband_uv"] * 1e-6) ** 2 - (found["ota1_inband_uv"] * 1e-6) ** 2
+    gain = 19 / 9
+    assert removed == pytest.approx(0.5 * gain ** 2 * (100e-9) ** 2 * 1e3 * math.log(20e3), rel=0.03)
+    # the unchopped half is left, as large as what was removed
+    assert found["ota1_flicker_uv"] == pytest.approx(1e6 * math.sqrt(removed), rel=0.03)
+    (bench / "ota1_chopped.txt").unlink()
+    code, _, error = run(["--chopped", "ota1"], capsys)
+    assert code != 0 and "ota1_chopped.txt: chopped flicker not found" in error
