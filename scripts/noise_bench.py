@@ -105,7 +105,7 @@ STAGES = {
 RUNS = (("ota1", "ota1", "integrating"), ("ota2", "ota2", "integrating"), ("ota3", "ota3", "integrating"),
         ("ota3_hold", "ota3", "holding"))
 # Gate nets of the input pair inside each OTA, for the excess of white noise over the pair
-PAIR_GATES = {"ota1": ("gip", "gin"), "ota2": ("gip", "gin"), "ota3": ("inp", "inn")}
+PAIR_GATES = {"ota1": ("gip", "gin"), "ota2": ("gp1", "gn1"), "ota3": ("inp", "inn")}
 # Nets between the two choppers where the pair's drains meet the loads; every transistor on them
 # but the chopper switches is chopped
 FOLD_NETS = {"ota1": ("fp", "fn"), "ota2": ("fp", "fn")}
@@ -705,7 +705,8 @@ def deck(run, stage, netlist, header, caps, layers, area, growth, wires, ron, ph
         if stage.chopped and phase == stage.integrating:
             lines += ["", "* flicker of each device in the band, for the chopped ones",
                       f"noise v({sample_node(run)}) vcmiref dec {points} {start:g} {noise.BAND:g} 1",
-                      "setplot noise7", "set filetype=ascii", f"write {run}_band.raw"]
+                      "* a run at a single frequency makes no integrated plot, so this spectrum is noise6",
+                      "setplot noise6", "set filetype=ascii", f"write {run}_band.raw"]
     else:
         stop_time = cycles * PERIOD
         lines += ["* run the clocks until the stage has settled",
