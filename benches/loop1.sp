@@ -1,7 +1,5 @@
 Loop gain of OTA1 in its integrating and holding states
 
-* unit capacitor Cu
-.param cu=14.76
 .param vcmi=0.5
 .param rdc=1e8 rfb=1e9 rvg=1e7
 
@@ -18,79 +16,148 @@ vp1 p1 0 dc 0 pulse(0 {vdd} 5n 0.5n 0.5n 90n 195.3125n)
 vp1b p1b 0 dc {vdd} pulse({vdd} 0 5n 0.5n 0.5n 90n 195.3125n)
 vp2 p2 0 dc 0 pulse(0 {vdd} 102.65625n 0.5n 0.5n 90n 195.3125n)
 vp2b p2b 0 dc {vdd} pulse({vdd} 0 102.65625n 0.5n 0.5n 90n 195.3125n)
-* 800 ohm is a top-plate switch in series with a bottom-plate gate at tt, as the noise bench measures them
-.model swb sw vt={vdd/2} vh=0 ron=800 roff=1e12
+
+* chopper held in its direct state
+vch ch 0 dc {vdd}
+vchb chb 0 dc 0
 
 * device under test, outputs broken by the probes
-xdut vgp vgn oap oan vcm ib p1 p1b p2 p2b vddota 0 ota1
+xdut vgp vgn oap oan vcm ib p1 p1b p2 p2b ch chb vddota 0 ota1
 vbrkp oap outp dc 0 ac 0
 vbrkn oan outn dc 0 ac 0
 iinjp 0 outp dc 0 ac 0
 iinjn 0 outn dc 0 ac 0
 
-* integrating capacitors
-xcintp outp vgn sky130_fd_pr__cap_mim_m3_1 W={cu} L={cu} MF=111 m=111
-xcintn outn vgp sky130_fd_pr__cap_mim_m3_1 W={cu} L={cu} MF=111 m=111
+* integrating capacitors, 222 units of the integrator cell
+.param cu=10.39
+xcintp outp vgn sky130_fd_pr__cap_mim_m3_1 W={cu} L={cu} MF=222 m=222
+xcintn outn vgp sky130_fd_pr__cap_mim_m3_1 W={cu} L={cu} MF=222 m=222
 
-* input capacitors, charge the virtual grounds in p2
-xcinp tinn vcmi sky130_fd_pr__cap_mim_m3_1 W={cu} L={cu} MF=19 m=19
-xcinn tinp vcmi sky130_fd_pr__cap_mim_m3_1 W={cu} L={cu} MF=19 m=19
-s1p tinn vgn p2 0 swb
-s2p tinn vcmi p1 0 swb
-s1n tinp vgp p2 0 swb
-s2n tinp vcmi p1 0 swb
+* switch on-resistances at tt, as the noise bench measures them on the cells
+* OTA1's pole pair near 50 MHz depends on the load that the real stage network puts on the output,
+* so the bench keeps these capacitors and resistances in the transient and in both frozen states.
+.param rgate=323 rcmi=676 rbot=432 rincmi=750 ringnd=358 rinbot=458
+.model swgate sw vt={vdd/2} vh=0 ron={rgate} roff=1e12
+.model swcmi sw vt={vdd/2} vh=0 ron={rcmi} roff=1e12
+.model swbot sw vt={vdd/2} vh=0 ron={rbot} roff=1e12
+.model swincmi sw vt={vdd/2} vh=0 ron={rincmi} roff=1e12
+.model swingnd sw vt={vdd/2} vh=0 ron={ringnd} roff=1e12
+.model swinbot sw vt={vdd/2} vh=0 ron={rinbot} roff=1e12
 
-* sampling load of the next stage in p1, reset to VCM in p2
-xclp lop vcmi sky130_fd_pr__cap_mim_m3_1 W={cu} L={cu} MF=18 m=18
-xcln lon vcmi sky130_fd_pr__cap_mim_m3_1 W={cu} L={cu} MF=18 m=18
-s3p lop outp p1 0 swb
-s4p lop vcm p2 0 swb
-s3n lon outn p1 0 swb
-s4n lon vcm p2 0 swb
+* DAC capacitors Cd, 20 units: onto the virtual grounds in p2, bottom plates shorted
+xcdp cdtp cdbp sky130_fd_pr__cap_mim_m3_1 W={cu} L={cu} MF=20 m=20
+xcdn cdtn cdbn sky130_fd_pr__cap_mim_m3_1 W={cu} L={cu} MF=20 m=20
+s1p cdtp vgn p2 0 swgate
+s1n cdtn vgp p2 0 swgate
+s2p cdtp vcmi p1 0 swcmi
+s2n cdtn vcmi p1 0 swcmi
+s3 cdbp cdbn p2 0 swbot
+s4p cdbp vcm p1 0 swbot
+s4n cdbn vcm p1 0 swbot
 
-* the sw model stays open in ac, so each switch has a resistor that the frozen states set
-rs1p tinn vgn 1e12
-rs2p tinn vcmi 1e12
-rs1n tinp vgp 1e12
-rs2n tinp vcmi 1e12
-rs3p lop outp 1e12
-rs4p lop vcm 1e12
-rs3n lon outn 1e12
-rs4n lon vcm 1e12
+* damping capacitors Cdamp, 18 units: sample the opposite output in p1, dump in p2
+xcap cpt cpb sky130_fd_pr__cap_mim_m3_1 W={cu} L={cu} MF=18 m=18
+xcan cnt cnb sky130_fd_pr__cap_mim_m3_1 W={cu} L={cu} MF=18 m=18
+s5p cpt vgn p2 0 swgate
+s5n cnt vgp p2 0 swgate
+s6p cpt vcmi p1 0 swcmi
+s6n cnt vcmi p1 0 swcmi
+s7 cpb cnb p2 0 swbot
+s8p cpb vcm p2 0 swbot
+s8n cnb vcm p2 0 swbot
+s9p cpb outn p1 0 swbot
+s9n cnb outp p1 0 swbot
 
-* output plates of the drawn integrator cell, from its extracted netlist
-cwop outp 0 232f
-cwon outn 0 232f
+* input capacitors of the biquad, 18 units: sample the output in p1, bottom plates shorted in p2
+xcinp ipt ipb sky130_fd_pr__cap_mim_m3_1 W={cu} L={cu} MF=18 m=18
+xcinn int inb sky130_fd_pr__cap_mim_m3_1 W={cu} L={cu} MF=18 m=18
+s10p ipt vcmi p1 0 swincmi
+s10n int vcmi p1 0 swincmi
+s11p ipt vcmi p2 0 swingnd
+s11n int vcmi p2 0 swingnd
+s12p ipb outp p1 0 swinbot
+s12n inb outn p1 0 swinbot
+s13 ipb inb p2 0 swinbot
 
-* wire loads on the virtual grounds
-cwgp vgp 0 30f
-cwgn vgn 0 30f
+* the sw model stays open in ac, so each switch has a noiseless resistor that the frozen states set
+rs1p cdtp vgn 1e12 noisy=0
+rs1n cdtn vgp 1e12 noisy=0
+rs2p cdtp vcmi 1e12 noisy=0
+rs2n cdtn vcmi 1e12 noisy=0
+rs3 cdbp cdbn 1e12 noisy=0
+rs4p cdbp vcm 1e12 noisy=0
+rs4n cdbn vcm 1e12 noisy=0
+rs5p cpt vgn 1e12 noisy=0
+rs5n cnt vgp 1e12 noisy=0
+rs6p cpt vcmi 1e12 noisy=0
+rs6n cnt vcmi 1e12 noisy=0
+rs7 cpb cnb 1e12 noisy=0
+rs8p cpb vcm 1e12 noisy=0
+rs8n cnb vcm 1e12 noisy=0
+rs9p cpb outn 1e12 noisy=0
+rs9n cnb outp 1e12 noisy=0
+rs10p ipt vcmi 1e12 noisy=0
+rs10n int vcmi 1e12 noisy=0
+rs11p ipt vcmi 1e12 noisy=0
+rs11n int vcmi 1e12 noisy=0
+rs12p ipb outp 1e12 noisy=0
+rs12n inb outn 1e12 noisy=0
+rs13 ipb inb 1e12 noisy=0
+
+* plates that are only shorted to their twins keep a common-mode path
+rdccdp cdbp vcm {rfb} noisy=0
+rdccdn cdbn vcm {rfb} noisy=0
+rdcinp ipb vcm {rfb} noisy=0
+rdcinn inb vcm {rfb} noisy=0
+
+* wire loads of the integrator and biquad cells
+cwop outp 0 252f
+cwon outn 0 252f
+cwgp vgp 0 12.5f
+cwgn vgn 0 12.5f
+cwcpt cpt 0 1.5f
+cwcnt cnt 0 1.5f
+cwcpb cpb 0 1.9f
+cwcnb cnb 0 1.9f
+cwipt ipt 0 15f
+cwint int 0 15f
+cwipb ipb 0 45f
+cwinb inb 0 45f
 
 * DC paths for the frozen states; their batteries take the settled values
 vbatp outp bfp dc 0.3
-rbatp bfp vgn {rfb}
+rbatp bfp vgn {rfb} noisy=0
 vbatn outn bfn dc 0.3
-rbatn bfn vgp {rfb}
+rbatn bfn vgp {rfb} noisy=0
 vbetadc betadc 0 dc 1
+
+* input of the noise run, not connected
+vnoise noisein 0 dc 0 ac 1
 
 * the input capacitors reset the input common mode every cycle; these paths carry common-mode current only
 vinpset inps 0 dc {vcmi}
 vinnset inns 0 dc {vcmi}
 bvgcmp acmp 0 v=(v(inps)+v(inns))/2 + (v(vgp)-v(vgn))/2
 bvgcmn acmn 0 v=(v(inps)+v(inns))/2 - (v(vgp)-v(vgn))/2
-rvgcmp acmp vgp {rvg}
-rvgcmn acmn vgn {rvg}
+rvgcmp acmp vgp {rvg} noisy=0
+rvgcmn acmn vgn {rvg} noisy=0
 bcm cmo 0 v=(v(outp)+v(outn))/2
 vbatcm cmo cmb dc 0
-rbatcm cmb xdut.vcmfb {rdc}
+rbatcm cmb xdut.vcmfb {rdc} noisy=0
 
-* the level shifts follow xp and xn at DC, as their refresh in p1 makes them
-egpx gpx 0 xdut.xp 0 1
-vgpset gps gpx dc 0.7
-rgps gps xdut.gp {rdc}
-egnx gnx 0 xdut.xn 0 1
-vgnset gns gnx dc 0.7
-rgns gns xdut.gn {rdc}
+* the four level shifts follow xp and xn at DC, as their refresh in p2 makes them
+egppx gppx 0 xdut.xp 0 1
+vgppset gpps gppx dc 0.4
+rgpps gpps xdut.gpp {rdc} noisy=0
+egpnx gpnx 0 xdut.xn 0 1
+vgpnset gpns gpnx dc 0.4
+rgpns gpns xdut.gpn {rdc} noisy=0
+egnpx gnpx 0 xdut.xp 0 1
+vgnpset gnps gnpx dc -0.4
+rgnps gnps xdut.gnp {rdc} noisy=0
+egnnx gnnx 0 xdut.xn 0 1
+vgnnset gnns gnnx dc -0.4
+rgnns gnns xdut.gnn {rdc} noisy=0
 
 * every operating point starts from the settled levels, away from the latched solutions
 .nodeset v(oap)={vcm} v(oan)={vcm} v(vgp)={vcmi} v(vgn)={vcmi}
@@ -108,10 +175,10 @@ ccrp xdut.cap xdut.cbp 1e-21
 ccrn xdut.can xdut.cbn 1e-21
 
 * reference copies of the CMFB capacitors, read for their values
-xcsref csref 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsref csref 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
 xcrref crref 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-rcsref csref 0 1k
-rcrref crref 0 1k
+rcsref csref 0 1k noisy=0
+rcrref crref 0 1k noisy=0
 
 .control
 set wr_singlescale
@@ -119,6 +186,18 @@ set wr_vecnames
 
 * start the CMFB and the level shifters near their references
 op
+let ron = @swgate[ron]
+set rgate = "$&ron"
+let ron = @swcmi[ron]
+set rcmi = "$&ron"
+let ron = @swbot[ron]
+set rbot = "$&ron"
+let ron = @swincmi[ron]
+set rincmi = "$&ron"
+let ron = @swingnd[ron]
+set ringnd = "$&ron"
+let ron = @swinbot[ron]
+set rinbot = "$&ron"
 let csense = @c.xcsref.c1[capacitance]
 let cramp = @c.xcrref.c1[capacitance]
 set csense = "$&csense"
@@ -127,12 +206,15 @@ let vddv = v(vdd)
 set vddv = "$&vddv"
 let vsense = v(vcm) - v(xdut.vref)
 alter vbatcm dc = $&vsense
-let gstart = v(xdut.gr) - v(xdut.vx)
-alter vgpset dc = $&gstart
-alter vgnset dc = $&gstart
+let gstart = v(xdut.gr) - v(vcm)
+alter vgppset dc = $&gstart
+alter vgpnset dc = $&gstart
+let gstart = v(xdut.vx) - v(vcm)
+alter vgnpset dc = $&gstart
+alter vgnnset dc = $&gstart
 
 * settle the stage with the clocks running
-save v(oap) v(oan) v(vgp) v(vgn) v(xdut.vcmfb) v(xdut.gp) v(xdut.gn) v(xdut.xp) v(xdut.xn) vddsense#branch
+save v(oap) v(oan) v(vgp) v(vgn) v(xdut.vcmfb) v(xdut.gpp) v(xdut.gpn) v(xdut.gnp) v(xdut.gnn) v(xdut.xp) v(xdut.xn) vddsense#branch
 tran 0.2n 7.8125u
 meas tran idd avg vddsense#branch from=7.421875u to=7.8125u
 let idd_ua = idd*1e6
@@ -145,8 +227,10 @@ meas tran h_vgp find v(vgp) at=7.7116875u
 meas tran h_vgn find v(vgn) at=7.7116875u
 meas tran h_cmfb find v(xdut.vcmfb) at=7.7116875u
 meas tran h_cms find v(xdut.vcmfb) at=7.7116875u
-meas tran h_gp find v(xdut.gp) at=7.7116875u
-meas tran h_gn find v(xdut.gn) at=7.7116875u
+meas tran h_gpp find v(xdut.gpp) at=7.7116875u
+meas tran h_gpn find v(xdut.gpn) at=7.7116875u
+meas tran h_gnp find v(xdut.gnp) at=7.7116875u
+meas tran h_gnn find v(xdut.gnn) at=7.7116875u
 meas tran h_xp find v(xdut.xp) at=7.7116875u
 meas tran h_xn find v(xdut.xn) at=7.7116875u
 meas tran i_oap find v(oap) at=7.8091875u
@@ -155,8 +239,10 @@ meas tran i_vgp find v(vgp) at=7.8091875u
 meas tran i_vgn find v(vgn) at=7.8091875u
 meas tran i_cmfb find v(xdut.vcmfb) at=7.8091875u
 meas tran i_cms find v(xdut.vcmfb) at=7.8091875u
-meas tran i_gp find v(xdut.gp) at=7.8091875u
-meas tran i_gn find v(xdut.gn) at=7.8091875u
+meas tran i_gpp find v(xdut.gpp) at=7.8091875u
+meas tran i_gpn find v(xdut.gpn) at=7.8091875u
+meas tran i_gnp find v(xdut.gnp) at=7.8091875u
+meas tran i_gnn find v(xdut.gnn) at=7.8091875u
 meas tran i_xp find v(xdut.xp) at=7.8091875u
 meas tran i_xn find v(xdut.xn) at=7.8091875u
 echo "outp = $&h_oap" > loop1_settled.hold
@@ -177,8 +263,10 @@ set h_vgp = "$&h_vgp"
 set h_vgn = "$&h_vgn"
 set h_cmfb = "$&h_cmfb"
 set h_cms = "$&h_cms"
-set h_gp = "$&h_gp"
-set h_gn = "$&h_gn"
+set h_gpp = "$&h_gpp"
+set h_gpn = "$&h_gpn"
+set h_gnp = "$&h_gnp"
+set h_gnn = "$&h_gnn"
 set h_xp = "$&h_xp"
 set h_xn = "$&h_xn"
 set i_oap = "$&i_oap"
@@ -187,8 +275,10 @@ set i_vgp = "$&i_vgp"
 set i_vgn = "$&i_vgn"
 set i_cmfb = "$&i_cmfb"
 set i_cms = "$&i_cms"
-set i_gp = "$&i_gp"
-set i_gn = "$&i_gn"
+set i_gpp = "$&i_gpp"
+set i_gpn = "$&i_gpn"
+set i_gnp = "$&i_gnp"
+set i_gnn = "$&i_gnn"
 set i_xp = "$&i_xp"
 set i_xn = "$&i_xn"
 
@@ -200,8 +290,6 @@ foreach k 1 2
     alter vp1b dc = 0
     alter vp2 dc = 0
     alter vp2b dc = $vddv
-    set r_p1 = 800
-    set r_p2 = 1e12
     alter vinpset dc = $h_vgp
     alter vinnset dc = $h_vgn
     let b = $h_oap - $h_vgn
@@ -210,18 +298,20 @@ foreach k 1 2
     alter vbatn dc = $&b
     let b = ($h_oap + $h_oan)/2 - $h_cms
     alter vbatcm dc = $&b
-    let b = $h_gp - $h_xp
-    alter vgpset dc = $&b
-    let b = $h_gn - $h_xn
-    alter vgnset dc = $&b
+    let b = $h_gpp - $h_xp
+    alter vgppset dc = $&b
+    let b = $h_gpn - $h_xn
+    alter vgpnset dc = $&b
+    let b = $h_gnp - $h_xp
+    alter vgnpset dc = $&b
+    let b = $h_gnn - $h_xn
+    alter vgnnset dc = $&b
   else
     set state = int
     alter vp1 dc = 0
     alter vp1b dc = $vddv
     alter vp2 dc = $vddv
     alter vp2b dc = 0
-    set r_p1 = 1e12
-    set r_p2 = 800
     alter vinpset dc = $i_vgp
     alter vinnset dc = $i_vgn
     let b = $i_oap - $i_vgn
@@ -230,21 +320,66 @@ foreach k 1 2
     alter vbatn dc = $&b
     let b = ($i_oap + $i_oan)/2 - $i_cms
     alter vbatcm dc = $&b
-    let b = $i_gp - $i_xp
-    alter vgpset dc = $&b
-    let b = $i_gn - $i_xn
-    alter vgnset dc = $&b
+    let b = $i_gpp - $i_xp
+    alter vgppset dc = $&b
+    let b = $i_gpn - $i_xn
+    alter vgpnset dc = $&b
+    let b = $i_gnp - $i_xp
+    alter vgnpset dc = $&b
+    let b = $i_gnn - $i_xn
+    alter vgnnset dc = $&b
   end
 
   * close the switches of the frozen state
-  alter rs1p = $r_p2
-  alter rs2p = $r_p1
-  alter rs1n = $r_p2
-  alter rs2n = $r_p1
-  alter rs3p = $r_p1
-  alter rs4p = $r_p2
-  alter rs3n = $r_p1
-  alter rs4n = $r_p2
+  if $k = 1
+    alter rs1p = 1e12
+    alter rs1n = 1e12
+    alter rs2p = $rcmi
+    alter rs2n = $rcmi
+    alter rs3 = 1e12
+    alter rs4p = $rbot
+    alter rs4n = $rbot
+    alter rs5p = 1e12
+    alter rs5n = 1e12
+    alter rs6p = $rcmi
+    alter rs6n = $rcmi
+    alter rs7 = 1e12
+    alter rs8p = 1e12
+    alter rs8n = 1e12
+    alter rs9p = $rbot
+    alter rs9n = $rbot
+    alter rs10p = $rincmi
+    alter rs10n = $rincmi
+    alter rs11p = 1e12
+    alter rs11n = 1e12
+    alter rs12p = $rinbot
+    alter rs12n = $rinbot
+    alter rs13 = 1e12
+  else
+    alter rs1p = $rgate
+    alter rs1n = $rgate
+    alter rs2p = 1e12
+    alter rs2n = 1e12
+    alter rs3 = $rbot
+    alter rs4p = 1e12
+    alter rs4n = 1e12
+    alter rs5p = $rgate
+    alter rs5n = $rgate
+    alter rs6p = 1e12
+    alter rs6n = 1e12
+    alter rs7 = $rbot
+    alter rs8p = $rbot
+    alter rs8n = $rbot
+    alter rs9p = 1e12
+    alter rs9n = 1e12
+    alter rs10p = 1e12
+    alter rs10n = 1e12
+    alter rs11p = $ringnd
+    alter rs11n = $ringnd
+    alter rs12p = 1e12
+    alter rs12n = 1e12
+    alter rs13 = $rinbot
+  end
 
   * operating point of the frozen state
   save all
@@ -262,20 +397,91 @@ foreach k 1 2
   let o_beta = v(betadc)
   echo "beta_dc = $&o_beta" >> loop1_op.$state
 
+  * record the device currents of the frozen state
+  show m : id gm vds vdsat > loop1_devices.$state
+
+  * find the least drain headroom of the loads, cascodes and top sources above their saturation voltage
+  let room = 10
+  let m = abs(@m.xdut.xmln.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmln.msky130_fd_pr__nfet_01v8[vdsat])
+  if m < room
+    let room = m
+  end
+  let m = abs(@m.xdut.xmlp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmlp.msky130_fd_pr__nfet_01v8[vdsat])
+  if m < room
+    let room = m
+  end
+  let m = abs(@m.xdut.xmcn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcn.msky130_fd_pr__nfet_01v8[vdsat])
+  if m < room
+    let room = m
+  end
+  let m = abs(@m.xdut.xmcp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcp.msky130_fd_pr__nfet_01v8[vdsat])
+  if m < room
+    let room = m
+  end
+  let m = abs(@m.xdut.xmtn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmtn.msky130_fd_pr__pfet_01v8[vdsat])
+  if m < room
+    let room = m
+  end
+  let m = abs(@m.xdut.xmtp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmtp.msky130_fd_pr__pfet_01v8[vdsat])
+  if m < room
+    let room = m
+  end
+  if $k = 1
+    set room_state = "$&room"
+  else
+    if room < $room_state
+      set room_state = "$&room"
+    end
+  end
+
+  * output noise of every device at 1 MHz in the integrating state
+  * The chopper is held, so the density includes each device's flicker at 1 MHz. The bench's
+  * resistors are noiseless, so the excess is the OTA's own output noise over its input pair's.
+  if $k = 2
+    noise v(outp,outn) vnoise dec 10 1e6 1e6 1
+    print all > loop1_noise.int
+    let pair = onoise.m.xdut.xmin.msky130_fd_pr__pfet_01v8_lvt^2 + onoise.m.xdut.xmip.msky130_fd_pr__pfet_01v8_lvt^2
+    let total = onoise_spectrum^2
+    let noise_out_nv = sqrt(total)*1e9
+    let noise_pair_nv = sqrt(pair)*1e9
+    let noise_excess = total/pair
+    echo "noise_out_nv = $&noise_out_nv"
+    echo "noise_pair_nv = $&noise_pair_nv"
+    echo "noise_excess = $&noise_excess"
+    set noise_out = "$&total"
+
+    * find the highest output density above 1 MHz, where a poorly damped pole pair shows
+    noise v(outp,outn) vnoise dec 20 1e6 1e9
+    let noise_rms_uv = onoise_total*1e6
+    echo "noise_rms_uv = $&noise_rms_uv"
+    * the swept run leaves its integral as the current plot, its spectrum just before
+    setplot previous
+    let peak = vecmax(onoise_spectrum)
+    let at_peak = onoise_spectrum ge peak
+    let noise_peak_mhz = vecmax(frequency*at_peak)/1e6
+    let noise_peak_ratio = peak/sqrt($noise_out)
+    echo "noise_peak_mhz = $&noise_peak_mhz"
+    echo "noise_peak_ratio = $&noise_peak_ratio"
+  end
 
   * move the CMFB sense capacitors to the far side of the break
   * The sense capacitors sit on the output node inside the cell, so a probe at the pins
   * would leave the CMFB loop closed. Their twins outside carry the same charge instead.
-  * CR joins them only while p2 connects it to the output.
+  * CR joins them only while p1 connects it to the output.
   alter ccsp = -$csense
   alter ccsn = -$csense
   alter csxp = $csense
   alter csxn = $csense
-  if $k = 2
+  if $k = 1
     alter ccrp = -$cramp
     alter ccrn = -$cramp
     alter crxp = $cramp
     alter crxn = $cramp
+  else
+    alter ccrp = 1e-21
+    alter ccrn = 1e-21
+    alter crxp = 1e-21
+    alter crxn = 1e-21
   end
 
   * differential loop, voltage then current injection
@@ -316,6 +522,9 @@ foreach k 1 2
   alter @iinjp[acmag] = 0
   alter @iinjn[acmag] = 0
 end
+
+let headroom_mv = $room_state*1e3
+echo "headroom_mv = $&headroom_mv"
 .endc
 
 .end

@@ -18,11 +18,15 @@ vp1 p1 0 dc 0 pulse(0 {vdd} 5n 0.5n 0.5n 90n 195.3125n)
 vp1b p1b 0 dc {vdd} pulse({vdd} 0 5n 0.5n 0.5n 90n 195.3125n)
 vp2 p2 0 dc 0 pulse(0 {vdd} 102.65625n 0.5n 0.5n 90n 195.3125n)
 vp2b p2b 0 dc {vdd} pulse({vdd} 0 102.65625n 0.5n 0.5n 90n 195.3125n)
+
+* chopper held in one state
+vch ch 0 dc {vdd}
+vchb chb 0 dc 0
 * 800 ohm is a top-plate switch in series with a bottom-plate gate at tt, as the noise bench measures them
 .model swb sw vt={vdd/2} vh=0 ron=800 roff=1e12
 
 * device under test, outputs broken by the probes
-xdut vgp vgn oap oan vcm ib p1 p1b p2 p2b vddota 0 ota2
+xdut vgp vgn oap oan vcm ib p1 p1b p2 p2b ch chb vddota 0 ota2
 vbrkp oap outp dc 0 ac 0
 vbrkn oan outn dc 0 ac 0
 iinjp 0 outp dc 0 ac 0
@@ -84,13 +88,17 @@ bcm cmo 0 v=(v(outp)+v(outn))/2
 vbatcm cmo cmb dc 0
 rbatcm cmb xdut.vcmfb {rdc}
 
-* the level shifts follow xp and xn at DC, as their refresh in p1 makes them
+* the four level shifts follow xp and xn at DC, as their refresh in p1 makes them
 egpx gpx 0 xdut.xp 0 1
 vgpset gps gpx dc 0.7
 rgps gps xdut.gp {rdc}
 egnx gnx 0 xdut.xn 0 1
 vgnset gns gnx dc 0.7
 rgns gns xdut.gn {rdc}
+vhpset hps gpx dc -0.4
+rhps hps xdut.hp {rdc}
+vhnset hns gnx dc -0.4
+rhns hns xdut.hn {rdc}
 
 * every operating point starts from the settled levels, away from the latched solutions
 .nodeset v(oap)={vcm} v(oan)={vcm} v(vgp)={vcmi} v(vgn)={vcmi}
@@ -125,18 +133,26 @@ set csense = "$&csense"
 set cramp = "$&cramp"
 let vddv = v(vdd)
 set vddv = "$&vddv"
-let vsense = v(vcm) - v(xdut.vref)
-alter vbatcm dc = $&vsense
-let gstart = v(xdut.gr) - v(xdut.vx)
+let vcmv = v(vcm)
+set vcmv = "$&vcmv"
+alter vbatcm dc = 0
+let gstart = v(xdut.gr) - v(xdut.vref)
 alter vgpset dc = $&gstart
 alter vgnset dc = $&gstart
+let hstart = v(xdut.vx) - v(xdut.vref)
+alter vhpset dc = $&hstart
+alter vhnset dc = $&hstart
 
 * settle the stage with the clocks running
-save v(oap) v(oan) v(vgp) v(vgn) v(xdut.vcmfb) v(xdut.gp) v(xdut.gn) v(xdut.xp) v(xdut.xn) vddsense#branch
+save v(oap) v(oan) v(vgp) v(vgn) v(xdut.vcmfb) v(xdut.gp) v(xdut.gn) v(xdut.hp) v(xdut.hn) v(xdut.xp) v(xdut.xn) vddsense#branch
 tran 0.2n 7.8125u
 meas tran idd avg vddsense#branch from=7.421875u to=7.8125u
 let idd_ua = idd*1e6
 echo "idd_ua = $&idd_ua"
+meas tran cm_settled avg v(oap) from=7.421875u to=7.8125u
+meas tran cm_settledn avg v(oan) from=7.421875u to=7.8125u
+let cm_error_mv = ((cm_settled + cm_settledn)/2 - $vcmv)*1e3
+echo "cm_error_mv = $&cm_error_mv"
 
 * sample the end of p1 (holding) and of p2 (integrating)
 meas tran h_oap find v(oap) at=7.7116875u
@@ -147,6 +163,8 @@ meas tran h_cmfb find v(xdut.vcmfb) at=7.7116875u
 meas tran h_cms find v(xdut.vcmfb) at=7.7116875u
 meas tran h_gp find v(xdut.gp) at=7.7116875u
 meas tran h_gn find v(xdut.gn) at=7.7116875u
+meas tran h_hp find v(xdut.hp) at=7.7116875u
+meas tran h_hn find v(xdut.hn) at=7.7116875u
 meas tran h_xp find v(xdut.xp) at=7.7116875u
 meas tran h_xn find v(xdut.xn) at=7.7116875u
 meas tran i_oap find v(oap) at=7.8091875u
@@ -157,6 +175,8 @@ meas tran i_cmfb find v(xdut.vcmfb) at=7.8091875u
 meas tran i_cms find v(xdut.vcmfb) at=7.8091875u
 meas tran i_gp find v(xdut.gp) at=7.8091875u
 meas tran i_gn find v(xdut.gn) at=7.8091875u
+meas tran i_hp find v(xdut.hp) at=7.8091875u
+meas tran i_hn find v(xdut.hn) at=7.8091875u
 meas tran i_xp find v(xdut.xp) at=7.8091875u
 meas tran i_xn find v(xdut.xn) at=7.8091875u
 echo "outp = $&h_oap" > loop2_settled.hold
@@ -179,6 +199,8 @@ set h_cmfb = "$&h_cmfb"
 set h_cms = "$&h_cms"
 set h_gp = "$&h_gp"
 set h_gn = "$&h_gn"
+set h_hp = "$&h_hp"
+set h_hn = "$&h_hn"
 set h_xp = "$&h_xp"
 set h_xn = "$&h_xn"
 set i_oap = "$&i_oap"
@@ -189,6 +211,8 @@ set i_cmfb = "$&i_cmfb"
 set i_cms = "$&i_cms"
 set i_gp = "$&i_gp"
 set i_gn = "$&i_gn"
+set i_hp = "$&i_hp"
+set i_hn = "$&i_hn"
 set i_xp = "$&i_xp"
 set i_xn = "$&i_xn"
 
@@ -214,6 +238,10 @@ foreach k 1 2
     alter vgpset dc = $&b
     let b = $h_gn - $h_xn
     alter vgnset dc = $&b
+    let b = $h_hp - $h_xp
+    alter vhpset dc = $&b
+    let b = $h_hn - $h_xn
+    alter vhnset dc = $&b
   else
     set state = int
     alter vp1 dc = 0
@@ -234,6 +262,10 @@ foreach k 1 2
     alter vgpset dc = $&b
     let b = $i_gn - $i_xn
     alter vgnset dc = $&b
+    let b = $i_hp - $i_xp
+    alter vhpset dc = $&b
+    let b = $i_hn - $i_xn
+    alter vhnset dc = $&b
   end
 
   * close the switches of the frozen state
@@ -262,20 +294,61 @@ foreach k 1 2
   let o_beta = v(betadc)
   echo "beta_dc = $&o_beta" >> loop2_op.$state
 
+  * headroom of the loads, cascodes and top sources, |vds| - |vdsat| of the worst
+  let margin = 1
+  let m = abs(@m.xdut.xmln.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmln.msky130_fd_pr__nfet_01v8[vdsat])
+  if m < margin
+    let margin = m
+  end
+  let m = abs(@m.xdut.xmlp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmlp.msky130_fd_pr__nfet_01v8[vdsat])
+  if m < margin
+    let margin = m
+  end
+  let m = abs(@m.xdut.xmlcn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmlcn.msky130_fd_pr__nfet_01v8[vdsat])
+  if m < margin
+    let margin = m
+  end
+  let m = abs(@m.xdut.xmlcp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmlcp.msky130_fd_pr__nfet_01v8[vdsat])
+  if m < margin
+    let margin = m
+  end
+  let m = abs(@m.xdut.xmcn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcn.msky130_fd_pr__nfet_01v8[vdsat])
+  if m < margin
+    let margin = m
+  end
+  let m = abs(@m.xdut.xmcp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcp.msky130_fd_pr__nfet_01v8[vdsat])
+  if m < margin
+    let margin = m
+  end
+  let m = abs(@m.xdut.xmptn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmptn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  if m < margin
+    let margin = m
+  end
+  let m = abs(@m.xdut.xmptp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmptp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  if m < margin
+    let margin = m
+  end
+  set margin_$state = "$&margin"
+
 
   * move the CMFB sense capacitors to the far side of the break
   * The sense capacitors sit on the output node inside the cell, so a probe at the pins
   * would leave the CMFB loop closed. Their twins outside carry the same charge instead.
-  * CR joins them only while p2 connects it to the output.
+  * CR joins them only while p1 connects it to the output.
   alter ccsp = -$csense
   alter ccsn = -$csense
   alter csxp = $csense
   alter csxn = $csense
-  if $k = 2
+  if $k = 1
     alter ccrp = -$cramp
     alter ccrn = -$cramp
     alter crxp = $cramp
     alter crxn = $cramp
+  else
+    alter ccrp = 1e-21
+    alter ccrn = 1e-21
+    alter crxp = 1e-21
+    alter crxn = 1e-21
   end
 
   * differential loop, voltage then current injection
@@ -315,7 +388,23 @@ foreach k 1 2
   wrdata loop2_cm_i.$state ir
   alter @iinjp[acmag] = 0
   alter @iinjn[acmag] = 0
+
+  * device noise at 1 MHz in the integrating state, with the sense capacitors back in the cell
+  if $k = 2
+    alter ccsp = 1e-21
+    alter ccsn = 1e-21
+    alter csxp = 1e-21
+    alter csxn = 1e-21
+    noise v(outp,outn) vbrkp dec 10 1e6 1e6 1
+    print all > loop2_noise.int
+  end
 end
+
+let headroom_mv = 1e3*$margin_hold
+if $margin_int < $margin_hold
+  let headroom_mv = 1e3*$margin_int
+end
+echo "headroom_mv = $&headroom_mv"
 .endc
 
 .end

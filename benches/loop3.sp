@@ -22,7 +22,8 @@ vp2b p2b 0 dc {vdd} pulse({vdd} 0 102.65625n 0.5n 0.5n 90n 195.3125n)
 .model swb sw vt={vdd/2} vh=0 ron=800 roff=1e12
 
 * device under test, outputs broken by the probes
-xdut vgp vgn oap oan vcm ib p1 p1b p2 p2b vddota 0 ota3
+* OTA3 holds in p2, which drives its PH port
+xdut vgp vgn oap oan vcm ib p2 p2b p1 p1b vddota 0 ota3
 vbrkp oap outp dc 0 ac 0
 vbrkn oan outn dc 0 ac 0
 iinjp 0 outp dc 0 ac 0

@@ -703,8 +703,9 @@ def deck(run, stage, netlist, header, caps, layers, area, growth, wires, ron, ph
                   "setplot noise5",
                   f"print all > {run}_devices.txt"]
         if stage.chopped and phase == stage.integrating:
+            # The sweep runs past the band, because its log grid need not land on 20 kHz
             lines += ["", "* flicker of each device in the band, for the chopped ones",
-                      f"noise v({sample_node(run)}) vcmiref dec {points} {start:g} {noise.BAND:g} 1",
+                      f"noise v({sample_node(run)}) vcmiref dec {points} {start:g} {2 * noise.BAND:g} 1",
                       "* a run at a single frequency makes no integrated plot, so this spectrum is noise6",
                       "setplot noise6", "set filetype=ascii", f"write {run}_band.raw"]
     else:
