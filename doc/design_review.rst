@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan of the channel was reviewed by reading and calculation before any
-circuit was drawn, again later against the specification alone, and once
-more on the first channel in transistors (D1 to D10). Each
+circuit was drawn, again later against the specification alone, once more
+on the first channel in transistors (D1 to D10), and on the channel with
+its core drawn and its model built (E1 to E10). Each
 finding below is a case that fails, worked through with numbers. The table
 gives the fix and the bench or run that covers it. A row whose cover is not
 built yet stands in ``signoff/pending`` until it is.
@@ -254,6 +255,100 @@ built yet stands in ``signoff/pending`` until it is.
        signoff. The README says how the tone's SNDR and the distortion row
        are measured.
      - make channel; README
+   * - E1
+     - The first-stage loads sat at the edge of triode: xn held the output
+       NMOS gate near 0.45 V, so the cascode sources settled at 0.11 to
+       0.14 V and a load gave 27.3 of its 30.5 µA saturated current with
+       g_ds twenty times its saturated value. Noise, common-mode gain and
+       settling at ss_cold all suffered.
+     - serious
+     - Every OTA's pair is folded into the NMOS cascode sources under long
+       PMOS top sources, and both output gates hang from xn through
+       refreshed switched-capacitor level shifts, so xn idles at VCM (OTA1),
+       0.9 V (OTA2) or 1.05 V (OTA3). The least V_DS - V_DSAT of loads,
+       cascodes and top sources is 106 to 203 mV over the four corners.
+       The loads' white noise still makes each OTA 3.0 to 5.1 times its
+       pair's, against twice (doc/budget.md).
+     - loop1 to loop3 (headroom_mv); doc/notes/ota-07, ota-08, ota-09
+   * - E2
+     - The budget listed each OTA's excess white noise over its pair as not
+       measured.
+     - serious
+     - The noise bench prints each device's white noise at 1 MHz in the
+       frozen network and the excess over the pair found by its gate nets
+       (otaN_white_excess). doc/budget.md keeps the table for the former and
+       present OTAs.
+     - noise; tests/test_noise_bench.py; doc/budget.md
+   * - E3
+     - OTA1 and OTA2 took their refresh capacitors (CR, CBR) at the packet
+       edge, because every OTA used the same P1 and P2 ports.
+     - serious
+     - The OTAs have a holding phase port PH and an integrating phase port
+       PI. Refresh capacitors recharge in PI and join the output stage in
+       PH. The channel wires OTA1 and OTA2 with PH = p1 and OTA3 with
+       PH = p2.
+     - spice/frontend.spice, spice/filter.spice; noise (stage_ports test)
+   * - E4
+     - The CMFB had no error gain: the output common mode sat 46 to 61 mV
+       off VCM at ss_hot and start-up missed at ss_cold and ff_hot.
+     - serious
+     - Each OTA senses its common mode by switched capacitors into an error
+       stage: OTA1 steers part of its tail fast and moves the load gates
+       slowly, OTA2 drives short common-mode loads from a PMOS error pair,
+       OTA3 drives one device under both loads. The loop benches hold the
+       output common mode within 7.9 mV of VCM at every corner. The
+       common-mode crossovers are 5.2, 13.0 and 8.9 MHz at tt, short of
+       15 MHz.
+     - startup; loop1 to loop3; doc/notes/ota-07 to ota-09
+   * - E5
+     - The in-band flicker of OTA1 and OTA2 (20.3 and 17.6 µV at the pins)
+       exceeded the whole limit.
+     - serious
+     - OTA1 and OTA2 are chopped at fs/2: one chopper at the pair's gates,
+       one between the fold nodes and the cascode sources. A divider in the
+       clock generator flips CH in the dead time after p2d falls. The noise
+       estimate moves the chopped devices' flicker out of the band. The
+       in-band terms fell to 6.4 and 9.7 µV, of which 5.5 and 7.2 µV is
+       flicker of the devices outside the choppers, against 3 µV each.
+     - noise (otaN_flicker_uv); clocks (chop_window);
+       tests/test_meas_noise.py; doc/notes/noise-06
+   * - E6
+     - The output gates hold the pins for half the cycle, so the held
+       kT/C and OTA3's sample weigh heavily and the gates limit HD3.
+     - serious
+     - Covered by the next stage of the design (a short output hold). The
+       noise estimate already weighs the held samples by the hold fraction.
+     - noise; doc/notes/noise-05
+   * - E7
+     - Signal scaling leaves the stages' noise gains unused.
+     - serious
+     - Covered by the next stage of the design (bit density near 0.67 of
+       full scale and rescaled capacitors).
+     - not built
+   * - E8
+     - Each OTA spends 15 to 16 µA on its own bias branches.
+     - minor
+     - Not built. The present OTAs keep their own branches at about 1 to
+       1.5 µA each as diode replicas, ready to move into one generator.
+     - not built
+   * - E9
+     - Settling at the packet edge is a slew that the pair's linear range
+       cannot follow.
+     - serious
+     - With E1 and E4 in, settle1 is 76.9 ns at tt, set by the main
+       crossover rather than by slew. No tail boost is built yet; the slow
+       corners and settle2 and settle3 still miss.
+     - settle1 to settle3; doc/notes/ota-07 to ota-09
+   * - E10
+     - The noise estimate folded β times the OTA output up to 10 GHz,
+       although the sampling switches cut off near 44 to 66 MHz, and
+       weighed the held pins as a full-cycle hold.
+     - serious
+     - The noise bench takes .noise of the charge-weighted voltage across
+       the sampling capacitors and weighs a held sample by its hold fraction
+       (0.54). The present circuits came to 34.6 µV at tt against 38.7 µV.
+     - noise; tests/test_meas_noise.py, tests/test_noise_post.py;
+       doc/notes/noise-05
 
 One fault was found while the plan was written. The feedforward
 coefficients sketched in "18-bit Sigma-Delta DAC: practice with 128x
