@@ -262,13 +262,14 @@ built yet stands in ``signoff/pending`` until it is.
        g_ds twenty times its saturated value. Noise, common-mode gain and
        settling at ss_cold all suffered.
      - serious
-     - Every OTA's pair is folded into the NMOS cascode sources under long
-       PMOS top sources, and both output gates hang from xn through
-       refreshed switched-capacitor level shifts, so xn idles at VCM (OTA1),
-       0.9 V (OTA2) or 1.05 V (OTA3). The least V_DS - V_DSAT of loads,
-       cascodes and top sources is 106 to 203 mV over the four corners.
-       The loads' white noise still makes each OTA 3.0 to 5.1 times its
-       pair's, against twice (doc/budget.md).
+     - The pairs of OTA1 and OTA2 are folded into the NMOS cascode sources
+       under long PMOS top sources, and both output gates hang from xn
+       through refreshed switched-capacitor level shifts, so xn idles at
+       VCM (OTA1) or 0.9 V (OTA2). The least V_DS - V_DSAT of loads,
+       cascodes and top sources is 148 to 203 mV over the four corners. The
+       loads' white noise still makes them 3.0 and 5.1 times their pairs',
+       against twice (doc/budget.md). A folded OTA3 was slower and noisier
+       than the former one and is not kept, so OTA3 is still open.
      - loop1 to loop3 (headroom_mv); doc/notes/ota-07, ota-08, ota-09
    * - E2
      - The budget listed each OTA's excess white noise over its pair as not
@@ -294,11 +295,10 @@ built yet stands in ``signoff/pending`` until it is.
      - serious
      - Each OTA senses its common mode by switched capacitors into an error
        stage: OTA1 steers part of its tail fast and moves the load gates
-       slowly, OTA2 drives short common-mode loads from a PMOS error pair,
-       OTA3 drives one device under both loads. The loop benches hold the
-       output common mode within 7.9 mV of VCM at every corner. The
-       common-mode crossovers are 5.2, 13.0 and 8.9 MHz at tt, short of
-       15 MHz.
+       slowly, OTA2 drives short common-mode loads from a PMOS error pair.
+       Their loop benches hold the output common mode within 6.4 mV of VCM
+       at every corner. The common-mode crossovers are 5.2 and 13.0 MHz at
+       tt, short of 15 MHz, and OTA3 keeps its former CMFB.
      - startup; loop1 to loop3; doc/notes/ota-07 to ota-09
    * - E5
      - The in-band flicker of OTA1 and OTA2 (20.3 and 17.6 µV at the pins)
