@@ -29,7 +29,30 @@ included, the SNDR lost to 1 ns rms clock jitter, the spread of the group delay 
 and the white and flicker parts of the in-band noise. The transistor tone, which takes about 25
 minutes, is `make channel` below.
 
-The whole channel runs in transistors and meets its main row at every corner with the core drawn
+OTA1 and OTA2 now have folded, chopped first stages (doc/notes/ota-07, ota-08): the PMOS pair
+folds into the NMOS cascode sources under long PMOS top sources, both output gates hang from xn
+and xp on refreshed switched-capacitor level shifts, one chopper swaps the pair's gates and one
+sits between the fold nodes and the cascode sources, and a divider in the clock generator flips
+CH in the dead time after p2d falls. Every OTA's refresh capacitors join its output stage in its
+own holding phase (ports PH and PI). OTA3 keeps its former stage. OTA1's layout still draws the
+former OTA1, so the channel simulates OTA1 on its schematic and the drawn core's LVS of OTA1 stands
+in `signoff/pending`. The figures of this design come from `signoff sim signoff/alcyra.toml BENCH`
+on commit 5e2480a and its working netlists (OTA1, OTA2 and OTA3 on their schematics, the rest of
+the core extracted):
+
+| Row | tt / ss_cold / ss_hot / ff_hot | State |
+|---|---|---|
+| function_tt, function (tone.sndr_db) | 89.4 dB at worst (ss_cold), 99.0 dB at best | met |
+| noise (noise.inband_uv) | 43.8 uV at tt | missed, doc/notes/noise-06 and doc/budget.md |
+| settle1 | 76.9 ns at tt | met at tt only |
+| settle2 | 91.6 ns at tt | missed |
+| pm_diff1 to pm_cm3 | 61.3 deg at worst (pm_cm1, ss_hot) | met |
+| jitter, sndr (model) | 0.04 dB and 79.1 dB at ss_cold | jitter met, sndr missed |
+| model_match | 0.72% at ss_cold (with a folded OTA3 in the channel) | met |
+
+The table below is the former channel, from its CI run.
+
+The former channel ran in transistors and met its main row at every corner with the core drawn
 and extracted. The DAC switches, the unit array, the first integrator, OTA1 and the bias mirror are
 simulated from their extracted netlists in every channel bench, and clkgen, biquad, OTA2 and OTA3
 from their schematics; signoff calls such a mixed figure "on the schematic". Unless a row says
