@@ -62,7 +62,7 @@ The former OTA1 was simulated extracted, so its devices were not named; its exce
 | kT/C of the network | 11.5 uV | 11.5 uV | |
 | Output pins sampled on 2 pF, held 0.54 of the cycle | 3.1 uV | 3.1 uV | |
 | In-band noise (estimate from .noise) | 34.6 uV | 43.8 uV | 20 uV |
-| Supply power | 548.5 uW (CI of commit f46d99f) | 539.1 uW (with the folded OTA3) | 550 uW at tt |
+| Supply power | 548.5 uW (CI of commit f46d99f) | 546.5 uW (539.1 uW with the folded OTA3) | 550 uW at tt |
 
 The noise row misses by more than a factor of two. The chopper took the in-band flicker of OTA1 and
 OTA2 from 26 to 12 uV in root sum, but the folded white terms of the new stages doubled, because
@@ -80,5 +80,5 @@ noise gains of OTA1 and OTA2 (2.11 and 2 down to about 1.8), kT/C (about 21% low
 the held pin terms (OTA3's pin sample and the pins' kT/C, weighted by a hold fraction near 0.2
 instead of 0.54).
 
-The supply power is met with 10.9 uW to spare. The bias branches of the three OTAs (about 6 to 10
+The supply power is met with 3.5 uW to spare, short of the 10 uW aimed at. The bias branches of the three OTAs (about 6 to 10
 uA each) are still their own, so one shared bias generator remains a lever for the first stages.
