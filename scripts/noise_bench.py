@@ -529,17 +529,21 @@ def read_raw(text):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
-def chopped_devices(text, cell, nets):
-    """Transistors of a cell with a drain or source on the chopped nets, less the chopper switches."""
+def transistors(text, cell):
+    """(instance name in lower case, [drain, gate, source, bulk]) of every transistor of a cell."""
     _, body = subcircuit(text, cell)
-    found = []
     for words in body:
         if words[0][0].lower() != "x":
             continue
         nodes, model = _nodes_and_model(words)
-        if "fet" in model and len(nodes) == 4 and nodes[1] not in ("ch", "chb") and {nodes[0], nodes[2]} & set(nets):
-            found.append(words[0].lower())
-    return found
+        if "fet" in model and len(nodes) == 4:
+            yield words[0].lower(), nodes
+
+
+def chopped_devices(text, cell, nets):
+    """Transistors of a cell with a drain or source on the chopped nets, less the chopper switches."""
+    return [name for name, (drain, gate, source, _) in transistors(text, cell)
+            if gate not in ("ch", "chb") and {drain, source} & set(nets)]
 
 
 def chopped_flicker(vectors, devices):
@@ -567,15 +571,7 @@ def chopped_flicker(vectors, devices):
 
 def gate_devices(text, cell, gates):
     """Instance names (lower case) of the transistors of a cell whose gate is one of the given nets."""
-    _, body = subcircuit(text, cell)
-    found = []
-    for words in body:
-        if words[0][0].lower() != "x":
-            continue
-        nodes, model = _nodes_and_model(words)
-        if "fet" in model and len(nodes) == 4 and nodes[1] in gates:
-            found.append(words[0].lower())
-    return found
+    return [name for name, nodes in transistors(text, cell) if nodes[1] in gates]
 
 
 def device_noise(text):
