@@ -25,6 +25,11 @@ EDGE = 0.5e-9
 # Sample 1 ns before the phase ends, where the stage has settled and no edge has started
 SAMPLE = {"p1": P1_RISE + EDGE + PHASE - 1e-9, "p2": P2_RISE + EDGE + PHASE - 1e-9}
 BENCH_PATH = 1e9
+# The frozen network ties each virtual ground to its output through an inductor: a short at DC, so
+# the junction leakage of the switches at the virtual ground (about 9 pA at ss_hot, which the clocked
+# circuit returns every cycle) moves no node in the operating point, as 1 GOhm did by 8.9 mV, and an
+# open in the band (6 TOhm at 1 Hz against 3 GOhm for Cint1), with its resonance near 0.02 Hz.
+BATTERY_CHOKE = 1e12
 HOLD_PATH = 1e7
 # Bench nets on the OTA ports, in the cells' order; the holding and integrating phase ports take p1 or p2
 PORTS = ("vgp", "vgn", "outp", "outn", "vcm", "ibias", "ph", "phb", "pi", "pib", "ch", "chb", "vdd", "0")
@@ -655,10 +660,12 @@ def deck(run, stage, netlist, header, caps, layers, area, growth, wires, ron, ph
     if frozen:
         battery = {"p": settled["outp"] - settled["vgn"], "n": settled["outn"] - settled["vgp"]}
     lines.append("* bench DC paths, noiseless")
-    lines.append(f"vbatp outp batp {battery['p']:.9g}")
-    lines.append(f"rbatp batp vgn {BENCH_PATH:g} noisy=0")
-    lines.append(f"vbatn outn batn {battery['n']:.9g}")
-    lines.append(f"rbatn batn vgp {BENCH_PATH:g} noisy=0")
+    for side, other in (("p", "n"), ("n", "p")):
+        lines.append(f"vbat{side} out{side} bat{side} {battery[side]:.9g}")
+        if frozen:
+            lines.append(f"lbat{side} bat{side} vg{other} {BATTERY_CHOKE:g}")
+        else:
+            lines.append(f"rbat{side} bat{side} vg{other} {BENCH_PATH:g} noisy=0")
 
     # Form the charge-weighted voltage across the capacitors that sample the stage
     if frozen:

@@ -251,6 +251,8 @@ def test_frozen_deck_holds_the_integrating_state(stage_decks):
     assert "cwoutp outp 0 4.7e-13" in lines
     # batteries take the settled differences
     assert "vbatp outp batp 0.32" in lines and "vbatn outn batn 0.29" in lines
+    # each virtual ground hangs from its battery through a choke, a short at DC and open in the band
+    assert "lbatp batp vgn 1e+12" in lines and "lbatn batn vgp 1e+12" in lines
     assert "bhold0 hold0 0 v = 1.2 + 0.75*(v(xdut.x) - 0.6) + 0.25*(v(outn) - 0.79)" in lines
     # every bench resistor is noiseless
     resistors = [line for line in lines if line.startswith("r")]

@@ -41,7 +41,7 @@ Without the settled `.nodeset`, OTA3 with its 27 uA tail found a second operatin
 
 With the switches frozen, the virtual grounds and some nodes inside the OTA see only capacitors and gates. Every DC path that the bench adds is noiseless (`noisy=0`), so `.noise` sees the OTA and the bias cell alone.
 
-- Each virtual ground is tied to the opposite output through 1 GΩ and a battery equal to their settled difference.
+- Each virtual ground is tied to the opposite output through a battery equal to their settled difference. In the frozen deck the battery's path is a noiseless 1 TH inductor, a short in the operating point and an open in the band (6 TΩ at 1 Hz against 3 GΩ for Cint1), and in the settling transient it is 1 GΩ. With 1 GΩ in the frozen deck too, the junction leakage of the switches and chopper at OTA1's virtual grounds (about 9 pA at ss_hot) moved vgp by 8.9 mV at ss_hot and 11.1 mV at ff_hot in the operating point, so the 5 mV check refused both corners. The clocked circuit returns that leakage every cycle, which the frozen deck cannot, so the inductor carries it instead. With it, OTA1's operating point at ss_hot lies within 0.53 mV of the settled transient (`signoff sim signoff/alcyra.toml noise --corner ss_hot` on the working tree after commit 57e6b10).
 - Shorted bottom-plate pairs and open output pins get 1 GΩ to VCM.
 - Nodes inside the OTA that have no DC path to a port in the frozen state are found from the netlist. A transistor counts as open when its gate is a clock port at its off level, and every other transistor counts as conducting. Each such group of nodes gets 10 MΩ to a behavioural source that holds its charge: its settled voltage plus the settled change of every node it shares a capacitor with, weighted by that capacitance. Gate capacitance is left out of the weights.
 
