@@ -180,6 +180,45 @@ xcrref crref 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 rcsref csref 0 1k noisy=0
 rcrref crref 0 1k noisy=0
 
+* copies of the loads, cascodes, top sources and pair, held at the cell's node voltages
+* Devices of an extracted cell are renumbered, so the headroom and the pair's noise are read from
+* these copies. Their sources take each frozen state's node voltages, so no noise reaches them.
+vrfn rfn 0 dc 0
+vrfp rfp 0 dc 0
+vrsn rsn 0 dc 0
+vrsp rsp 0 dc 0
+vrxn rxn 0 dc 0
+vrxp rxp 0 dc 0
+vrvbn rvbn 0 dc 0
+vrvcas rvcas 0 dc 0
+vrvtop rvtop 0 dc 0
+vrgin rgin 0 dc 0
+vrgip rgip 0 dc 0
+vrtail rtail 0 dc 0
+xrln rfn rvbn 0 0 sky130_fd_pr__nfet_01v8 L=6 W=15.8 nf=29 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xrlp rfp rvbn 0 0 sky130_fd_pr__nfet_01v8 L=6 W=15.8 nf=29 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xrcn rxn rvcas rsn 0 sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xrcp rxp rvcas rsp 0 sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xrtn rxn rvtop vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=12.9 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xrtp rxp rvtop vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=12.9 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xrin rdn rgin rtail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=320 nf=32 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xrip rdp rgip rtail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=320 nf=32 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+* the pair copies' drain currents as voltages, and a current from the tail into each fold node
+vsin rdn rfn dc 0
+vsip rdp rfp dc 0
+hrin rnin 0 vsin 1
+hrip rnip 0 vsip 1
+iprn xdut.tail xdut.fn dc 0 ac 0
+iprp xdut.tail xdut.fp dc 0 ac 0
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -400,29 +439,36 @@ foreach k 1 2
   * record the device currents of the frozen state
   show m : id gm vds vdsat > loop1_devices.$state
 
+  * hold the copies at this state's node voltages
+  foreach net fn fp sn sp xn xp vbn vcas vtop gin gip tail
+    let vnode = v(xdut.$net)
+    alter vr$net dc = $&vnode
+  end
+  op
+
   * find the least drain headroom of the loads, cascodes and top sources above their saturation voltage
   let room = 10
-  let m = abs(@m.xdut.xmln.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmln.msky130_fd_pr__nfet_01v8[vdsat])
+  let m = abs(@m.xrln.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrln.msky130_fd_pr__nfet_01v8[vdsat])
   if m < room
     let room = m
   end
-  let m = abs(@m.xdut.xmlp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmlp.msky130_fd_pr__nfet_01v8[vdsat])
+  let m = abs(@m.xrlp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrlp.msky130_fd_pr__nfet_01v8[vdsat])
   if m < room
     let room = m
   end
-  let m = abs(@m.xdut.xmcn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcn.msky130_fd_pr__nfet_01v8[vdsat])
+  let m = abs(@m.xrcn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrcn.msky130_fd_pr__nfet_01v8[vdsat])
   if m < room
     let room = m
   end
-  let m = abs(@m.xdut.xmcp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcp.msky130_fd_pr__nfet_01v8[vdsat])
+  let m = abs(@m.xrcp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrcp.msky130_fd_pr__nfet_01v8[vdsat])
   if m < room
     let room = m
   end
-  let m = abs(@m.xdut.xmtn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmtn.msky130_fd_pr__pfet_01v8[vdsat])
+  let m = abs(@m.xrtn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrtn.msky130_fd_pr__pfet_01v8[vdsat])
   if m < room
     let room = m
   end
-  let m = abs(@m.xdut.xmtp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmtp.msky130_fd_pr__pfet_01v8[vdsat])
+  let m = abs(@m.xrtp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrtp.msky130_fd_pr__pfet_01v8[vdsat])
   if m < room
     let room = m
   end
@@ -440,8 +486,26 @@ foreach k 1 2
   if $k = 2
     noise v(outp,outn) vnoise dec 10 1e6 1e6 1
     print all > loop1_noise.int
-    let pair = onoise.m.xdut.xmin.msky130_fd_pr__pfet_01v8_lvt^2 + onoise.m.xdut.xmip.msky130_fd_pr__pfet_01v8_lvt^2
     let total = onoise_spectrum^2
+    set total = "$&total"
+
+    * the pair's part: each copy's drain noise times the power gain from its fold node to the output
+    alter @iprn[acmag] = 1
+    ac lin 1 1e6 1e6
+    let gain = mag(v(outp) - v(outn))^2
+    set gain_n = "$&gain"
+    alter @iprn[acmag] = 0
+    alter @iprp[acmag] = 1
+    ac lin 1 1e6 1e6
+    let gain = mag(v(outp) - v(outn))^2
+    set gain_p = "$&gain"
+    alter @iprp[acmag] = 0
+    noise v(rnin) vnoise dec 10 1e6 1e6 1
+    let pair_n = $gain_n*onoise_spectrum^2
+    set pair_n = "$&pair_n"
+    noise v(rnip) vnoise dec 10 1e6 1e6 1
+    let pair = $pair_n + $gain_p*onoise_spectrum^2
+    let total = $total
     let noise_out_nv = sqrt(total)*1e9
     let noise_pair_nv = sqrt(pair)*1e9
     let noise_excess = total/pair

@@ -1,22 +1,19 @@
 # OTA1 layout
 
 # Device sizes: width per finger, length, fingers
-set in_w 20.0;   set in_l 2.0;   set in_nf 32;  set in_rows 2
-set tail_w 4.12; set tail_l 1.05; set tail_nf 17
-set tailc_w 4.0; set tailc_l 1.0; set tailc_nf 9
-set bias_w 4.0;  set bias_l 1.0
-set prd_w 6.0
-set load_w 1.5;  set load_l 2.0; set load_nf 14
-set casc_w 20.0; set casc_l 0.5; set casc_nf 4
-set outp_w 4.0;  set outp_l 1.0; set outp_nf 15
-set outn_w 4.0;  set outn_l 0.5; set outn_nf 5
-set nref_w 1.5;  set nref_l 2.0
-set ncs_w 1.0;   set ncs_l 2.0
-set nrp_w 1.5;   set nrp_l 4.0
-set nc_w 1.5;    set nc_l 2.0;   set nc_nf 2
-set nr1_w 4.0;   set nr1_l 0.5
-set swn_w 0.42;  set swp_w 0.84; set sw_l 0.15
-set cm_w 29.5;   set cb_w 15.7;  set cbr_w 7.0;  set cs_w 11.0;  set cr_w 7.0
+set in_w 10.0;    set in_l 0.5;   set in_nf 32;  set in_rows 2
+set load_w 0.545; set load_l 6.0; set load_rows 7
+set casc_w 8.0;   set casc_l 0.5
+set top_w 3.225;  set top_l 4.0;  set top_nf 4
+set tail_w 8.0;   set tail_l 2.0; set tail_nf 21; set lim_nf 17
+set tailc_w 4.0;  set tailc_l 0.5
+set outp_w 1.2;   set outp_l 0.35; set outp_nf 8
+set outn_w 2.1;   set outn_l 0.35; set outn_nf 3
+set bias_w 4.0;   set bias_l 2.0
+set chn_w 12.0;   set chp_w 24.0; set fold_w 4.0; set sw_l 0.15
+set swn_w 1.0;    set swp_w 2.0
+set dc_w 20.0;    set dc_l 20.0
+set cm_w 29.5;    set cb_w 15.7;  set cr_w 7.0
 
 set n sky130_fd_pr__nfet_01v8
 set nl sky130_fd_pr__nfet_01v8_lvt
@@ -70,6 +67,13 @@ proc stop3 {x y} {
     via3 $x $y
 }
 
+# Join one net's pins on a track at y and stop its riser there
+proc link {net y args} {
+    global R
+    track $y {*}$args $R($net)
+    stop $R($net) $y
+}
+
 # Read a generated cell's contact extents in um
 proc probe {def layers} {
     load $def
@@ -116,6 +120,15 @@ proc dev {name model w l nf x yb {flip 0}} {
         sb $yb st [expr {$yb + $h}] gy $gy flip $flip]
 }
 
+# Place devices left to right from x, each given as name model w l nf
+proc devrow {x yb args} {
+    foreach {name model w l nf} $args {
+        set span [expr {$nf * ($l + 0.29)}]
+        dev $name $model $w $l $nf [expr {$x + $span / 2.0}] $yb
+        set x [expr {$x + $span + 1.6}]
+    }
+}
+
 proc sx {name k} {
     global D
     return [expr {[dict get $D($name) x] + $k * [dict get $D($name) p]}]
@@ -127,6 +140,7 @@ proc gx {name f} {
 proc top {name} {global D; return [dict get $D($name) st]}
 proc bot {name} {global D; return [dict get $D($name) sb]}
 proc gy {name} {global D; return [dict get $D($name) gy]}
+proc fingers {name} {global D; return [dict get $D($name) nf]}
 
 # Drop a via from strip k onto a track at y, running the strip out in met1 if y is off the diffusion
 proc sd {name k y} {
@@ -167,169 +181,214 @@ proc bridge {name k f} {
     set g [gx $name $f]
     rect metal1 [expr {min($x - 0.115, $g)}] [expr {[top $name] - 0.2}] [expr {max($x + 0.115, $g)}] [expr {[gy $name] + 0.115}]
 }
+# Tie the even strips to a supply rail and join all gates
+proc sources {name y} {
+    for {set k 0} {$k <= [fingers $name]} {incr k 2} {rail $name $k $y}
+    bar $name 0 [expr {[fingers $name] - 1}]
+}
+# Drop the odd strips on a track at y and return their x positions
+proc drains {name y} {
+    set xs {}
+    for {set k 1} {$k <= [fingers $name]} {incr k 2} {lappend xs [sd $name $k $y]}
+    return $xs
+}
 
-# Substrate and well taps with a met1 rail
-proc tap {kind x0 x1 y} {
+# Substrate and well taps, as a box or as a horizontal strip with a met1 rail
+proc tapbox {kind x0 y0 x1 y1} {
     set diff [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
     set cont [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
-    rect $diff $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
-    rect $cont [expr {$x0 + 0.15}] [expr {$y - 0.085}] [expr {$x1 - 0.15}] [expr {$y + 0.085}]
-    rect locali [expr {$x0 + 0.07}] [expr {$y - 0.085}] [expr {$x1 - 0.07}] [expr {$y + 0.085}]
-    rect viali [expr {$x0 + 0.25}] [expr {$y - 0.085}] [expr {$x1 - 0.25}] [expr {$y + 0.085}]
+    rect $diff $x0 $y0 $x1 $y1
+    rect $cont [expr {$x0 + 0.165}] [expr {$y0 + 0.165}] [expr {$x1 - 0.165}] [expr {$y1 - 0.165}]
+    rect locali [expr {$x0 + 0.085}] [expr {$y0 + 0.085}] [expr {$x1 - 0.085}] [expr {$y1 - 0.085}]
+    rect viali [expr {$x0 + 0.165}] [expr {$y0 + 0.165}] [expr {$x1 - 0.165}] [expr {$y1 - 0.165}]
 }
+proc tap {kind x0 x1 y} {tapbox $kind $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]}
 proc mrail {x0 x1 y} {rect metal1 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]}
 
-set xVDD0 -51.6; set xVDD1 -50.1
-set xVSS0 50.1;  set xVSS1 51.6
+# Straps and bus risers: VDD at the left and VSS at the right of the core, the MIM nets beyond
+set xVDD0 -56.5; set xVDD1 -55.0
+set xVSS0 55.0;  set xVSS1 56.5
+set k 0
+foreach {pn nn} {OUTP OUTN sp sn vcmfb vcmfbr cap can cbp cbn xp xn tpp tpn gpp gpn tnp tnn gnp gnn bpp bpn bnp bnn} {
+    set R($pn) [expr {-57.4 - 0.9 * $k}]
+    set R($nn) [expr {57.4 + 0.9 * $k}]
+    incr k
+}
+# Core risers, P side nets at the left of the centre line
+set k 0
+foreach {pn nn} {fp fn gip gin INP INN CH CHB tail vcas vbn gr vc vtop vx vref} {
+    set R($pn) [expr {-11.7 - 0.9 * $k}]
+    set R($nn) [expr {11.7 + 0.9 * $k}]
+    incr k
+}
+set R(IBIAS) -18.9
+set R(xpc) -3.6
+set R(xnc) 3.6
 
-# Row D: cascodes, NMOS outputs, XMNRP and XMNC
-puts "ota1: row D, cascodes and NMOS outputs"
-set tapD 0.25
-set ybD 1.1
-set half [expr {$casc_nf * ($casc_l + 0.29) / 2.0}]
-dev XMCP $n $casc_w $casc_l $casc_nf [expr {-1.84 - $half}] $ybD
-dev XMCN $n $casc_w $casc_l $casc_nf [expr {1.84 + $half}] $ybD
-dev XMOPN $nl $outn_w $outn_l $outn_nf -40.0 $ybD
-dev XMONN $nl $outn_w $outn_l $outn_nf 40.0 $ybD
-dev XMNRP $n $nrp_w $nrp_l 1 22.0 $ybD
-dev XMNC $n $nc_w $nc_l $nc_nf 29.0 $ybD
+# Bottom rows: the odd load fingers and the load replica, then the loads, with MNDC at the sides
+puts "ota1: loads, load replica and MNDC"
+set tap0 0.25
+set yb0 2.3
+tap p -54.0 54.0 $tap0
+mrail -56.5 $xVSS1 $tap0
+dev XMLZ $n $load_w $load_l 2 0.0 $yb0
+dev XMNL $n 0.42 6.0 1 -11.0 $yb0
+dev XMNLC $n 1.6 0.5 1 -16.0 $yb0
+dev XMNK $n 0.42 18.0 1 17.0 $yb0
+dev XMNDC0 $n $dc_w $dc_l 1 -43.9 $yb0
+dev XMNDC1 $n $dc_w $dc_l 1 43.9 $yb0
 
-set dD1 [expr {$ybD + 0.7}]
-set dD2 [expr {$ybD + 2.1}]
-set gD1 [expr {[gy XMCP] + 0.9}]
-set gD2 [expr {$gD1 + 0.7}]
-set gD3 [expr {$gD2 + 0.7}]
-set gD4 [expr {$gD3 + 0.7}]
+set r1 [expr {$tap0 + 0.8}]
+set r2 [expr {$r1 + 0.7}]
+set q1 [expr {[gy XMNLC] + 0.8}]
+set q2 [expr {$q1 + 0.7}]
 
-tap p -43 44 $tapD
-mrail -49.3 $xVSS1 $tapD
-set xR_sp -9.5; set xR_sn 9.5
-set xR_xp -36.2; set xR_xn 36.2
-set xR_vcas -17.3; set xR_vref -20.2; set xR_vx -23.1
-set xR_gr 23.1; set xR_vc 26.7; set xR_ibias -26.66
-set xR_tail1 -5.0; set xR_tail2 15.0
+# Each load has 29 fingers, so one finger of each shares a source with its twin at the centre
+link fp $r1 [sd XMLZ 0 $r1]
+link fn $r1 [sd XMLZ 2 $r1]
+rail XMLZ 1 $tap0
+bar XMLZ 0 1
+rail XMNL 1 $tap0
+track $r1 [sd XMNL 0 $r1] [sd XMNLC 1 $r1]
+link vbn $r2 [sd XMNLC 0 $r2]
+rail XMNK 0 $tap0
+bridge XMNK 1 0
+link vbn $q1 [gate XMLZ 0 $q1] [gate XMNL 0 $q1]
+link vcas $q2 [gate XMNLC 0 $q2] [gate XMNK 0 $q2]
+foreach name {XMNDC0 XMNDC1} {
+    rail $name 0 $tap0
+    rail $name 1 $tap0
+}
 
-# Put the cascodes' even strips on sp/sn and the odd ones on xp/xn
-foreach {name rs rd} {XMCP -9.5 -36.2 XMCN 9.5 36.2} {
-    set xs {}
-    set xd {}
-    for {set k 0} {$k <= $casc_nf} {incr k} {
-        if {$k % 2 == 0} {lappend xs [sd $name $k $dD1]} else {lappend xd [sd $name $k $dD2]}
+# Load rows, ABBA and BAAB in turn, in two-finger groups around a shared drain with a dummy at each end.
+# The fn and fp tracks run side by side through every row, so they are kept 1 um apart.
+set yt [expr {$q2 + 0.9}]
+for {set r 0} {$r < $load_rows} {incr r} {
+    set ybL [expr {$yt + 2.35}]
+    dev XML$r $n $load_w $load_l 10 0.0 $ybL
+    set fnY [expr {$yt + 0.8}]
+    set fpY [expr {$yt + 1.8}]
+    tap p -31.8 31.8 $yt
+    mrail -33.15 33.15 $yt
+    set xa {}
+    set xb {}
+    for {set k 0} {$k <= 10} {incr k} {
+        if {$k % 2 == 1 || $k == 0 || $k == 10} {
+            rail XML$r $k $yt
+        } else {
+            set j [expr {$k / 2 - 1}]
+            if {($j == 0 || $j == 3) != ($r % 2 == 1)} {lappend xa [sd XML$r $k $fnY]} else {lappend xb [sd XML$r $k $fpY]}
+        }
     }
-    track $dD1 {*}$xs $rs
-    stop $rs $dD1
-    track $dD2 {*}$xd $rd
-    stop $rd $dD2
-    bar $name 0 [expr {$casc_nf - 1}]
-    gate $name [expr {$casc_nf / 2}] $gD1
+    bridge XML$r 0 0
+    bridge XML$r 10 9
+    bar XML$r 1 8
+    link fn $fnY {*}$xa
+    link fp $fpY {*}$xb
+    link vbn [gy XML$r] [gate XML$r 4 [gy XML$r]]
+    lappend loadgates [gy XML$r]
+    set yt [expr {$yt + 4.2}]
 }
-track $gD1 [gx XMCP [expr {$casc_nf / 2}]] [gx XMCN [expr {$casc_nf / 2}]] $xR_vcas
-stop $xR_vcas $gD1
+set ytopL [expr {[gy XML[expr {$load_rows - 1}]] + 0.5}]
 
-# Tie the NMOS outputs' even strips to VSS and the odd ones to the output
-foreach {name rg side} {XMOPN -36.2 -1 XMONN 36.2 1} {
-    set xd {}
-    for {set k 0} {$k <= $outn_nf} {incr k} {
-        if {$k % 2 == 0} {rail $name $k $tapD} else {lappend xd [sd $name $k $dD1]}
-    }
-    set xo [expr {$side * 52.6}]
-    track $dD1 {*}$xd $xo
-    stop $xo $dD1
-    bar $name 0 [expr {$outn_nf - 1}]
-    set g [gate $name [expr {$outn_nf / 2}] $gD2]
-    track $gD2 $g $rg
-    stop $rg $gD2
+# Tie MNDC's gates to the highest load gate track below them
+foreach yg $loadgates {if {$yg < [gy XMNDC0] - 0.5} {set ydc $yg}}
+track $ydc [gate XMNDC0 0 $ydc] [gate XMNDC1 0 $ydc]
+
+# Tap columns beside MNDC, which is too tall for the rows' taps alone
+foreach x {-33.15 32.65} {tapbox p $x 0.0 [expr {$x + 0.5}] [expr {$ytopL - 0.5}]}
+foreach x {-33.15 32.65} {rect metal1 $x 0.0 [expr {$x + 0.5}] [expr {$ytopL - 0.5}]}
+set ydc1 [expr {[gy XMNDC0] + 0.6}]
+tapbox p -55.5 0.0 -55.0 $ydc1
+tapbox p 55.0 0.0 55.5 $ydc1
+rect metal1 $xVDD0 0.0 $xVDD1 $ydc1
+
+# Row N: both choppers' NMOS at the centre, NMOS bias at the sides
+puts "ota1: row N, NMOS choppers and bias"
+set tapN [expr {$ytopL + 0.8}]
+set ybN [expr {$tapN + 2.2}]
+tap p -54.0 54.0 $tapN
+mrail -54.6 $xVSS1 $tapN
+set b1 [expr {$tapN + 0.8}]
+set b2 [expr {$b1 + 0.7}]
+
+# Place the choppers mirrored about the centre line: name, width, x, strip nets, gate
+set centre [list \
+    XMNCXP $chn_w -6.3 INP gin CHB   XMNCIP $chn_w -4.5 INP gip CH \
+    XMSXN $fold_w -2.7 fn sp CHB     XMSFP $fold_w -0.9 fp sp CH \
+    XMSFN $fold_w 0.9 sn fn CH       XMSXP $fold_w 2.7 sn fp CHB \
+    XMNCIN $chn_w 4.5 gin INN CH     XMNCXN $chn_w 6.3 gip INN CHB]
+set k 0
+foreach net {fn fp sn sp gin gip INP} {
+    set oy($net) [expr {$ybN + 0.6 + 0.7 * $k}]
+    incr k
+}
+set oy(INN) $oy(INP)
+foreach {name w x a b g} $centre {dev $name $n $w $sw_l 1 $x $ybN}
+dev XMNSL $nl 9.0 1.0 1 -50.5 $ybN
+dev XMNS $nl 7.0 1.0 1 -47.5 $ybN
+dev XMNE $nl 7.0 1.0 3 -43.0 $ybN
+dev XMNX $nl 2.03 0.35 1 -39.0 $ybN
+dev XMNG $nl 9.0 1.0 1 40.0 $ybN
+dev XMNR $nl 9.0 1.0 1 43.0 $ybN
+dev XMNQ $nl 9.0 1.0 1 46.0 $ybN
+
+set gN [expr {[gy XMNCIP] + 0.8}]
+set k 0
+foreach net {bias vx CH CHB} {
+    set gt($net) [expr {$gN + 0.7 * $k}]
+    incr k
 }
 
-# Wire XMNRP (gr) and XMNC (vc)
-rail XMNRP 0 $tapD
-sd XMNRP 1 $dD1
-track $dD1 [sx XMNRP 1] $xR_gr
-stop $xR_gr $dD1
-gate XMNRP 0 $gD3
-track $gD3 [gx XMNRP 0] $xR_vref
-stop $xR_vref $gD3
-rail XMNC 0 $tapD
-rail XMNC 2 $tapD
-sd XMNC 1 $dD1
-track $dD1 [sx XMNC 1] $xR_vc
-stop $xR_vc $dD1
-bar XMNC 0 1
-set g [gate XMNC 0 $gD4]
-track $gD4 $g 55.3
-stop 55.3 $gD4
-
-# Row C: loads and NMOS reference diodes
-puts "ota1: row C, loads and NMOS references"
-set tapC [expr {$gD4 + 1.0}]
-set ybC [expr {$tapC + 0.85}]
-set load_f [expr {2 * $load_nf + 2}]
-dev XMLX $n $load_w $load_l $load_f 0.0 $ybC
-dev XMNREF $n $nref_w $nref_l 1 -37.3 $ybC
-dev XMNR1 $nl $nr1_w $nr1_l 1 -40.5 $ybC
-dev XMNCS $n $ncs_w $ncs_l 1 -44.0 $ybC
-
-set cC1 [expr {$ybC + 0.35}]
-set cC2 [expr {$ybC + 1.15}]
-set gC1 [expr {max([gy XMNR1], [gy XMLX]) + 0.9}]
-set gC2 [expr {$gC1 + 0.7}]
-set gC3 [expr {$gC2 + 0.7}]
-tap p -46 36 $tapC
-mrail -46 $xVSS1 $tapC
-
-# Interdigitate the loads in two-finger groups around a shared drain, with a dummy at each end.
-# Seven groups a side allow no exact centroid, so this order leaves 1/7 of a group between them.
-set order {A B B A A B B A A B B A A B}
-set xa {}
-set xb {}
-for {set k 0} {$k <= $load_f} {incr k} {
-    if {$k % 2 == 1 || $k == 0 || $k == $load_f} {
-        rail XMLX $k $tapC
-    } else {
-        set group [lindex $order [expr {$k / 2 - 1}]]
-        if {$group eq "A"} {lappend xa [sd XMLX $k $cC1]} else {lappend xb [sd XMLX $k $cC2]}
-    }
+# Wire the choppers
+array unset at
+foreach {name w x a b gn} $centre {
+    lappend at($a) [sd $name 0 $oy($a)]
+    lappend at($b) [sd $name 1 $oy($b)]
+    lappend at(g$gn) [gate $name 0 $gt($gn)]
 }
-bridge XMLX 0 0
-bridge XMLX $load_f [expr {$load_f - 1}]
-bar XMLX 1 [expr {$load_f - 2}]
-set gL [gate XMLX [expr {$load_f / 2}] $gC1]
-track $cC1 {*}$xa $xR_sp -54.4
-stop $xR_sp $cC1
-stop -54.4 $cC1
-track $cC2 {*}$xb $xR_sn 54.4
-stop $xR_sn $cC2
-stop 54.4 $cC2
+foreach net {fn fp sn sp gin gip INP INN} {link $net $oy($net) {*}$at($net)}
+link CH $gt(CH) {*}$at(gCH)
+link CHB $gt(CHB) {*}$at(gCHB)
 
-# Wire the reference diodes
-foreach {name net y r} {XMNREF vref gC1 -20.2 XMNR1 vx gC2 -23.1 XMNCS vcas gC3 -17.3} {
-    rail $name 0 $tapC
-    bridge $name 1 0
-    set g [gate $name 0 [set $y]]
-    track [set $y] $g $r
-    stop $r [set $y]
-}
-track $gC1 [gx XMNREF 0] $gL $xR_vref
+# Wire the bias at the sides
+rail XMNSL 0 $tapN
+track $b1 [sd XMNSL 1 $b1] [sd XMNS 0 $b1]
+link vbn $b1 [sd XMNS 1 $b1]
+sources XMNE $tapN
+link vc $b2 {*}[drains XMNE $b2]
+link vcmfb $gt(bias) [gate XMNS 0 $gt(bias)] [gate XMNE 1 $gt(bias)]
+sources XMNX $tapN
+bridge XMNX 1 0
+link vx $gt(vx) [gate XMNX 0 $gt(vx)]
+foreach name {XMNG XMNR XMNQ} {sources $name $tapN}
+bridge XMNR 1 0
+link gr $b1 [sd XMNG 1 $b1]
+link vtop $b2 [sd XMNQ 1 $b2]
+link vref $gt(bias) [gate XMNG 0 $gt(bias)] [gate XMNR 0 $gt(bias)] [gate XMNQ 0 $gt(bias)]
+
+# Bring vref to MNSL on a track of its own above the bias devices, below the gate tracks
+set gref [expr {[gy XMNSL] + 1.3}]
+link vref $gref [gate XMNSL 0 $gref]
 
 # Input pair rows
 puts "ota1: input pair, $in_rows rows"
 set pair_f [expr {2 * $in_nf / $in_rows + 2}]
-set rowB {}
-set yb [expr {$gC3 + 1.3}]
-set nwell0 [expr {$yb - 0.5}]
+set yb [expr {$gt(CHB) + 1.0}]
+set nwell0 [expr {$yb - 0.6}]
 for {set r 0} {$r < $in_rows} {incr r} {
     set tapB [expr {$yb + 0.25}]
     set ybB [expr {$tapB + 0.85}]
     dev XMI$r $pl $in_w $in_l $pair_f 0.0 $ybB
     set tB [expr {$ybB + 1.0}]
-    set pB [expr {$ybB + 4.0}]
-    set nB [expr {$ybB + 7.0}]
+    set pB [expr {$ybB + 4.5}]
+    set nB [expr {$ybB + 8.0}]
     set g1 [expr {[gy XMI$r] + 0.9}]
     set g2 [expr {$g1 + 0.7}]
-    tap n -40 40 $tapB
-    mrail $xVDD0 40 $tapB
+    tap n -14.0 14.0 $tapB
+    mrail $xVDD0 14.0 $tapB
 
-    # ABBA groups, the mirror order in the middle rows, so the pair is common-centroid in both axes
+    # ABBA groups, the mirror order in the other row, so the pair is common-centroid in both axes
     set xt {}
     set xp {}
     set xn {}
@@ -340,8 +399,7 @@ for {set r 0} {$r < $in_rows} {incr r} {
             lappend xt [sd XMI$r $k $tB]
         } else {
             set j [expr {$k / 2 - 1}]
-            set a [expr {($j % 4 == 0 || $j % 4 == 3) != ($r == 1 || $r == 2)}]
-            if {$a} {
+            if {($j % 4 == 0 || $j % 4 == 3) != ($r == 1)} {
                 lappend xp [sd XMI$r $k $pB]
                 lappend ginp [gate XMI$r [expr {$k - 1}] $g1] [gate XMI$r $k $g1]
             } else {
@@ -352,186 +410,255 @@ for {set r 0} {$r < $in_rows} {incr r} {
     }
     bridge XMI$r 0 0
     bridge XMI$r $pair_f [expr {$pair_f - 1}]
-    track $tB {*}$xt
-    stop $xR_tail1 $tB
-    stop $xR_tail2 $tB
-    track $pB {*}$xp $xR_xp
-    stop $xR_xp $pB
-    track $nB {*}$xn $xR_xn
-    stop $xR_xn $nB
-    track $g1 {*}$ginp -40.5
-    stop -40.5 $g1
-    track $g2 {*}$ginn 40.5
-    stop 40.5 $g2
-    lappend rowB $g1
+    link tail $tB {*}$xt
+    link fp $pB {*}$xp
+    link fn $nB {*}$xn
+    link gip $g1 {*}$ginp
+    link gin $g2 {*}$ginn
     set yb [expr {$g2 + 0.6}]
 }
-set yINP [lindex $rowB 0]
 
-# Row A: PMOS outputs, bias mirrors and tail
-puts "ota1: row A, PMOS tail, bias and outputs"
-set tapA [expr {$yb + 0.25}]
-set ybA [expr {$tapA + 0.85}]
-set x -48.9
-foreach {name model w l nf} [list \
-    XMOPP $pl $outp_w $outp_l $outp_nf \
-    XMPB $pl $bias_w $bias_l 2 \
-    XMPZ $pl $bias_w $bias_l 1 \
-    XMPR $pl $bias_w $bias_l 1 \
-    XMPCS $pl $bias_w $bias_l 1 \
-    XMPT $pl $tail_w $tail_l $tail_nf \
-    XMPTC $pl $tailc_w $tailc_l $tailc_nf \
-    XMPRD $pl $prd_w $bias_l 1 \
-    XMPC $pl $bias_w $bias_l 2 \
-    XMONP $pl $outp_w $outp_l $outp_nf] {
-    set span [expr {$nf * ($l + 0.29)}]
-    dev $name $model $w $l $nf [expr {$x + $span / 2.0}] $ybA
-    set x [expr {$x + $span + 1.6}]
-}
-set aD1 [expr {$ybA + 0.5}]
-set aD2 [expr {$ybA + 1.3}]
-set aD3 [expr {$ybA + 2.1}]
-set aD4 [expr {$ybA + 2.9}]
-set gA1 [expr {max([gy XMOPP], [gy XMPT], [gy XMPTC], [gy XMPRD]) + 0.9}]
-tap n -49 49 $tapA
-mrail $xVDD0 49.3 $tapA
+# Row A1: tail sources and the PMOS choppers
+puts "ota1: row A1, tail and PMOS choppers"
+set tapA1 [expr {$yb + 0.25}]
+set ybA1 [expr {$tapA1 + 0.85}]
+tap n -54.0 54.0 $tapA1
+mrail $xVDD0 54.0 $tapA1
+dev XMPT $pl $tail_w $tail_l $tail_nf -29.75 $ybA1
+dev XMPTL $pl $tail_w $tail_l $lim_nf 25.4 $ybA1
+dev XMPTC $pl $tailc_w $tailc_l 2 47.3 $ybA1
+dev XMPC $pl 1.0 0.5 1 50.0 $ybA1
+set chopper [list XMPCXP -2.7 INP gin CH  XMPCIP -0.9 INP gip CHB \
+    XMPCIN 0.9 gin INN CHB  XMPCXN 2.7 gip INN CH]
+foreach {name x a b gn} $chopper {dev $name $p $chp_w $sw_l 1 $x $ybA1}
 
-# Tie the even strips to VDD and join each device's gates
-foreach name {XMOPP XMPB XMPZ XMPR XMPCS XMPT XMPTC XMPRD XMPC XMONP} {
-    set nf [dict get $D($name) nf]
-    for {set k 0} {$k <= $nf} {incr k 2} {rail $name $k $tapA}
-    bar $name 0 [expr {$nf - 1}]
-}
-foreach {name side} {XMOPP -1 XMONP 1} {
-    set xd {}
-    for {set k 1} {$k <= $outp_nf} {incr k 2} {lappend xd [sd $name $k $aD1]}
-    track $aD1 {*}$xd [expr {$side * 52.6}]
-    stop [expr {$side * 52.6}] $aD1
-    set g [gate $name [expr {$outp_nf / 2}] $gA1]
-    track $gA1 $g [expr {$side * 53.5}]
-    stop [expr {$side * 53.5}] $gA1
-}
-set xd {}
-for {set k 1} {$k <= $tail_nf} {incr k 2} {lappend xd [sd XMPT $k $aD1]}
-for {set k 1} {$k <= $tailc_nf} {incr k 2} {lappend xd [sd XMPTC $k $aD1]}
-track $aD1 {*}$xd
-stop $xR_tail1 $aD1
-stop $xR_tail2 $aD1
+set a1 [expr {$ybA1 + 1.0}]
+set a2 [expr {$ybA1 + 2.5}]
+set h1 [expr {[gy XMPT] + 0.9}]
+set h2 [expr {$h1 + 0.7}]
+set c(INP) [expr {$h2 + 1.2}]
+set c(INN) $c(INP)
+set c(gip) [expr {$c(INP) + 0.7}]
+set c(gin) [expr {$c(gip) + 0.7}]
+set k1 [expr {[gy XMPCIP] + 0.8}]
+set k2 [expr {$k1 + 0.7}]
 
-# Wire the bias mirrors from IBIAS
-bridge XMPB 1 0
-bridge XMPRD 1 0
+foreach name {XMPT XMPTL XMPC} {sources $name $tapA1}
+link tail $a1 {*}[drains XMPT $a1] [sd XMPTC 1 $a1]
+track $a2 {*}[drains XMPTL $a2] [sd XMPTC 0 $a2] [sd XMPTC 2 $a2]
+bar XMPTC 0 1
 bridge XMPC 1 0
-set gi {}
-foreach name {XMPB XMPZ XMPR XMPCS} {lappend gi [gate $name 0 $gA1]}
-lappend gi [gate XMPT [expr {$tail_nf / 2}] $gA1]
-track $gA1 {*}$gi $xR_ibias
-stop $xR_ibias $gA1
-foreach {name y r} [list XMPZ $aD2 $xR_vx XMPR $aD3 $xR_vref XMPCS $aD4 $xR_vcas XMPRD $aD2 $xR_gr] {
-    track $y [sd $name 1 $y] $r
-    stop $r $y
+link IBIAS $h1 [gate XMPT [expr {$tail_nf / 2}] $h1] [gate XMPTL [expr {$lim_nf / 2}] $h1]
+link vc $h2 [gate XMPTC 0 $h2] [gate XMPC 0 $h2]
+array unset at
+foreach {name x a b gn} $chopper {
+    lappend at($a) [sd $name 0 $c($a)]
+    lappend at($b) [sd $name 1 $c($b)]
+    lappend at($gn) [gate $name 0 [expr {$gn eq "CH" ? $k1 : $k2}]]
 }
-set g1 [gate XMPTC [expr {$tailc_nf / 2}] $gA1]
-set g2 [gate XMPC 0 $gA1]
-track $gA1 $g1 $g2 $xR_vc
-stop $xR_vc $gA1
+foreach net {INP INN gip gin} {link $net $c($net) {*}$at($net)}
+link CH $k1 {*}$at(CH)
+link CHB $k2 {*}$at(CHB)
 
-# Cover the pair and row A with one n-well
-set nwell1 [expr {$gA1 - 0.3}]
-rect nwell -50 $nwell0 50 $nwell1
+# Close row A1 with an n-tap, because the choppers' 24 um fingers need one at both ends (LU.3)
+set tapA1t [expr {$k2 + 0.8}]
+tap n -54.0 54.0 $tapA1t
+mrail $xVDD0 54.0 $tapA1t
 
-# Switch rows, NMOS below and PMOS above a shared channel
-puts "ota1: switch rows"
-set tapS [expr {$gA1 + 1.4}]
-set sP1 [expr {$tapS + 0.8}]
-set sP2 [expr {$sP1 + 0.7}]
-set ybSN [expr {$sP2 + 0.9}]
-# Place the transmission gates in pairs: P1 gate from a to m, P2 gate from m to b
-# Each switch is a single finger, because the kit's generator moves every other gate contact of a
-# multi-finger L=0.15 device to the far side of the diffusion.
-set sw {
-    S1P -10 vx bap xp    S2P -14 gr bbp gp    S3P -18 VCM cap OUTP    S4P -22 vref cbp vcmfb
-    S1N 10 vx ban xn     S2N 14 gr bbn gn     S3N 18 VCM can OUTN     S4N 22 vref cbn vcmfb
+# Cover the pair and row A1 with one n-well
+rect nwell -55.0 $nwell0 55.0 [expr {$tapA1t + 0.5}]
+
+# Row C: cascodes at the centre, NMOS outputs at the sides.
+# Every femtofarad on xn, xp, the output gates and the refresh nets costs about 0.25 deg of phase
+# margin, so rows C and T, the switch banks and the level-shift capacitors are drawn together.
+puts "ota1: row C, cascodes and NMOS outputs"
+set tapC [expr {$tapA1t + 1.4}]
+set ybC [expr {$tapC + 1.6}]
+tap p -54.0 54.0 $tapC
+mrail -54.6 $xVSS1 $tapC
+set cascode [list XMCN0 -2.7 xn sn  XMCP0 -0.9 xp sp  XMCP1 0.9 sp xp  XMCN1 2.7 sn xn]
+foreach {name x a b} $cascode {dev $name $n $casc_w $casc_l 1 $x $ybC}
+dev XMOPN $nl $outn_w $outn_l $outn_nf -51.0 $ybC
+dev XMONN $nl $outn_w $outn_l $outn_nf 51.0 $ybC
+set c1 [expr {$tapC + 0.8}]
+set oy(sn) [expr {$ybC + 0.6}]
+set oy(sp) [expr {$ybC + 1.3}]
+set oy(xn) [expr {$ybC + 3.5}]
+set oy(xp) [expr {$ybC + 5.5}]
+set u1 [expr {[gy XMCN0] + 0.8}]
+
+# Join the cascodes' drains to the centre risers, which run up to the top sources
+array unset at
+foreach {name x a b} $cascode {
+    lappend at($a) [sd $name 0 $oy($a)]
+    lappend at($b) [sd $name 1 $oy($b)]
+    lappend at(vcas) [gate $name 0 $u1]
 }
-foreach {name x a m b} $sw {
-    dev ${name}n1 $n $swn_w $sw_l 1 [expr {$x - 0.8}] $ybSN 1
-    dev ${name}n2 $n $swn_w $sw_l 1 [expr {$x + 0.8}] $ybSN 1
+link sn $oy(sn) {*}$at(sn)
+link sp $oy(sp) {*}$at(sp)
+track $oy(xn) {*}$at(xn) $R(xnc)
+stop $R(xnc) $oy(xn)
+track $oy(xp) {*}$at(xp) $R(xpc)
+stop $R(xpc) $oy(xp)
+link vcas $u1 {*}$at(vcas)
+
+# Keep the output gates' tracks beside their devices, out to the bus
+foreach {name net gn} {XMOPN OUTP gnp XMONN OUTN gnn} {
+    sources $name $tapC
+    link $net $c1 {*}[drains $name $c1]
+    set y [expr {[gy $name] + 0.8}]
+    link $gn $y [gate $name 1 $y]
 }
-set chan0 [expr {[top S1Pn1] + 0.6}]
-set nets {vx gr vref vcmfb VCM xp gp OUTP bap bbp cap cbp}
+
+# Switch banks at both sides, NMOS below and PMOS above a shared channel
+puts "ota1: switch banks"
+set tapS [expr {$u1 + 1.2}]
+set sPI [expr {$tapS + 0.8}]
+set sPH [expr {$sPI + 0.7}]
+set ybSN [expr {$sPH + 0.9}]
+
+# Columns of the P-side bank from the cell edge inwards: kind, phase, name, group, strip nets.
+# The level shifts sit next to their capacitors' bus. Each switch is a single finger, because the
+# kit's generator moves every other gate contact of a multi-finger L=0.15 device to the far side.
+set cols {
+    tg I R1 PP tpp VCM   p I R2 PP bpp gr     tg H R3 PP tpp xp    p H R4 PP bpp gpp
+    tg I R1 NP tnp VCM   n I R2 NP bnp vx     tg H R3 NP tnp xp    n H R4 NP bnp gnp
+    tg I C1 P cap VCM    n I C2 P cbp vref    tg H C3 P cap OUTP   n H C4 P cbp vcmfb
+}
+set twins {PP PN NP NN P N tpp tpn bpp bpn xp xn gpp gpn tnp tnn bnp bnn gnp gnn cap can cbp cbn OUTP OUTN sp sn}
+proc twin {name} {
+    global twins
+    return [expr {[dict exists $twins $name] ? [dict get $twins $name] : $name}]
+}
+set sw {}
 set k 0
-foreach net $nets {
-    set ch($net) [expr {$chan0 + 0.6 * $k}]
+foreach {kind phase name group a b} $cols {
+    set x [expr {54.0 - 1.8 * $k}]
+    lappend sw $kind $phase $name$group -$x $a $b
+    lappend sw $kind $phase $name[twin $group] $x [twin $b] [twin $a]
     incr k
 }
-foreach {a b} {xp xn gp gn OUTP OUTN bap ban bbp bbn cap can cbp cbn} {set ch($b) $ch($a)}
-set ybSP [expr {$ch(cbp) + 0.6}]
-foreach {name x a m b} $sw {
-    dev ${name}p1 $p $swp_w $sw_l 1 [expr {$x - 0.8}] $ybSP
-    dev ${name}p2 $p $swp_w $sw_l 1 [expr {$x + 0.8}] $ybSP
+foreach {kind phase name x a b} $sw {
+    if {$kind ne "p"} {dev N$name $n $swn_w $sw_l 1 $x $ybSN 1}
 }
-set sP1B [expr {[gy S1Pp1] + 0.8}]
-set sP2B [expr {$sP1B + 0.7}]
-set ntapS [expr {$sP2B + 0.9}]
 
-# Join each NMOS strip to the PMOS strip above it and drop it on its net's track
-foreach {name x a m b} $sw {
-    foreach {half k net} [list 1 0 $a 1 1 $m 2 0 $m 2 1 $b] {
-        set xs [sx ${name}n$half $k]
-        rect metal1 [expr {$xs - 0.115}] [expr {[top ${name}n$half] - 0.2}] [expr {$xs + 0.115}] [expr {[bot ${name}p$half] + 0.2}]
-        via1 $xs $ch($net)
+# Give xn and xp, which run in from the centre, a free level on each side
+set chan0 [expr {$ybSN + 1.0 + 0.6}]
+set k 0
+foreach {pn nn} {gr - vx - vref - - - xp xn - - VCM - vcmfb - OUTP OUTN cap can cbp cbn gnp gnn gpp gpn tpp tpn bpp bpn tnp tnn bnp bnn} {
+    set ch($pn) [expr {$chan0 + 0.6 * $k}]
+    set ch($nn) $ch($pn)
+    incr k
+}
+set ybSP [expr {$ch(bnp) + 0.6}]
+foreach {kind phase name x a b} $sw {
+    if {$kind ne "n"} {dev P$name $p $swp_w $sw_l 1 $x $ybSP}
+}
+set sPIB [expr {[gy PR1PP] + 0.8}]
+set sPHB [expr {$sPIB + 0.7}]
+set ntapS [expr {$sPHB + 0.9}]
+
+# Join each NMOS strip to the PMOS strip above it and drop it on its net's channel track
+array unset at
+foreach {kind phase name x a b} $sw {
+    foreach {k net} [list 0 $a 1 $b] {
+        if {$kind eq "tg"} {
+            set xs [sx N$name $k]
+            rect metal1 [expr {$xs - 0.115}] [expr {[top N$name] - 0.2}] [expr {$xs + 0.115}] [expr {[bot P$name] + 0.2}]
+            via1 $xs $ch($net)
+        } else {
+            set xs [sd [string toupper $kind]$name $k $ch($net)]
+        }
         lappend at($net) $xs
     }
-    gate ${name}n1 0 $sP1
-    gate ${name}n2 0 $sP2
-    gate ${name}p1 0 $sP1B
-    gate ${name}p2 0 $sP2B
+    if {$kind ne "p"} {lappend at(P$phase) [gate N$name 0 [set sP$phase]]}
+    if {$kind ne "n"} {lappend at(P${phase}B) [gate P$name 0 [set sP${phase}B]]}
 }
-tap p -25 25 $tapS
-mrail -25 $xVSS1 $tapS
-tap n -25 25 $ntapS
-rect nwell -25.6 [expr {$ybSP - 0.6}] 25.6 [expr {$ntapS + 0.6}]
+tap p -54.0 54.0 $tapS
+mrail -54.6 $xVSS1 $tapS
 
-# Lay the channel tracks and their exits
-track $ch(vx) {*}$at(vx) $xR_vx
-stop $xR_vx $ch(vx)
-track $ch(gr) {*}$at(gr) $xR_gr
-stop $xR_gr $ch(gr)
-track $ch(vref) {*}$at(vref) $xR_vref
-stop $xR_vref $ch(vref)
-track $ch(vcmfb) {*}$at(vcmfb) -55.3 55.3
-stop -55.3 $ch(vcmfb)
-stop 55.3 $ch(vcmfb)
-track $ch(VCM) {*}$at(VCM) 0
-stop 0 $ch(VCM)
-track $ch(xp) {*}$at(xp) $xR_xp
-stop $xR_xp $ch(xp)
-track $ch(xn) {*}$at(xn) $xR_xn
-stop $xR_xn $ch(xn)
-foreach {net bus} {gp 53.5 OUTP 52.6 bap 56.2 bbp 57.1 cap 58.0 cbp 58.9} {
-    track $ch($net) {*}$at($net) -$bus
-    stop -$bus $ch($net)
+# Lay the channel and clock tracks
+foreach net {gr vx vref} {link $net $ch($net) {*}$at($net)}
+track $ch(vcmfb) {*}$at(vcmfb) $R(vcmfb) $R(vcmfbr)
+stop $R(vcmfb) $ch(vcmfb)
+stop $R(vcmfbr) $ch(vcmfb)
+foreach net {gpp gnp OUTP cap cbp tpp bpp tnp bnp gpn gnn OUTN can cbn tpn bpn tnn bnn} {
+    link $net $ch($net) {*}$at($net)
 }
-foreach {net bus} {gn 53.5 OUTN 52.6 ban 56.2 bbn 57.1 can 58.0 cbn 58.9} {
-    track $ch($net) {*}$at($net) $bus
-    stop $bus $ch($net)
+track $ch(xp) {*}$at(xp) $R(xpc) $R(xp)
+stop $R(xpc) $ch(xp)
+stop $R(xp) $ch(xp)
+track $ch(xn) {*}$at(xn) $R(xnc) $R(xn)
+stop $R(xnc) $ch(xn)
+stop $R(xn) $ch(xn)
+track $ch(VCM) {*}$at(VCM)
+foreach net {PI PH PIB PHB} {track [set s$net] {*}$at($net)}
+
+# Row T: top sources, PMOS outputs and the IBIAS mirrors, on the switch banks' n-tap
+puts "ota1: row T, top sources, PMOS outputs and bias"
+set tapT $ntapS
+tap n -54.0 54.0 $tapT
+mrail $xVDD0 54.0 $tapT
+set d1 [expr {$tapT + 0.8}]
+set d2 [expr {$d1 + 0.7}]
+set d3 [expr {$d2 + 0.7}]
+set d4 [expr {$d3 + 0.7}]
+set d5 [expr {$d4 + 1.4}]
+set ybT [expr {$d5 + 0.5}]
+set top_f [expr {2 * $top_nf + 2}]
+dev XMTX $p $top_w $top_l $top_f 0.0 $ybT
+devrow -54.0 $ybT XMOPP $pl $outp_w $outp_l $outp_nf XMPB $pl $bias_w $bias_l 4 \
+    XMPX $pl $bias_w $bias_l 1 XMPL $pl 7.0 $bias_l 1
+devrow 32.97 $ybT XMPK $pl $bias_w $bias_l 1 XMPR $pl $bias_w $bias_l 1 \
+    XMPGR $pl 2.52 0.35 1 XMPQ $p 0.84 4.0 1 XMONP $pl $outp_w $outp_l $outp_nf
+set e1 [expr {[gy XMPL] + 0.9}]
+set e2 [expr {$e1 + 0.7}]
+set e3 [expr {$e2 + 0.7}]
+
+foreach name {XMOPP XMPB XMPX XMPL XMPK XMPR XMPGR XMPQ XMONP} {sources $name $tapT}
+foreach {name net gn} {XMOPP OUTP gpp XMONP OUTN gpn} {
+    link $net $d1 {*}[drains $name $d1]
+    set y [expr {[gy $name] + 0.8}]
+    link $gn $y [gate $name [expr {$outp_nf / 2}] $y]
 }
-# Lay the clock tracks
-foreach {net y x} [list P1 $sP1 -3 P2 $sP2 3 P1B $sP1B -5 P2B $sP2B 5] {
-    set xs {}
-    foreach {name x0 a m b} $sw {
-        lappend xs [gx ${name}[expr {[string match *B $net] ? "p" : "n"}][expr {[string match P1* $net] ? 1 : 2}] 0]
+bridge XMPB 1 0
+bridge XMPB 3 2
+link vx $d2 [sd XMPX 1 $d2]
+link vref $d2 [sd XMPR 1 $d2]
+link vbn $d3 [sd XMPL 1 $d3]
+link vcas $d3 [sd XMPK 1 $d3]
+set gi {}
+foreach name {XMPB XMPX XMPL XMPK XMPR} {lappend gi [gate $name 0 $e1]}
+link IBIAS $e1 {*}$gi
+bridge XMPQ 1 0
+bridge XMPGR 1 0
+link gr $e3 [gate XMPGR 0 $e3]
+
+# Interdigitate the top sources ABBA in two-finger groups, with a dummy at each end
+set xa {}
+set xb {}
+for {set k 0} {$k <= $top_f} {incr k} {
+    if {$k % 2 == 1 || $k == 0 || $k == $top_f} {
+        rail XMTX $k $tapT
+    } else {
+        set j [expr {$k / 2 - 1}]
+        if {$j == 0 || $j == 3} {lappend xa [sd XMTX $k $d5]} else {lappend xb [sd XMTX $k $d4]}
     }
-    track $y {*}$xs $x
-    stop $x $y
-    set clock($net) $x
 }
+bridge XMTX 0 0
+bridge XMTX $top_f [expr {$top_f - 1}]
+bar XMTX 1 [expr {$top_f - 2}]
+track $d5 {*}$xa $R(xnc)
+stop $R(xnc) $d5
+track $d4 {*}$xb $R(xpc)
+stop $R(xpc) $d4
+link vtop $e2 [gate XMTX [expr {$top_f / 2}] $e2] [gate XMPQ 0 $e2]
 
-# Switch n-tap rail to the VDD strap
-set ytopCore [expr {$ntapS + 0.25}]
-mrail $xVDD0 25 $ntapS
+# Cover the switch banks' PMOS and row T with one n-well
+set ytopCore [expr {$e3 + 0.5}]
+rect nwell -55.0 [expr {$ybSP - 0.6}] 55.0 [expr {$e1 - 0.3}]
 
-# MIM capacitors, one column at each side
+# MIM capacitors, one column at each side, the level shifts at the top beside their switches
 puts "ota1: MIM capacitors"
 proc mim {name w x y flip} {
     global M mims
@@ -567,74 +694,50 @@ proc mimwire {name rt rb} {
         stop3 $rb $y
     }
 }
-set xMIM 61.0
-set ym 0.0
-foreach {name w top bottom} [list XCM1 $cm_w sp OUTP XCM2 $cm_w sp OUTP XCS $cs_w OUTP vcmfb \
-        XCB $cb_w xp gp XCR $cr_w cap cbp XCBR $cbr_w bap bbp] {
+# The Miller units are stacked at the bottom, so that only the sp and OUTP risers reach down to them.
+set xMIM 69.0
+set ym [expr {$ytopCore - 1.5}]
+foreach {name w top bottom} [list CBP $cb_w xp gpp CRP $cr_w tpp bpp CRN $cr_w tnp bnp CBN $cb_w xp gnp \
+        CR $cr_w cap cbp CS $cb_w OUTP vcmfb CM1 $cm_w sp OUTP CM2 $cm_w sp OUTP CM3 $cm_w sp OUTP] {
     set half [expr {$w / 2.0}]
-    set yc [expr {$ym + $half + 0.2}]
-    mim ${name}P $w [expr {-$xMIM - $half - 0.93}] $yc 0
-    mim ${name}N $w [expr {$xMIM + $half + 0.93}] $yc 1
-    set ym [expr {$yc + $half + 2.2}]
-    set mimnets(${name}) [list $top $bottom]
+    set yc [expr {$ym - $half - 1.2}]
+    mim ${name}L $w [expr {-$xMIM - $half - 0.93}] $yc 0
+    mim ${name}R $w [expr {$xMIM + $half + 0.93}] $yc 1
+    set ym [expr {$yc - $half - 1.2}]
+    mimwire ${name}L $R($top) $R($bottom)
+    set bottom [expr {$bottom eq "vcmfb" ? "vcmfbr" : [twin $bottom]}]
+    mimwire ${name}R $R([twin $top]) $R($bottom)
 }
-set busx(P,OUTP) -52.6; set busx(P,gp) -53.5; set busx(P,sp) -54.4; set busx(P,vcmfb) -55.3
-set busx(P,bap) -56.2;  set busx(P,bbp) -57.1; set busx(P,cap) -58.0; set busx(P,cbp) -58.9
-set busx(P,xp) $xR_xp
-foreach {a b} {OUTP OUTN gp gn sp sn vcmfb vcmfb bap ban bbp bbn cap can cbp cbn} {
-    set busx(N,$b) [expr {-$busx(P,$a)}]
-}
-set busx(N,xn) $xR_xn
-foreach name {XCM1 XCM2 XCS XCB XCR XCBR} {
-    lassign $mimnets($name) top bottom
-    mimwire ${name}P $busx(P,$top) $busx(P,$bottom)
-    set ntop [string map {p n P N} $top]
-    set nbot [string map {p n P N} $bottom]
-    if {$top eq "vcmfb"} {set ntop vcmfb}
-    if {$bottom eq "vcmfb"} {set nbot vcmfb}
-    mimwire ${name}N $busx(N,$ntop) $busx(N,$nbot)
-}
-set ytop [expr {max($ytopCore, $ym)}]
 
 # Met3 risers from every collected stop
 puts "ota1: risers"
-foreach net {P1 P2 P1B P2B} {lappend risers($clock($net)) $ytop}
-lappend risers(0) $ytop
-lappend risers($xR_ibias) $ytop
 foreach x [array names risers] {
     set ys $risers($x)
     set lo [tcl::mathfunc::min {*}$ys]
     set hi [tcl::mathfunc::max {*}$ys]
-    set hi [expr {$hi == $ytop ? $ytop : $hi + 0.3}]
-    rect metal3 [expr {$x - 0.2}] [expr {$lo - 0.3}] [expr {$x + 0.2}] $hi
+    rect metal3 [expr {$x - 0.2}] [expr {$lo - 0.3}] [expr {$x + 0.2}] [expr {$hi + 0.3}]
+    set rtop($x) $hi
 }
 
-# Draw the supply straps, VDD at the left and VSS at the right of the core
-rect metal1 $xVDD0 [expr {$nwell0}] $xVDD1 $ytop
-rect metal1 $xVSS0 0.0 $xVSS1 $tapS
+# Draw the supply straps
+rect metal1 $xVDD0 [expr {$nwell0 + 0.3}] $xVDD1 [expr {$tapT + 0.25}]
+rect metal1 $xVSS0 0.0 $xVSS1 [expr {$tapS + 0.25}]
 
-# Ports at the cell edge, in the schematic's order
+# Ports on the risers' top ends, the channel tracks and the straps
 puts "ota1: ports"
-set xL [expr {-$xMIM - 2 * (0.5 * $cm_w + 0.93)}]
-set xR [expr {-$xL}]
-track $yINP $xL -40.5
-track [expr {[lindex $rowB 0] + 0.7}] 40.5 $xR
-track $dD1 $xL -52.6
-track $dD1 52.6 $xR
 proc pin {name layer x0 y0 x1 y1} {
     box [i $x0] [i $y0] [i $x1] [i $y1]
     label $name FreeSans 0.2 0 0 0 c $layer
     port make
 }
-set y2 [expr {[lindex $rowB 0] + 0.7}]
-pin INP metal2 $xL [expr {$yINP - 0.15}] [expr {$xL + 0.4}] [expr {$yINP + 0.15}]
-pin INN metal2 [expr {$xR - 0.4}] [expr {$y2 - 0.15}] $xR [expr {$y2 + 0.15}]
-pin OUTP metal2 $xL [expr {$dD1 - 0.15}] [expr {$xL + 0.4}] [expr {$dD1 + 0.15}]
-pin OUTN metal2 [expr {$xR - 0.4}] [expr {$dD1 - 0.15}] $xR [expr {$dD1 + 0.15}]
-foreach {name x} [list VCM 0 IBIAS $xR_ibias P1 $clock(P1) P1B $clock(P1B) P2 $clock(P2) P2B $clock(P2B)] {
-    pin $name metal3 [expr {$x - 0.2}] [expr {$ytop - 0.4}] [expr {$x + 0.2}] $ytop
+foreach name {INP INN OUTP OUTN IBIAS CH CHB} {
+    set x $R($name)
+    pin $name metal3 [expr {$x - 0.2}] [expr {$rtop($x) - 0.3}] [expr {$x + 0.2}] [expr {$rtop($x) + 0.3}]
 }
-pin VDD metal1 $xVDD0 [expr {$ytop - 0.4}] $xVDD1 $ytop
+foreach {name y} [list VCM $ch(VCM) PH $sPH PHB $sPHB PI $sPI PIB $sPIB] {
+    pin $name metal2 -0.2 [expr {$y - 0.15}] 0.2 [expr {$y + 0.15}]
+}
+pin VDD metal1 $xVDD0 [expr {$tapT - 0.25}] $xVDD1 [expr {$tapT + 0.25}]
 pin VSS metal1 $xVSS0 0.0 $xVSS1 0.4
 
 puts "ota1: writing ota1.gds"

@@ -83,15 +83,24 @@ C {lab_pin.sym} 1380 -1160 0 0 {name=l26 lab=vcas}
 C {lab_pin.sym} 1420 -1130 2 0 {name=l27 lab=lr}
 C {lab_pin.sym} 1420 -1160 2 0 {name=l28 lab=VSS}
 T {cascode replica, so the replica sits at the fold voltage} 1460 -1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -1160 0 0 {name=MNS L=1 W=3.8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -1160 0 0 {name=MNS L=1 W=7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 -1190 2 0 {name=l29 lab=vbn}
 C {lab_pin.sym} 2080 -1160 0 0 {name=l30 lab=vcmfb}
-C {lab_pin.sym} 2120 -1130 2 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 2120 -1130 2 0 {name=l31 lab=nsl}
 C {lab_pin.sym} 2120 -1160 2 0 {name=l32 lab=VSS}
-T {slow CMFB path, steals 0.5 uA from the load replica} 2160 -1170 0 0 0.2 0.2 {}
+T {slow CMFB path, steals 0.5 uA from the load replica, wider for the 16 mV across MNSL} 2160 -1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 -1160 0 0 {name=MNSL L=1 W=9 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 -1190 2 0 {name=l400 lab=nsl}
+C {lab_pin.sym} 2780 -1160 0 0 {name=l401 lab=vref}
+C {lab_pin.sym} 2820 -1130 2 0 {name=l402 lab=VSS}
+C {lab_pin.sym} 2820 -1160 2 0 {name=l403 lab=VSS}
+T {copy of MNR: limits MNS to 1.1 uA, so an overshoot cannot empty vbn and latch the stage at start-up} 2860 -1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -1020 0 0 {name=MNDC L=20 W=40 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -359,11 +368,11 @@ C {lab_pin.sym} 1420 250 2 0 {name=l153 lab=VDD}
 C {lab_pin.sym} 1380 280 0 0 {name=l154 lab=vtop}
 C {lab_pin.sym} 1420 310 2 0 {name=l155 lab=xp}
 C {lab_pin.sym} 1420 280 2 0 {name=l156 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 280 0 0 {name=CMN model=cap_mim_m3_1 W=29.5 L=29.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 280 0 0 {name=CMN model=cap_mim_m3_1 W=29.5 L=29.5 MF=3 spiceprefix=X}
 C {lab_pin.sym} 2100 250 0 0 {name=l157 lab=sn}
 C {lab_pin.sym} 2100 310 0 0 {name=l158 lab=OUTN}
-T {3.5 pF, set by the noise budget} 2160 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 420 0 0 {name=CMP model=cap_mim_m3_1 W=29.5 L=29.5 MF=2 spiceprefix=X}
+T {5.2 pF: 3.5 pF left the drawn cell 46 deg at ss_hot, its wiring loads xn and the output gates} 2160 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 420 0 0 {name=CMP model=cap_mim_m3_1 W=29.5 L=29.5 MF=3 spiceprefix=X}
 C {lab_pin.sym} 0 390 0 0 {name=l159 lab=sp}
 C {lab_pin.sym} 0 450 0 0 {name=l160 lab=OUTP}
 T {Common-mode amplifier} -200 660 0 0 0.3 0.3 {}

@@ -1,5 +1,8 @@
 # OTA1 layout
 
+The drawing described here was replaced by the one in "OTA1 layout for the folded, chopped first
+stage".
+
 `layout/ota1.tcl` draws the first integrator's OTA as rows of kit-generated transistors between two
 columns of MIM capacitors. Met1 is kept to the devices, taps and supply straps. Met2 carries the
 horizontal tracks, met3 the vertical risers, and met4 the capacitor plates' wires. The cell is

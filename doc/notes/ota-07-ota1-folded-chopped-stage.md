@@ -358,3 +358,47 @@ pm_cm at ss_hot falls to 50.6 deg, with 6.8 pF it is 61.4 deg.
 | Common-mode crossover | 4.4 to 5.8 MHz against 15 MHz | remove the lag between the tail and the fold nodes (smaller tail and pair source capacitance, or a common-mode current injected at the fold nodes instead of the tail) |
 | Noise | 3.25 times the pair's power at tt against 2 | the loads give 55 % of the output power. Poly degeneration of about 3 kOhm would cut their part to about 0.55 times (estimate) but needs 0.11 V more on the fold nodes, so vcas and the load replica must move with it |
 | Supply current | 97.8 uA at tt against 98 uA | no room for more static current |
+
+# Third round: margin for the drawn cell and a limited slow path
+
+The drawn cell (doc/notes, "OTA1 layout for the folded, chopped first stage") loads xn, xp, the four
+output gates and the level-shift refresh nets with 15 to 33 fF of wiring each, and with the Miller
+capacitors of the second round loop1 on the extracted cell gave 46.3 to 56.1 deg of pm_diff in the
+holding state, against 60 deg. A hand run of the extracted cell with the Miller capacitors scaled
+(signoff's own loop1 decks of the core run, only the two capacitors' widths edited) gave:
+
+| Miller capacitors | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 3.5 pF (two units), as drawn | 52.3 | 56.1 | 46.3 | 50.1 |
+| 1.3 times | | | 58.3 | |
+| 1.45 times | | | 63.1 | |
+| 1.5 times | 70.4 | 72.7 | 64.6 | 69.4 |
+
+Each side now has three units (5.2 pF). Removing wiring cannot reach the same margin, because the
+level-shift capacitors' bottom plates alone cost 8 deg at ss_hot. The slow common-mode path also
+gets a source limiter (MNSL, W = 9 um, L = 1 um, gate on vref) and MNS widens to 7 um, which removes
+the start-up latch described in doc/notes, "Start-up of the folded first stage".
+
+`signoff sim signoff/alcyra.toml loop1 --corner tt,ss_cold,ss_hot,ff_hot -j 4` on the schematic
+of this round (integrating / holding):
+
+| Corner | pm_diff (deg) | fc_diff (MHz) | pm_cm (deg) | fc_cm (MHz) | CM error (mV) | headroom_mv | idd_ua | noise_peak_ratio |
+|---|---|---|---|---|---|---|---|---|
+| tt | 84.9 / 80.3 | 11.5 / 13.8 | 76.7 / 74.5 | 3.5 / 3.6 | +1.6 | 167.8 | 97.7 | 1.80 |
+| ss_cold | 86.0 / 82.2 | 9.3 / 11.1 | 80.0 / 78.5 | 2.9 / 3.0 | +5.8 | 183.5 | 80.2 | 1.67 |
+| ss_hot | 82.3 / 77.0 | 9.7 / 11.5 | 75.5 / 72.5 | 3.0 / 3.2 | +7.0 | 159.6 | 98.5 | 1.81 |
+| ff_hot | 84.3 / 79.3 | 13.5 / 16.2 | 74.4 / 72.2 | 3.7 / 3.9 | -3.5 | 152.5 | 110.9 | 1.95 |
+
+The margin costs speed. `signoff sim signoff/alcyra.toml settle1 --corner tt` on the schematic
+gives 109.9 / 90.9 ns (integrating / holding), against 76.9 / 75.4 ns for the second round: the
+integrating window is now a clean exponential at the lower crossover. This is the third recorded
+attempt at settle1 on the folded stage. The noise bench at tt (`signoff sim signoff/alcyra.toml
+noise --corner tt`, OTA1 and OTA2 on their working schematics) gives 27.5 uV for OTA1's folded term
+against 28.0 uV, because the term comes from the output stage's peak near 40 to 63 MHz, which the
+Miller capacitors do not reach. The common-mode crossover fell from 5.2 to 3.5 MHz at tt.
+
+| Item | Figure | Lever |
+|---|---|---|
+| settle1 | 109.9 ns at tt on the schematic | a faster second stage, so that the drawn cell keeps its margin at the former Miller capacitors: more output-stage transconductance, which the 550 uW leaves no current for, or less capacitance on xn and the output gates (smaller level-shift capacitors with a larger refresh ratio) |
+| Noise peak | 1.7 to 2.0 times the 1 MHz density on the schematic, 3.2 on the drawn cell at tt | damp the output stage's local loop with the current buffer |
+| Common-mode crossover | 2.9 to 3.9 MHz | as after the second round |
