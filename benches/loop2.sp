@@ -294,13 +294,14 @@ foreach k 1 2
   let o_beta = v(betadc)
   echo "beta_dc = $&o_beta" >> loop2_op.$state
 
-  * headroom of the loads, cascodes and top sources, |vds| - |vdsat| of the worst
+  * headroom of the pair, common-mode loads, cascodes and top sources, |vds| - |vdsat| of the worst
+  * The fixed loads work in triode by design, so the pair takes their place in this row.
   let margin = 1
-  let m = abs(@m.xdut.xmln.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmln.msky130_fd_pr__nfet_01v8[vdsat])
+  let m = abs(@m.xdut.xmin.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   if m < margin
     let margin = m
   end
-  let m = abs(@m.xdut.xmlp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmlp.msky130_fd_pr__nfet_01v8[vdsat])
+  let m = abs(@m.xdut.xmip.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmip.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   if m < margin
     let margin = m
   end
@@ -312,11 +313,11 @@ foreach k 1 2
   if m < margin
     let margin = m
   end
-  let m = abs(@m.xdut.xmcn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcn.msky130_fd_pr__nfet_01v8[vdsat])
+  let m = abs(@m.xdut.xmcn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmcn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   if m < margin
     let margin = m
   end
-  let m = abs(@m.xdut.xmcp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcp.msky130_fd_pr__nfet_01v8[vdsat])
+  let m = abs(@m.xdut.xmcp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmcp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   if m < margin
     let margin = m
   end
@@ -390,6 +391,7 @@ foreach k 1 2
   alter @iinjn[acmag] = 0
 
   * device noise at 1 MHz in the integrating state, with the sense capacitors back in the cell
+  * The chopper is held, so the density includes each device's flicker at 1 MHz.
   if $k = 2
     alter ccsp = 1e-21
     alter ccsn = 1e-21
@@ -397,6 +399,42 @@ foreach k 1 2
     alter csxn = 1e-21
     noise v(outp,outn) vbrkp dec 10 1e6 1e6 1
     print all > loop2_noise.int
+    let total = onoise_spectrum^2
+    let noise_out_nv = sqrt(total)*1e9
+    echo "noise_out_nv = $&noise_out_nv"
+
+    * white part: the total less the flicker of every device that makes any at 1 MHz
+    let flicker = 0
+    foreach dev xmin.msky130_fd_pr__pfet_01v8_lvt.1overf xmip.msky130_fd_pr__pfet_01v8_lvt.1overf xmln.msky130_fd_pr__nfet_01v8_lvt.1overf xmlp.msky130_fd_pr__nfet_01v8_lvt.1overf xmlcn.msky130_fd_pr__nfet_01v8.1overf xmlcp.msky130_fd_pr__nfet_01v8.1overf xmcn.msky130_fd_pr__nfet_01v8_lvt.1overf xmcp.msky130_fd_pr__nfet_01v8_lvt.1overf xmptn.msky130_fd_pr__pfet_01v8_lvt.1overf xmptp.msky130_fd_pr__pfet_01v8_lvt.1overf
+      let flicker = flicker + onoise.m.xdut.$dev^2
+    end
+    let pair = onoise.m.xdut.xmin.msky130_fd_pr__pfet_01v8_lvt^2 + onoise.m.xdut.xmip.msky130_fd_pr__pfet_01v8_lvt^2
+    let pair_flicker = onoise.m.xdut.xmin.msky130_fd_pr__pfet_01v8_lvt.1overf^2 + onoise.m.xdut.xmip.msky130_fd_pr__pfet_01v8_lvt.1overf^2
+    let white = total - flicker
+    let noise_white_nv = sqrt(white)*1e9
+    let noise_white_excess = white/(pair - pair_flicker)
+    echo "noise_white_nv = $&noise_white_nv"
+    echo "noise_white_excess = $&noise_white_excess"
+    set noise_white = "$&white"
+
+    * find the highest white density above 1 MHz, where a poorly damped pole pair shows
+    noise v(outp,outn) vbrkp dec 20 1e6 1e9 1
+    let noise_rms_uv = onoise_total*1e6
+    echo "noise_rms_uv = $&noise_rms_uv"
+    * the swept run leaves its integral as the current plot, its spectrum just before
+    setplot previous
+    let white_spectrum = onoise_spectrum^2
+    foreach dev xmin.msky130_fd_pr__pfet_01v8_lvt.1overf xmip.msky130_fd_pr__pfet_01v8_lvt.1overf xmln.msky130_fd_pr__nfet_01v8_lvt.1overf xmlp.msky130_fd_pr__nfet_01v8_lvt.1overf xmlcn.msky130_fd_pr__nfet_01v8.1overf xmlcp.msky130_fd_pr__nfet_01v8.1overf xmcn.msky130_fd_pr__nfet_01v8_lvt.1overf xmcp.msky130_fd_pr__nfet_01v8_lvt.1overf xmptn.msky130_fd_pr__pfet_01v8_lvt.1overf xmptp.msky130_fd_pr__pfet_01v8_lvt.1overf
+      let white_spectrum = white_spectrum - onoise.m.xdut.$dev^2
+    end
+    let peak = vecmax(white_spectrum)
+    let at_peak = white_spectrum ge peak
+    let noise_peak_mhz = vecmax(frequency*at_peak)/1e6
+    let noise_peak_ratio = sqrt(peak/$noise_white)
+    echo "noise_peak_mhz = $&noise_peak_mhz"
+    echo "noise_peak_ratio = $&noise_peak_ratio"
+    let white_density = sqrt(white_spectrum)
+    wrdata loop2_noise_white.int white_density
   end
 end
 

@@ -266,11 +266,12 @@ built yet stands in ``signoff/pending`` until it is.
        under long PMOS top sources, and both output gates hang from xn
        through refreshed switched-capacitor level shifts, so xn idles at
        VCM (OTA1) or 0.9 V (OTA2). The least V_DS - V_DSAT of loads,
-       cascodes and top sources is 148 to 203 mV over the four corners. The
-       loads' white noise still makes them 3.0 and 5.1 times their pairs',
+       cascodes and top sources is 152 to 183 mV for OTA1 over the four
+       corners. OTA2's fixed loads now work in triode (doc/notes/ota-10).
+       The stages' white noise is still 3.0 and 4.2 times their pairs',
        against twice (doc/budget.md). A folded OTA3 was slower and noisier
        than the former one and is not kept, so OTA3 is still open.
-     - loop1 to loop3 (headroom_mv); doc/notes/ota-07, ota-08, ota-09
+     - loop1 to loop3 (headroom_mv); doc/notes/ota-07 to ota-10
    * - E2
      - The budget listed each OTA's excess white noise over its pair as not
        measured.
@@ -296,10 +297,13 @@ built yet stands in ``signoff/pending`` until it is.
      - Each OTA senses its common mode by switched capacitors into an error
        stage: OTA1 steers part of its tail fast and moves the load gates
        slowly, OTA2 drives short common-mode loads from a PMOS error pair.
-       Their loop benches hold the output common mode within 6.4 mV of VCM
-       at every corner. The common-mode crossovers are 5.2 and 13.0 MHz at
-       tt, short of 15 MHz, and OTA3 keeps its former CMFB.
-     - startup; loop1 to loop3; doc/notes/ota-07 to ota-09
+       Their loop benches hold the output common mode within 8.4 mV of VCM
+       at every corner. The common-mode crossovers are 3.5 and 11.5 MHz at
+       tt, short of 15 MHz, and OTA3 keeps its former CMFB. OTA1's slow
+       path is current-limited, which removed its start-up latch; start-up
+       is met at tt and missed at ss_cold, where the biquad stays clipped
+       (doc/notes/startup-01).
+     - startup; loop1 to loop3; doc/notes/ota-07 to ota-10, startup-01
    * - E5
      - The in-band flicker of OTA1 and OTA2 (20.3 and 17.6 µV at the pins)
        exceeded the whole limit.
@@ -347,6 +351,9 @@ built yet stands in ``signoff/pending`` until it is.
      - The noise bench takes .noise of the charge-weighted voltage across
        the sampling capacitors and weighs a held sample by its hold fraction
        (0.54). The present circuits came to 34.6 µV at tt against 38.7 µV.
+       The frozen decks hang each virtual ground from its battery through a
+       choke, so the switches' junction leakage at 85 C moves no node of
+       the operating point (doc/notes/noise-bench).
      - noise; tests/test_meas_noise.py, tests/test_noise_post.py;
        doc/notes/noise-05
 

@@ -26,7 +26,7 @@ C {lab_pin.sym} -180 -1170 2 0 {name=l1 lab=IBIAS}
 C {lab_pin.sym} -220 -1200 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} -180 -1230 2 0 {name=l3 lab=VDD}
 C {lab_pin.sym} -180 -1200 2 0 {name=l4 lab=VDD}
-T {4 uA diode, 4 um fingers in every mirror} -140 -1210 0 0 0.2 0.2 {}
+T {4 uA diode, 4 um fingers in the mirrors that set stage currents} -140 -1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1200 0 0 {name=MPT L=1.05 W=28 nf=7 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -36,7 +36,7 @@ C {lab_pin.sym} 280 -1200 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 320 -1230 2 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 320 -1200 2 0 {name=l8 lab=VDD}
 T {14 uA fixed half of the tail, L = 1.05 offsets its larger Vds} 360 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -1200 0 0 {name=MPZ L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -1200 0 0 {name=MPZ L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 820 -1170 2 0 {name=l9 lab=vx}
 C {lab_pin.sym} 780 -1200 0 0 {name=l10 lab=IBIAS}
 C {lab_pin.sym} 820 -1230 2 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 820 -1200 2 0 {name=l12 lab=VDD}
-T {2 uA into the output NMOS replica} 860 -1210 0 0 0.2 0.2 {}
+T {1 uA into the output NMOS replica, half the former branch for the channel's power} 860 -1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -1200 0 0 {name=MPR L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -54,7 +54,7 @@ C {lab_pin.sym} 1280 -1200 0 0 {name=l14 lab=IBIAS}
 C {lab_pin.sym} 1320 -1230 2 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 1320 -1200 2 0 {name=l16 lab=VDD}
 T {2 uA into the load replica} 1360 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -1050 0 0 {name=MNR1 L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -1050 0 0 {name=MNR1 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 2320 -1230 2 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 2320 -1200 2 0 {name=l40 lab=VDD}
 T {3 x MPC, tail and loads balance with the output common mode within 5 mV of VCM} 2360 -1210 0 0 0.2 0.2 {}
 T {Cascode bias and class-AB reference} 2900 -1320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -1200 0 0 {name=MPCS L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -1200 0 0 {name=MPCS L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -109,8 +109,8 @@ C {lab_pin.sym} 2920 -1170 2 0 {name=l253 lab=vcas}
 C {lab_pin.sym} 2880 -1200 0 0 {name=l254 lab=IBIAS}
 C {lab_pin.sym} 2920 -1230 2 0 {name=l255 lab=VDD}
 C {lab_pin.sym} 2920 -1200 2 0 {name=l256 lab=VDD}
-T {2 uA into the cascode bias} 2960 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -1050 0 0 {name=MNCS L=2 W=1 nf=1 mult=1
+T {1 uA into the cascode bias, half the former branch for the channel's power} 2960 -1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -1050 0 0 {name=MNCS L=2 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 2920 -1080 2 0 {name=l257 lab=vcas}
 C {lab_pin.sym} 2880 -1050 0 0 {name=l258 lab=vcas}
 C {lab_pin.sym} 2920 -1020 2 0 {name=l259 lab=VSS}
 C {lab_pin.sym} 2920 -1050 2 0 {name=l260 lab=VSS}
-T {W/L = 0.5 puts vcas about 40 mV above vref, so sp and sn sit near 135 mV} 2960 -1060 0 0 0.2 0.2 {}
+T {W/L = 0.25 at 1 uA puts vcas about 40 mV above vref, so sp and sn sit near 135 mV} 2960 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 -1200 0 0 {name=MPRD L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -127,8 +127,8 @@ C {lab_pin.sym} 3620 -1170 2 0 {name=l261 lab=gr}
 C {lab_pin.sym} 3580 -1200 0 0 {name=l262 lab=gr}
 C {lab_pin.sym} 3620 -1230 2 0 {name=l263 lab=VDD}
 C {lab_pin.sym} 3620 -1200 2 0 {name=l264 lab=VDD}
-T {output PMOS replica at 1/10 size, its 1.3 uA sets the 13 uA class-AB idle} 3660 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 -1050 0 0 {name=MNRP L=4 W=1.5 nf=1 mult=1
+T {output PMOS replica at 1/10 size, its current sets the class-AB idle} 3660 -1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -1050 0 0 {name=MNRP L=5 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 3620 -1080 2 0 {name=l265 lab=gr}
 C {lab_pin.sym} 3580 -1050 0 0 {name=l266 lab=vref}
 C {lab_pin.sym} 3620 -1020 2 0 {name=l267 lab=VSS}
 C {lab_pin.sym} 3620 -1050 2 0 {name=l268 lab=VSS}
-T {long L halves the replica current} 3660 -1060 0 0 0.2 0.2 {}
+T {L = 5 sets the replica near 1 uA and the idle near 10 uA, for the channel power} 3660 -1060 0 0 0.2 0.2 {}
 T {Input pair in weak inversion, cascoded loads} -200 -930 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -830 0 0 {name=MIN L=1 W=384 nf=48 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

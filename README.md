@@ -29,26 +29,31 @@ included, the SNDR lost to 1 ns rms clock jitter, the spread of the group delay 
 and the white and flicker parts of the in-band noise. The transistor tone, which takes about 25
 minutes, is `make channel` below.
 
-OTA1 and OTA2 now have folded, chopped first stages (doc/notes/ota-07, ota-08): the PMOS pair
-folds into the NMOS cascode sources under long PMOS top sources, both output gates hang from xn
+OTA1 and OTA2 now have folded, chopped first stages (doc/notes/ota-07, ota-08, ota-10): the PMOS
+pair folds into the NMOS cascode sources under long PMOS top sources, both output gates hang from xn
 and xp on refreshed switched-capacitor level shifts, one chopper swaps the pair's gates and one
 sits between the fold nodes and the cascode sources, and a divider in the clock generator flips
 CH in the dead time after p2d falls. Every OTA's refresh capacitors join its output stage in its
-own holding phase (ports PH and PI). OTA3 keeps its former stage. OTA1's layout still draws the
-former OTA1, so the channel simulates OTA1 on its schematic and the drawn core's LVS of OTA1 stands
-in `signoff/pending`. The figures of this design come from `signoff sim signoff/alcyra.toml BENCH`
-on commit 5e2480a and its working netlists (OTA1, OTA2 and OTA3 on their schematics, the rest of
-the core extracted):
+own holding phase (ports PH and PI). OTA2's fixed loads are triode devices, which make about a third
+of the noise of saturated loads. OTA1 is drawn again (doc/notes/layout-06) with 5.2 pF Miller
+capacitors, which the drawn cell needs for 60 degrees at ss_hot, and its slow CMFB path is limited
+so that it no longer latches at start-up (doc/notes/startup-01). OTA3 keeps its former stage, with
+its bias branches and class-AB idle trimmed for the power row. The figures of this design come from
+`signoff sim signoff/alcyra.toml BENCH` and `signoff run signoff/alcyra_core.toml` on the working
+tree of commit dea469f and the commit after it (OTA2 and OTA3 on their schematics, the rest of the
+core extracted):
 
 | Row | tt / ss_cold / ss_hot / ff_hot | State |
 |---|---|---|
-| function_tt, function (tone.sndr_db) | 89.4 dB at worst (ss_cold), 99.0 dB at best | met |
-| noise (noise.inband_uv) | 43.8 uV at tt | missed, doc/notes/noise-06 and doc/budget.md |
-| settle1 | 76.9 ns at tt | met at tt only |
-| settle2 | 91.6 ns at tt | missed |
-| pm_diff1 to pm_cm3 | 61.3 deg at worst (pm_cm1, ss_hot) | met |
-| jitter, sndr (model) | 0.04 dB and 79.1 dB at ss_cold | jitter met, sndr missed |
-| model_match | 0.72% at ss_cold (with a folded OTA3 in the channel) | met |
+| core_pm_diff1 (drawn OTA1) | 70.9 / 73.4 / 65.1 / 70.0 deg | met, SIGNOFF PASS of the core |
+| pm_diff1 to pm_cm3 | 62.7 deg at worst (pm_cm2, ss_hot) | met |
+| noise (noise.inband_uv) | 43.4 uV at tt | missed, doc/budget.md |
+| settle1 | 112.4 ns at tt | missed |
+| settle2 | 85.7 / 101.2 / 116.9 / 90.4 ns | missed |
+| settle3 | 84.5 ns at tt | missed |
+| startup | 7.03 us at tt, no figure at ss_cold | missed at ss_cold |
+| jitter, sndr (model) | 3.86 dB and 76.7 dB at ss_hot, 73.3 dB sndr at ff_hot | missed |
+| power (power.supply_uw) | 548.97 uW at tt | met |
 
 The table below is the former channel, from its CI run.
 
