@@ -41,18 +41,20 @@ so that it no longer latches at start-up (doc/notes/startup-01). OTA3 keeps its 
 its bias branches and class-AB idle trimmed for the power row. The figures of this design come from
 `signoff sim signoff/alcyra.toml BENCH` and `signoff run signoff/alcyra_core.toml` on the working
 tree of commit dea469f and the commit after it (OTA2 and OTA3 on their schematics, the rest of the
-core extracted):
+core extracted). The model, noise and settle1 rows at every corner come from a clean-clone `.ci/run`
+of commit 93518cf that was stopped once those benches had run:
 
 | Row | tt / ss_cold / ss_hot / ff_hot | State |
 |---|---|---|
 | core_pm_diff1 (drawn OTA1) | 70.9 / 73.4 / 65.1 / 70.0 deg | met, SIGNOFF PASS of the core |
 | pm_diff1 to pm_cm3 | 62.7 deg at worst (pm_cm2, ss_hot) | met |
-| noise (noise.inband_uv) | 43.4 uV at tt | missed, doc/budget.md |
-| settle1 | 112.4 ns at tt | missed |
+| noise (noise.inband_uv) | 43.4 / 25.9 / 37.0 / 57.5 uV | missed, doc/budget.md |
+| settle1 | 112.4 / 275.8 / 144.4 / 109.8 ns | missed |
 | settle2 | 85.7 / 101.2 / 116.9 / 90.4 ns | missed |
 | settle3 | 84.5 ns at tt | missed |
 | startup | 7.03 us at tt, no figure at ss_cold | missed at ss_cold |
-| jitter, sndr (model) | 3.86 dB and 76.7 dB at ss_hot, 73.3 dB sndr at ff_hot | missed |
+| jitter (model) | 0.68 dB at worst (ss_hot) | met |
+| sndr (model) | 75.0 / 77.5 / 67.9 / 73.7 dB | missed, follows the noise row |
 | power (power.supply_uw) | 548.97 uW at tt | met |
 
 The table below is the former channel, from its CI run.
