@@ -404,8 +404,9 @@ foreach k 1 2
     echo "noise_out_nv = $&noise_out_nv"
 
     * white part: the total less the flicker of every device that makes any at 1 MHz
+    set flicker_terms = ( xmin.msky130_fd_pr__pfet_01v8_lvt.1overf xmip.msky130_fd_pr__pfet_01v8_lvt.1overf xmln.msky130_fd_pr__nfet_01v8_lvt.1overf xmlp.msky130_fd_pr__nfet_01v8_lvt.1overf xmlcn.msky130_fd_pr__nfet_01v8.1overf xmlcp.msky130_fd_pr__nfet_01v8.1overf xmcn.msky130_fd_pr__nfet_01v8_lvt.1overf xmcp.msky130_fd_pr__nfet_01v8_lvt.1overf xmptn.msky130_fd_pr__pfet_01v8_lvt.1overf xmptp.msky130_fd_pr__pfet_01v8_lvt.1overf )
     let flicker = 0
-    foreach dev xmin.msky130_fd_pr__pfet_01v8_lvt.1overf xmip.msky130_fd_pr__pfet_01v8_lvt.1overf xmln.msky130_fd_pr__nfet_01v8_lvt.1overf xmlp.msky130_fd_pr__nfet_01v8_lvt.1overf xmlcn.msky130_fd_pr__nfet_01v8.1overf xmlcp.msky130_fd_pr__nfet_01v8.1overf xmcn.msky130_fd_pr__nfet_01v8_lvt.1overf xmcp.msky130_fd_pr__nfet_01v8_lvt.1overf xmptn.msky130_fd_pr__pfet_01v8_lvt.1overf xmptp.msky130_fd_pr__pfet_01v8_lvt.1overf
+    foreach dev $flicker_terms
       let flicker = flicker + onoise.m.xdut.$dev^2
     end
     let pair = onoise.m.xdut.xmin.msky130_fd_pr__pfet_01v8_lvt^2 + onoise.m.xdut.xmip.msky130_fd_pr__pfet_01v8_lvt^2
@@ -424,7 +425,7 @@ foreach k 1 2
     * the swept run leaves its integral as the current plot, its spectrum just before
     setplot previous
     let white_spectrum = onoise_spectrum^2
-    foreach dev xmin.msky130_fd_pr__pfet_01v8_lvt.1overf xmip.msky130_fd_pr__pfet_01v8_lvt.1overf xmln.msky130_fd_pr__nfet_01v8_lvt.1overf xmlp.msky130_fd_pr__nfet_01v8_lvt.1overf xmlcn.msky130_fd_pr__nfet_01v8.1overf xmlcp.msky130_fd_pr__nfet_01v8.1overf xmcn.msky130_fd_pr__nfet_01v8_lvt.1overf xmcp.msky130_fd_pr__nfet_01v8_lvt.1overf xmptn.msky130_fd_pr__pfet_01v8_lvt.1overf xmptp.msky130_fd_pr__pfet_01v8_lvt.1overf
+    foreach dev $flicker_terms
       let white_spectrum = white_spectrum - onoise.m.xdut.$dev^2
     end
     let peak = vecmax(white_spectrum)

@@ -136,7 +136,7 @@ C {lab_pin.sym} 3620 -1080 2 0 {name=l265 lab=gr}
 C {lab_pin.sym} 3580 -1050 0 0 {name=l266 lab=vref}
 C {lab_pin.sym} 3620 -1020 2 0 {name=l267 lab=VSS}
 C {lab_pin.sym} 3620 -1050 2 0 {name=l268 lab=VSS}
-T {L = 5 sets the replica near 1 uA and the idle near 10 uA, for the channel power} 3660 -1060 0 0 0.2 0.2 {}
+T {L = 5 lowers the replica current for the channel power, the frozen idle stays 13.2 uA at tt} 3660 -1060 0 0 0.2 0.2 {}
 T {Input pair in weak inversion, cascoded loads} -200 -930 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -830 0 0 {name=MIN L=1 W=384 nf=48 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -38,7 +38,7 @@ own holding phase (ports PH and PI). OTA2's fixed loads are triode devices, whic
 of the noise of saturated loads. OTA1 is drawn again (doc/notes/layout-06) with 5.2 pF Miller
 capacitors, which the drawn cell needs for 60 degrees at ss_hot, and its slow CMFB path is limited
 so that it no longer latches at start-up (doc/notes/startup-01). OTA3 keeps its former stage, with
-its bias branches and class-AB idle trimmed for the power row. The figures of this design come from
+its bias branches and class-AB replica trimmed for the power row. The figures of this design come from
 `signoff sim signoff/alcyra.toml BENCH` and `signoff run signoff/alcyra_core.toml` on the working
 tree of commit dea469f and the commit after it (OTA2 and OTA3 on their schematics, the rest of the
 core extracted). The model, noise and settle1 rows at every corner come from a clean-clone `.ci/run`

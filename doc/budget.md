@@ -20,7 +20,7 @@ capacitor values.
 | Miller capacitor Cm (current buffer) | 5.2 pF | 3.16 pF | 1.85 pF |
 | Tail current (fixed + common-mode part) | 35.0 + 12.5 uA | 30.3 uA | 14 uA + common-mode part |
 | Load current per side | 35.5 uA (pair + top source) | 20.8 + 10.5 uA (triode fixed + common-mode loads) | 15 uA |
-| Class-AB idle current per side | 6.2 uA | 5.8 uA | about 10 uA |
+| Class-AB idle current per side | 6.2 uA | 5.8 uA | 13.2 uA (frozen state of loop3) |
 | Supply current with its own bias branches (loop bench) | 97.7 uA (98.7 uA drawn) | 94.4 uA | 68.2 uA |
 | Supply current in the channel, tone running (hand run of the power deck, 10 to 20 us) | 123.9 uA | 101.3 uA | 77.9 uA (before the idle trim) |
 | Least V_DS - V_DSAT of loads, cascodes, top sources (tt / ss_cold / ss_hot / ff_hot) | 168 / 183 / 160 / 152 mV | 273 / 233 / 217 / 260 mV (pair, common-mode loads, cascodes, tops) | not printed |
@@ -85,6 +85,8 @@ instead of 0.54).
 
 Power is the other limit. With OTA1 extracted and its Miller capacitors at 5.2 pF, the channel drew
 551.98 uW at tt, and 554.48 uW with the present OTA2 and OTA3's vx and vcas branches halved. OTA3's
-class-AB idle was then cut from about 13 to about 10 uA per side (replica MNRP at L = 5 um), which
-saves 3.3 uA in loop3 at tt with every loop margin above 70 deg. The bias branches of the three OTAs
+class-AB replica MNRP was then lengthened from 4 to 5 um. loop3's supply current at tt fell from 71.5
+to 68.2 uA with every loop margin above 70 deg, although the output devices' current in the frozen
+operating point stays 13.2 uA, so the saving comes from the replica branch and the stage's currents
+in the clocked transient, which were not split further. The channel then drew 548.97 uW at tt. The bias branches of the three OTAs
 are still their own, so one shared bias generator (E8) remains the lever for the first stages.
