@@ -314,8 +314,14 @@ built yet stands in ``signoff/pending`` until it is.
        estimate moves the chopped devices' flicker out of the band. The
        in-band terms fell to 6.4 and 9.7 µV, of which 5.5 and 7.2 µV is
        flicker of the devices outside the choppers, against 3 µV each.
+       The tone at tt, read for the chopper: the noiseless record holds an
+       in-band residual near -88.6 dBFS (82.1 dB SNDR), which falls to
+       -104.7 dBFS (98.2 dB) with both choppers held, so the chopping folds
+       quantization noise into the band; the function row misses at ff_hot
+       (79.8 dB) and is open.
      - noise (otaN_flicker_uv); clocks (chop_window);
-       tests/test_meas_noise.py; doc/notes/noise-06
+       tests/test_meas_noise.py; doc/notes/noise-06; tone (function),
+       doc/notes/chan-08
    * - E6
      - The output gates hold the pins for half the cycle, so the held
        kT/C and OTA3's sample weigh heavily and the gates limit HD3.

@@ -26,8 +26,8 @@ model/params_tt.txt):
 
 It prints the SNDR of a -6 dBFS, 1.02 kHz tone over 65,536 cycles with the noise estimate
 included, the SNDR lost to 1 ns rms clock jitter, the spread of the group delay from DC to 20 kHz,
-and the white and flicker parts of the in-band noise. The transistor tone, which takes about 25
-minutes, is `make channel` below.
+and the white and flicker parts of the in-band noise. The transistor tone, which takes about an
+hour with the drawn OTA1 extracted (doc/notes/chan-07), is `make channel` below.
 
 OTA1 and OTA2 now have folded, chopped first stages (doc/notes/ota-07, ota-08, ota-10): the PMOS
 pair folds into the NMOS cascode sources under long PMOS top sources, both output gates hang from xn
@@ -56,6 +56,12 @@ of commit 93518cf that was stopped once those benches had run:
 | jitter (model) | 0.68 dB at worst (ss_hot) | met |
 | sndr (model) | 75.0 / 77.5 / 67.9 / 73.7 dB | missed, follows the noise row |
 | power (power.supply_uw) | 548.97 uW at tt | met |
+| function (tone.sndr_db) | 82.1 / 80.1 / not run / 79.8 dB | missed at ff_hot; 98.2 dB at tt with the choppers held (doc/notes/chan-08) |
+
+The function row comes from hand runs of the tone decks that signoff wrote in a clean-clone
+`.ci/run` of commit fec94cf (the same circuits as now); the ss_hot run was not made. Each tone run
+took about 61 minutes, and CI now takes about two hours on 8 cores, against the 45 minutes asked
+of it (doc/notes/chan-07, listed in `signoff/pending`).
 
 The table below is the former channel, from its CI run.
 
@@ -209,7 +215,7 @@ xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD with its flow sc
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
 
-Run the channel's transistor tone at the typical corner and print its table (about 25 minutes for
+Run the channel's transistor tone at the typical corner and print its table (about an hour for
 the co-simulated tone). The table is printed even when a row misses, and the command keeps the exit
 status of `signoff`:
 
@@ -217,7 +223,7 @@ status of `signoff`:
 
 Run the tone, settling and loop benches once at the combinations that CI does not run (ff at
 1.98 V and -40 C, tt at 1.62 V and 1.98 V, sf and fs at 1.8 V and 27 C) and rewrite
-doc/crossings.md (not part of CI; the tone alone takes about 25 minutes of one core per run):
+doc/crossings.md (not part of CI; the tone alone takes about an hour of one core per run):
 
     make crossings
 

@@ -50,6 +50,12 @@ layout, and the clock generator, biquad, OTA2 and OTA3 from their schematics. Th
 their parameters from block runs on that netlist at the same corner. Open rows and their reasons
 are listed in signoff/pending.
 
+These are the figures of the former channel. The present one, with folded, chopped first stages in
+OTA1 and OTA2 and the redrawn OTA1, has no finished CI run yet. Its figures from named runs are in
+the README: noise 43.4 uV and the model's SNDR 75.0 dB at tt, settle1 112.4 ns at tt, power
+548.97 uW, and the transistor tone 82.1 / 80.1 / 79.8 dB at tt / ss_cold / ff_hot, which misses the
+function row at ff_hot (hand runs of the tone decks of the clean-clone `.ci/run` of commit fec94cf).
+
 | Row | Limit | tt / ss_cold / ss_hot / ff_hot | Source | State |
 |---|---|---|---|---|
 | sndr (model.sndr_db) | at least 80 dB | 76.7 / 75.4 / 73.9 / 76.8 dB | model, parameters from the extracted core | missed, follows the noise row |

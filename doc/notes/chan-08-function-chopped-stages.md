@@ -1,0 +1,34 @@
+# The chopped first stages fold noise into the band of the transistor tone
+
+## Figures
+
+Hand runs of the tone decks that signoff wrote in the clean-clone `.ci/run` of commit fec94cf (the
+same circuits as now: OTA1 drawn and extracted, OTA1 and OTA2 chopped at fs/2), post-processed by
+scripts/tone_post.py as the tone bench does:
+
+| Run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| function (tone.sndr_db), choppers running | 82.1 dB | 80.1 dB | 79.8 dB |
+| the same deck at tt with CH tied to VDD and CHB to VSS in both OTAs | 98.2 dB | | |
+| former, unchopped stages (CI of commit f46d99f) | 99.3 dB | 88.5 dB | 94.4 dB |
+
+The ss_hot deck was not run by hand. The tone came out at -6.47 dBFS in every run, so the noiseless
+record holds an in-band residual near -88.6 dBFS at tt and -86.3 dBFS at ff_hot while the choppers
+run, and near -104.7 dBFS at tt with them held.
+
+## Cause
+
+Holding the choppers gives back 16 dB at tt, so the residual comes from the chopping itself, not
+from the new stages' settling. A chopper at fs/2 multiplies what passes it by (-1)^n. Anything in
+the stage that depends on both the chopper's state and the signal, such as a settling error or a
+switch's charge injection that differs between the two states, multiplies the bit stream by (-1)^n,
+and that moves the modulator's quantization noise, which is largest near fs/2, down to DC. These
+runs do not show which chopper (OTA1's or OTA2's) or which effect carries it; that is the next
+measurement, for example one chopper held at a time, and the charge each toggle leaves on the
+virtual ground for each bit.
+
+## State
+
+The function row misses at ff_hot by 0.2 dB and is met by 0.1 dB at ss_cold. It stands in
+signoff/pending as the first recorded attempt on the chopped stages. The choppers stay, because
+they hold the in-band flicker of OTA1 and OTA2 that the noise row needs (doc/notes/noise-06).
