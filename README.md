@@ -38,30 +38,41 @@ own holding phase (ports PH and PI). OTA2's fixed loads are triode devices, whic
 of the noise of saturated loads. OTA1 is drawn again (doc/notes/layout-06) with 5.2 pF Miller
 capacitors, which the drawn cell needs for 60 degrees at ss_hot, and its slow CMFB path is limited
 so that it no longer latches at start-up (doc/notes/startup-01). OTA3 keeps its former stage, with
-its bias branches and class-AB replica trimmed for the power row. The figures of this design come from
-`signoff sim signoff/alcyra.toml BENCH` and `signoff run signoff/alcyra_core.toml` on the working
-tree of commit dea469f and the commit after it (OTA2 and OTA3 on their schematics, the rest of the
-core extracted). The model, noise and settle1 rows at every corner come from a clean-clone `.ci/run`
-of commit 93518cf that was stopped once those benches had run:
+its bias branches and class-AB replica trimmed for the power row. The figures of this design come
+from `.ci/run` on a clean clone of commit 0c43fa1 with an empty HOME: exit 0 after 6160 s on 8
+cores, SIGNOFF OPEN for signoff/alcyra.toml with every failure listed in `signoff/pending`, SIGNOFF
+PASS for signoff/alcyra_core.toml, 328 pytest tests, all four planted faults caught. The DAC
+switches, the unit array, the first integrator, OTA1 and the bias mirror are simulated extracted,
+and clkgen, biquad, OTA2 and OTA3 from their schematics.
 
-| Row | tt / ss_cold / ss_hot / ff_hot | State |
-|---|---|---|
-| core_pm_diff1 (drawn OTA1) | 70.9 / 73.4 / 65.1 / 70.0 deg | met, SIGNOFF PASS of the core |
-| pm_diff1 to pm_cm3 | 62.7 deg at worst (pm_cm2, ss_hot) | met |
-| noise (noise.inband_uv) | 43.4 / 25.9 / 37.0 / 57.5 uV | missed, doc/budget.md |
-| settle1 | 112.4 / 275.8 / 144.4 / 109.8 ns | missed |
-| settle2 | 85.7 / 101.2 / 116.9 / 90.4 ns | missed |
-| settle3 | 84.5 ns at tt | missed |
-| startup | 7.03 us at tt, no figure at ss_cold | missed at ss_cold |
-| jitter (model) | 0.68 dB at worst (ss_hot) | met |
-| sndr (model) | 75.0 / 77.5 / 67.9 / 73.7 dB | missed, follows the noise row |
-| power (power.supply_uw) | 548.97 uW at tt | met |
-| function (tone.sndr_db) | 82.1 / 80.1 / not run / 79.8 dB | missed at ff_hot; 98.2 dB at tt with the choppers held (doc/notes/chan-08) |
+| Row | Limit | tt / ss_cold / ss_hot / ff_hot | State |
+|---|---|---|---|
+| sndr (model) | at least 80 dB | 75.0 / 77.5 / 67.9 / 73.7 dB | missed, follows the noise row |
+| jitter (model) | at most 1 dB | 0.0001 / 0.58 / 0.68 / 0.006 dB | met |
+| group_delay (model) | at most 5% | 0.41 / 0.63 / 1.08 / 0.40 % | met |
+| model_match | at most 1% | 0.10 / 0.75 / 0.49 / 0.12 % | met |
+| noise (noise.inband_uv) | at most 20 uV | 43.4 / 25.9 / 37.0 / 57.5 uV | missed, doc/budget.md |
+| settle1 | at most 80 ns | 112.4 / 275.8 / 144.4 / 109.8 ns | missed |
+| settle2 | at most 80 ns | 87.3 / 101.3 / 120.7 / 92.5 ns | missed |
+| settle3 | at most 80 ns | 84.5 / 167.9 / 132.0 / 87.5 ns | missed |
+| pm_diff1, pm_cm1 (OTA1 extracted) | at least 60 deg | 70.9 / 73.4 / 65.1 / 70.0 and 76.7 / 78.4 / 73.8 / 76.7 deg | met |
+| pm_diff2, pm_cm2 | at least 60 deg | 69.2 / 70.8 / 68.6 / 67.0 and 67.6 / 71.2 / 62.7 / 64.9 deg | met |
+| pm_diff3, pm_cm3 | at least 60 deg | 90.6 / 97.1 / 89.5 / 84.8 and 76.6 / 82.7 / 77.6 / 70.4 deg | met |
+| core_pm_diff1 (signoff/alcyra_core.toml) | at least 60 deg | 65.1 deg at worst (ss_hot) | met, SIGNOFF PASS of the core |
+| power (power.supply_uw) | at most 550 uW | 548.97 uW at tt | met |
+| function_tt, function (tone.sndr_db) | at least 80 dB | 82.1 / 80.1 / 72.4 / 79.8 dB | missed at ss_hot and ff_hot; 98.2 dB at tt with the choppers held (doc/notes/chan-08) |
+| startup | at most 20 us | no figure at any corner | missed: OTA1's per-cycle common mode alternates by about 28 mV |
+| full_scale | 0.78 to 0.82 V | 0.798 / 0.808 / 0.792 / 0.800 V | met |
+| deadtime, chop_window | at least 5 ns, at least 0.2 ns | 6.96 / 9.82 / 10.25 / 5.62 ns and 0.65 / 1.00 / 0.88 / 0.49 ns | met |
+| distortion | at most -88 dBc | -46.2 / -45.3 / -46.3 / -46.1 dBc | missed, quantization noise of the short record |
+| offset (reported) | none | 3 sigma bounds -3.9 to 4.5 mV at tt, 20 samples | reported |
+| logic_bench, logic_reset, flow | 0, 0, 0 violations and slack of at least 0 ns | 0, 0, 0, 126.5 ns setup, 0.22 ns hold | met |
 
-The function row comes from hand runs of the tone decks that signoff wrote in a clean-clone
-`.ci/run` of commit fec94cf (the same circuits as now); the ss_hot run was not made. Each tone run
-took about 61 minutes, and CI now takes about two hours on 8 cores, against the 45 minutes asked
-of it (doc/notes/chan-07, listed in `signoff/pending`).
+The chopped first stages cost the transistor tone 16 dB at tt: the same deck with both choppers
+held gives 98.2 dB (hand run, doc/notes/chan-08), and in the start-up decks OTA1's output common mode alternates by
+about 28 mV from one cycle to the next (the period of both the chopper and the idle bit pattern;
+which one drives it is not measured), which fails the start-up row's 10 mV band at every corner. Each tone run takes about an hour, and CI takes 6160 s on
+8 cores, against the 45 minutes asked of it (doc/notes/chan-07, listed in `signoff/pending`).
 
 The table below is the former channel, from its CI run.
 

@@ -43,40 +43,35 @@ VDD or after it.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit f46d99f (signoff run of
-signoff/alcyra.toml and signoff/alcyra_core.toml). Rows judged on transistors simulate the DAC
-switches, the unit array, the first integrator, OTA1 and the bias mirror extracted from their
-layout, and the clock generator, biquad, OTA2 and OTA3 from their schematics. The model rows take
-their parameters from block runs on that netlist at the same corner. Open rows and their reasons
-are listed in signoff/pending.
-
-These are the figures of the former channel. The present one, with folded, chopped first stages in
-OTA1 and OTA2 and the redrawn OTA1, has no finished CI run yet. Its figures from named runs are in
-the README: noise 43.4 uV and the model's SNDR 75.0 dB at tt, settle1 112.4 ns at tt, power
-548.97 uW, and the transistor tone 82.1 / 80.1 / 79.8 dB at tt / ss_cold / ff_hot, which misses the
-function row at ff_hot (hand runs of the tone decks of the clean-clone `.ci/run` of commit fec94cf).
+The figures come from `.ci/run` on a clean clone of commit 0c43fa1 with an empty HOME (exit 0 after
+6160 s on 8 cores; signoff run of signoff/alcyra.toml, SIGNOFF OPEN with every failure listed in
+signoff/pending, and of signoff/alcyra_core.toml, SIGNOFF PASS). Rows judged on transistors
+simulate the DAC switches, the unit array, the first integrator, OTA1 and the bias mirror extracted
+from their layout, and the clock generator, biquad, OTA2 and OTA3 from their schematics. The model
+rows take their parameters from block runs on that netlist at the same corner. OTA1 and OTA2 have
+folded first stages chopped at fs/2. Open rows and their reasons are listed in signoff/pending.
 
 | Row | Limit | tt / ss_cold / ss_hot / ff_hot | Source | State |
 |---|---|---|---|---|
-| sndr (model.sndr_db) | at least 80 dB | 76.7 / 75.4 / 73.9 / 76.8 dB | model, parameters from the extracted core | missed, follows the noise row |
-| jitter (model.jitter_loss_db) | at most 1 dB | 0.006 / 0.95 / 0.063 / 0.0003 dB | model | met |
-| group_delay (model.gd_flat_pct) | at most 5% | 0.09 / 0.65 / 0.49 / 0.28 % | model | met |
-| model_match (match.error_pct) | at most 1% | 0.07 / 0.79 / 0.26 / 0.17 % | model against transistors | met |
-| noise (noise.inband_uv) | at most 20 uV | 38.7 / 37.6 / 41.0 / 41.4 uV | .noise estimate, extracted capacitors | missed, three attempts recorded |
-| settle1 | at most 80 ns | 91.0 / 147.2 / 115.8 / 93.3 ns | transistors, OTA1 extracted | missed, three attempts recorded |
-| settle2 | at most 80 ns | 101.0 / 119.0 / 112.2 / 69.5 ns | transistors | missed, three attempts recorded |
-| settle3 | at most 80 ns | 82.9 / 163.2 / 133.2 / 67.1 ns | transistors | missed, three attempts recorded |
-| pm_diff1, pm_cm1 | at least 60 deg | 80.3 / 87.6 / 78.9 / 72.8 and 75.7 / 80.4 / 76.3 / 71.2 deg | transistors, OTA1 and bias extracted | met |
-| pm_diff2, pm_cm2 | at least 60 deg | 97.0 / 101.5 / 95.4 / 91.4 and 81.5 / 85.4 / 82.4 / 77.3 deg | transistors | met |
-| pm_diff3, pm_cm3 | at least 60 deg | 90.5 / 96.5 / 89.2 / 85.0 and 76.4 / 81.8 / 77.4 / 70.9 deg | transistors | met |
-| core_pm_diff1 (signoff/alcyra_core.toml) | at least 60 deg | 80.3 / 87.6 / 78.9 / 72.8 deg | transistors, OTA1 and bias extracted | met, SIGNOFF PASS |
-| power (power.supply_uw) | at most 550 uW | 548.5 uW at tt | transistors, core extracted | met |
-| function_tt, function (tone.sndr_db) | at least 80 dB | 99.3 / 88.5 / 98.3 / 94.4 dB | transistors, core extracted | met |
-| startup (startup.settle_us) | at most 20 us | 5.66 / no figure / 11.7 / no figure us | transistors, core extracted | missed at ss_cold and ff_hot (CM more than 10 mV from VCM) |
-| full_scale (fullscale.vout_v) | 0.78 to 0.82 V | 0.796 / 0.808 / 0.793 / 0.798 V | transistors, core extracted | met |
-| deadtime (clocks.deadtime_ns) | at least 5 ns | 6.95 / 9.82 / 10.24 / 5.61 ns | transistors | met |
-| distortion (tone.hd_max_dbc) | at most -88 dBc | -46.2 / -45.6 / -46.2 / -46.1 dBc | transistors, core extracted | missed, quantization noise of the short record |
-| offset (offset.vos_mv, reported) | none | 3 sigma bounds -6.6 to 6.5 mV, samples -3.7 to 3.8 mV | transistors, 20 mismatch samples at tt | reported |
+| sndr (model.sndr_db) | at least 80 dB | 75.0 / 77.5 / 67.9 / 73.7 dB | model, parameters from the extracted core | missed, follows the noise row |
+| jitter (model.jitter_loss_db) | at most 1 dB | 0.0001 / 0.58 / 0.68 / 0.006 dB | model | met |
+| group_delay (model.gd_flat_pct) | at most 5% | 0.41 / 0.63 / 1.08 / 0.40 % | model | met |
+| model_match (match.error_pct) | at most 1% | 0.10 / 0.75 / 0.49 / 0.12 % | model against transistors | met |
+| noise (noise.inband_uv) | at most 20 uV | 43.4 / 25.9 / 37.0 / 57.5 uV | .noise estimate, extracted capacitors | missed |
+| settle1 | at most 80 ns | 112.4 / 275.8 / 144.4 / 109.8 ns | transistors, OTA1 extracted | missed |
+| settle2 | at most 80 ns | 87.3 / 101.3 / 120.7 / 92.5 ns | transistors | missed |
+| settle3 | at most 80 ns | 84.5 / 167.9 / 132.0 / 87.5 ns | transistors | missed |
+| pm_diff1, pm_cm1 | at least 60 deg | 70.9 / 73.4 / 65.1 / 70.0 and 76.7 / 78.4 / 73.8 / 76.7 deg | transistors, OTA1 and bias extracted | met |
+| pm_diff2, pm_cm2 | at least 60 deg | 69.2 / 70.8 / 68.6 / 67.0 and 67.6 / 71.2 / 62.7 / 64.9 deg | transistors | met |
+| pm_diff3, pm_cm3 | at least 60 deg | 90.6 / 97.1 / 89.5 / 84.8 and 76.6 / 82.7 / 77.6 / 70.4 deg | transistors | met |
+| core_pm_diff1 (signoff/alcyra_core.toml) | at least 60 deg | 65.1 deg at worst (ss_hot) | transistors, OTA1 and bias extracted | met, SIGNOFF PASS |
+| power (power.supply_uw) | at most 550 uW | 548.97 uW at tt | transistors, core extracted | met |
+| function_tt, function (tone.sndr_db) | at least 80 dB | 82.1 / 80.1 / 72.4 / 79.8 dB | transistors, core extracted | missed at ss_hot and ff_hot (the chopping folds noise into the band) |
+| startup (startup.settle_us) | at most 20 us | no figure at any corner | transistors, core extracted | missed (OTA1's per-cycle common mode alternates by about 28 mV) |
+| full_scale (fullscale.vout_v) | 0.78 to 0.82 V | 0.798 / 0.808 / 0.792 / 0.800 V | transistors, core extracted | met |
+| deadtime, chop_window (clocks) | at least 5 ns, at least 0.2 ns | 6.96 / 9.82 / 10.25 / 5.62 ns and 0.65 / 1.00 / 0.88 / 0.49 ns | transistors | met |
+| distortion (tone.hd_max_dbc) | at most -88 dBc | -46.2 / -45.3 / -46.3 / -46.1 dBc | transistors, core extracted | missed, quantization noise of the short record |
+| offset (offset.vos_mv, reported) | none | 3 sigma bounds -3.9 to 4.5 mV | transistors, 20 mismatch samples at tt | reported |
 | logic_bench, logic_reset (rtl) | 0 failures, 0 unknown outputs | 0 and 0 | RTL in Icarus | met |
 | flow_drc, flow_setup, flow_hold (flow) | 0, at least 0 ns, at least 0 ns | 0 violations, 126.5 ns, 0.22 ns | modulator routed on sky130hd | met |
 

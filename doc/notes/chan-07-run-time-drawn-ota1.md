@@ -41,8 +41,9 @@ on it.
 
 ## Fix
 
-The tone bench gets 100 minutes, and the power and full-scale benches 45. CI now takes about two
-hours on 8 cores, against the 45 minutes asked of it; signoff/pending records that. The levers
+The tone bench gets 100 minutes, and the power and full-scale benches 45. The clean-clone `.ci/run`
+of commit 0c43fa1 then passed (exit 0) in 6160 s on 8 cores, against the 45 minutes asked of it;
+its tone runs started about 45 minutes into the run. signoff/pending records the CI time. The levers
 left are a drawn OTA1 with fewer, wider fingers (the 0.55 um load fingers and the 10 um pair
 fingers), which cuts device evaluations without changing any extraction, and a power row with
 enough margin to take the merged extraction.
