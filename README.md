@@ -70,8 +70,9 @@ and clkgen, biquad, OTA2 and OTA3 from their schematics.
 
 The chopped first stages cost the transistor tone 16 dB at tt: the same deck with both choppers
 held gives 98.2 dB (hand run, doc/notes/chan-08), and in the start-up decks OTA1's output common mode alternates by
-about 28 mV from one cycle to the next (the period of both the chopper and the idle bit pattern;
-which one drives it is not measured), which fails the start-up row's 10 mV band at every corner. Each tone run takes about an hour, and CI takes 6160 s on
+about 28 mV with the chopper's state, which fails the start-up row's 10 mV band at every corner
+(with both choppers held, the start-up deck at tt keeps it within 3.1 mV and meets the row in
+7.23 us, hand run). Each tone run takes about an hour, and CI takes 6160 s on
 8 cores, against the 45 minutes asked of it (doc/notes/chan-07, listed in `signoff/pending`).
 
 The table below is the former channel, from its CI run.

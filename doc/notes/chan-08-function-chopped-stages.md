@@ -32,9 +32,12 @@ The start-up decks of the same CI run show an effect with the chopper's period. 
 common mode, averaged over each clock cycle after the ramp, alternates from one cycle to the next:
 -17.8 and +10.5 mV at tt, +6.4 and -18.7 mV at ss_hot, -20.2 and +10.5 mV at ff_hot, steady over
 the last eight cycles of the record. The deck feeds the modulator silence, whose bit pattern may
-alternate with the same period, so these runs do not tell whether the chopper or the packets move
-the common mode; a start-up deck with the choppers held would. The start-up row, which asks every
-per-cycle mean to stay within 10 mV of VCM, now misses at tt as well.
+alternate with the same period, so the start-up deck of that run at tt was run again by hand with
+CH tied to VDD and CHB to VSS in both OTAs: OTA1's per-cycle common mode then stays between -3.1
+and -2.6 mV, and the row is met in 7.23 us. So one chopper state shifts OTA1's output common mode
+by about 28 mV against the other, which is a state-dependent operating point of the kind that can
+fold the bit stream's noise into the band. The start-up row, which asks every per-cycle mean to
+stay within 10 mV of VCM, misses at tt with the choppers running.
 
 ## State
 
