@@ -45,28 +45,28 @@ PASS for signoff/alcyra_core.toml, 328 pytest tests, all four planted faults cau
 switches, the unit array, the first integrator, OTA1 and the bias mirror are simulated extracted,
 and clkgen, biquad, OTA2 and OTA3 from their schematics.
 
-| Row | Limit | tt / ss_cold / ss_hot / ff_hot | State |
-|---|---|---|---|
-| sndr (model) | at least 80 dB | 75.0 / 77.5 / 67.9 / 73.7 dB | missed, follows the noise row |
-| jitter (model) | at most 1 dB | 0.0001 / 0.58 / 0.68 / 0.006 dB | met |
-| group_delay (model) | at most 5% | 0.41 / 0.63 / 1.08 / 0.40 % | met |
-| model_match | at most 1% | 0.10 / 0.75 / 0.49 / 0.12 % | met |
-| noise (noise.inband_uv) | at most 20 uV | 43.4 / 25.9 / 37.0 / 57.5 uV | missed, doc/budget.md |
-| settle1 | at most 80 ns | 112.4 / 275.8 / 144.4 / 109.8 ns | missed |
-| settle2 | at most 80 ns | 87.3 / 101.3 / 120.7 / 92.5 ns | missed |
-| settle3 | at most 80 ns | 84.5 / 167.9 / 132.0 / 87.5 ns | missed |
-| pm_diff1, pm_cm1 (OTA1 extracted) | at least 60 deg | 70.9 / 73.4 / 65.1 / 70.0 and 76.7 / 78.4 / 73.8 / 76.7 deg | met |
-| pm_diff2, pm_cm2 | at least 60 deg | 69.2 / 70.8 / 68.6 / 67.0 and 67.6 / 71.2 / 62.7 / 64.9 deg | met |
-| pm_diff3, pm_cm3 | at least 60 deg | 90.6 / 97.1 / 89.5 / 84.8 and 76.6 / 82.7 / 77.6 / 70.4 deg | met |
-| core_pm_diff1 (signoff/alcyra_core.toml) | at least 60 deg | 65.1 deg at worst (ss_hot) | met, SIGNOFF PASS of the core |
-| power (power.supply_uw) | at most 550 uW | 548.97 uW at tt | met |
-| function_tt, function (tone.sndr_db) | at least 80 dB | 82.1 / 80.1 / 72.4 / 79.8 dB | missed at ss_hot and ff_hot; 98.2 dB at tt with the choppers held (doc/notes/chan-08) |
-| startup | at most 20 us | no figure at any corner | missed: OTA1's per-cycle common mode alternates by about 28 mV |
-| full_scale | 0.78 to 0.82 V | 0.798 / 0.808 / 0.792 / 0.800 V | met |
-| deadtime, chop_window | at least 5 ns, at least 0.2 ns | 6.96 / 9.82 / 10.25 / 5.62 ns and 0.65 / 1.00 / 0.88 / 0.49 ns | met |
-| distortion | at most -88 dBc | -46.2 / -45.3 / -46.3 / -46.1 dBc | missed, quantization noise of the short record |
-| offset (reported) | none | 3 sigma bounds -3.9 to 4.5 mV at tt, 20 samples | reported |
-| logic_bench, logic_reset, flow | 0, 0, 0 violations and slack of at least 0 ns | 0, 0, 0, 126.5 ns setup, 0.22 ns hold | met |
+| Row | Limit | tt / ss_cold / ss_hot / ff_hot | Source | State |
+|---|---|---|---|---|
+| sndr (model) | at least 80 dB | 75.0 / 77.5 / 67.9 / 73.7 dB | model, parameters from the extracted core | missed, follows the noise row |
+| jitter (model) | at most 1 dB | 0.0001 / 0.58 / 0.68 / 0.006 dB | model | met |
+| group_delay (model) | at most 5% | 0.41 / 0.63 / 1.08 / 0.40 % | model | met |
+| model_match | at most 1% | 0.10 / 0.75 / 0.49 / 0.12 % | model against transistors | met |
+| noise (noise.inband_uv) | at most 20 uV | 43.4 / 25.9 / 37.0 / 57.5 uV | .noise estimate, extracted capacitors | missed, doc/budget.md |
+| settle1 | at most 80 ns | 112.4 / 275.8 / 144.4 / 109.8 ns | transistors, OTA1 extracted | missed |
+| settle2 | at most 80 ns | 87.3 / 101.3 / 120.7 / 92.5 ns | transistors | missed |
+| settle3 | at most 80 ns | 84.5 / 167.9 / 132.0 / 87.5 ns | transistors | missed |
+| pm_diff1, pm_cm1 (OTA1 extracted) | at least 60 deg | 70.9 / 73.4 / 65.1 / 70.0 and 76.7 / 78.4 / 73.8 / 76.7 deg | transistors, OTA1 and bias extracted | met |
+| pm_diff2, pm_cm2 | at least 60 deg | 69.2 / 70.8 / 68.6 / 67.0 and 67.6 / 71.2 / 62.7 / 64.9 deg | transistors | met |
+| pm_diff3, pm_cm3 | at least 60 deg | 90.6 / 97.1 / 89.5 / 84.8 and 76.6 / 82.7 / 77.6 / 70.4 deg | transistors | met |
+| core_pm_diff1 (signoff/alcyra_core.toml) | at least 60 deg | 65.1 deg at worst (ss_hot) | transistors, OTA1 and bias extracted | met, SIGNOFF PASS of the core |
+| power (power.supply_uw) | at most 550 uW | 548.97 uW at tt | transistors, core extracted | met |
+| function_tt, function (tone.sndr_db) | at least 80 dB | 82.1 / 80.1 / 72.4 / 79.8 dB | transistors, core extracted | missed at ss_hot and ff_hot; 98.2 dB at tt with the choppers held (doc/notes/chan-08) |
+| startup | at most 20 us | no figure at any corner | transistors, core extracted | missed: OTA1's per-cycle common mode alternates by about 28 mV |
+| full_scale | 0.78 to 0.82 V | 0.798 / 0.808 / 0.792 / 0.800 V | transistors, core extracted | met |
+| deadtime, chop_window | at least 5 ns, at least 0.2 ns | 6.96 / 9.82 / 10.25 / 5.62 ns and 0.65 / 1.00 / 0.88 / 0.49 ns | transistors | met |
+| distortion | at most -88 dBc | -46.2 / -45.3 / -46.3 / -46.1 dBc | transistors, core extracted | missed, quantization noise of the short record |
+| offset (reported) | none | 3 sigma bounds -3.9 to 4.5 mV at tt, 20 samples | transistors, 20 mismatch samples | reported |
+| logic_bench, logic_reset, flow | 0, 0, 0 violations and slack of at least 0 ns | 0, 0, 0, 126.5 ns setup, 0.22 ns hold | RTL in Icarus; modulator routed on sky130hd | met |
 
 The chopped first stages cost the transistor tone 16 dB at tt: the same deck with both choppers
 held gives 98.2 dB (hand run, doc/notes/chan-08), and in the start-up decks OTA1's output common mode alternates by

@@ -1,4 +1,4 @@
-# The chopped first stages fold noise into the band of the transistor tone
+# The chopped first stages leave an in-band residual in the transistor tone
 
 ## Figures
 
@@ -20,7 +20,8 @@ run, and near -104.7 dBFS at tt with them held.
 ## Cause
 
 Holding the choppers gives back 16 dB at tt, so the residual comes from the chopping itself, not
-from the new stages' settling. A chopper at fs/2 multiplies what passes it by (-1)^n. Anything in
+from the new stages' settling. The suspected mechanism, not measured: a chopper at fs/2 multiplies
+what passes it by (-1)^n. Anything in
 the stage that depends on both the chopper's state and the signal, such as a settling error or a
 switch's charge injection that differs between the two states, multiplies the bit stream by (-1)^n,
 and that moves the modulator's quantization noise, which is largest near fs/2, down to DC. These
