@@ -1,5 +1,9 @@
 * Clock generator dead time
 
+* Hold the truncation error tight, or the clock generator's chopper divider can toggle twice in a
+* cycle at a 1 ns step (ff, 1.98 V, -40 C)
+.options trtol=1
+
 .param vdd=1.8
 .param period=195.3125n
 vdd vdd 0 {vdd}

@@ -3,6 +3,10 @@
 * Use the KLU solver, which runs the channel with its extracted core about 20% faster
 .options klu
 
+* Hold the truncation error tight, or the clock generator's chopper divider can toggle twice in a
+* cycle at a 1 ns step (ff, 1.98 V, -40 C)
+.options trtol=1
+
 .param vdd=1.8
 .param vcm=0.8
 .param period=195.3125n

@@ -4,6 +4,10 @@
 * with the order of the netlist lines.
 .options reltol=1e-4 klu
 
+* Hold the truncation error tight, or the clock generator's chopper divider can toggle twice in a
+* cycle at a 1 ns step (ff, 1.98 V, -40 C)
+.options trtol=1
+
 .param vdd=1.8
 .param vcm=0.8
 .param period=195.3125n

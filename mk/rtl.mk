@@ -2,14 +2,19 @@
 
 RTL_SOURCES := rtl/alcyra_ntf_pkg.sv rtl/alcyra_modulator.sv
 COSIM_SOURCES := $(RTL_SOURCES) benches/rtl/alcyra_cosim.sv
-COSIM_IMAGES := build/rtl/tone.vvp build/rtl/idle.vvp build/rtl/dc.vvp build/rtl/full.vvp build/rtl/clock.vec
+COSIM_IMAGES := build/rtl/tone.vvp build/rtl/tone_a.vvp build/rtl/tone_b.vvp build/rtl/idle.vvp build/rtl/dc.vvp build/rtl/full.vvp build/rtl/clock.vec
 IVERILOG ?= iverilog
 PYTHON ?= python3
 
-# Tone defaults give 20 kHz at -6 dBFS, coherent in 512 clocks at 5.12 MHz; its harmonics fall above the band
+# The power bench's tone is 20 kHz at -6 dBFS, coherent in 512 clocks at 5.12 MHz
 TONE_BIN ?= 2
 RECORD ?= 512
 AMPLITUDE_DB ?= -6
+
+# The tone bench's tone is 5 kHz at -6 dBFS, one period in 1024 clocks, so HD2 to HD4 fall in band.
+# Each half of the record comes from its own run with 160 clocks of lead, so the source of the
+# second half starts 512 clocks later in the period.
+HALF_LEAD := 160
 DC_LEVEL ?= 4194304
 
 .PHONY: rtl
@@ -24,6 +29,18 @@ build/rtl/tone.vvp: $(COSIM_SOURCES)
 	$(IVERILOG) -g2012 -s alcyra_cosim -o $@ \
 	  -Palcyra_cosim.SOURCE='"tone"' -Palcyra_cosim.TONE_BIN=$(TONE_BIN) \
 	  -Palcyra_cosim.RECORD=$(RECORD) -Palcyra_cosim.AMPLITUDE_DB=$(AMPLITUDE_DB) $(COSIM_SOURCES)
+
+build/rtl/tone_a.vvp: $(COSIM_SOURCES)
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -s alcyra_cosim -o $@ \
+	  -Palcyra_cosim.SOURCE='"tone"' -Palcyra_cosim.TONE_BIN=1 -Palcyra_cosim.RECORD=1024 \
+	  -Palcyra_cosim.START=$$(( 1024 - $(HALF_LEAD) )) -Palcyra_cosim.AMPLITUDE_DB=-6 $(COSIM_SOURCES)
+
+build/rtl/tone_b.vvp: $(COSIM_SOURCES)
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -s alcyra_cosim -o $@ \
+	  -Palcyra_cosim.SOURCE='"tone"' -Palcyra_cosim.TONE_BIN=1 -Palcyra_cosim.RECORD=1024 \
+	  -Palcyra_cosim.START=$$(( 512 - $(HALF_LEAD) )) -Palcyra_cosim.AMPLITUDE_DB=-6 $(COSIM_SOURCES)
 
 build/rtl/idle.vvp: $(COSIM_SOURCES)
 	@mkdir -p build/rtl

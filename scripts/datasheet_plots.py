@@ -72,15 +72,16 @@ def response(folder, output):
     save(fig, output)
 
 
-def spectrum(tone, output, start=25.002e-6, cycles=512):
-    time, value = read_wave(tone)
-    means = cycle_means(time, value, start, PERIOD, cycles)
-    window = np.hanning(cycles)
+def spectrum(tones, output, start=2e-9 + 160 * 195.3125e-9, cycles=512):
+    """Hann spectrum of the per-cycle means of the tone's halves, joined in order."""
+    means = np.concatenate([cycle_means(*read_wave(tone), start, PERIOD, cycles) for tone in tones])
+    window = np.hanning(means.size)
     power = np.abs(np.fft.rfft(means * window)) ** 2
     power /= power.max()
-    frequency = np.fft.rfftfreq(cycles, PERIOD)
+    frequency = np.fft.rfftfreq(means.size, PERIOD)
     fig, axis = figure("Output spectrum (transistors, extracted core, tt)", "frequency (kHz)", "power (dB)")
     axis.plot(frequency / 1e3, 10 * np.log10(np.maximum(power, 1e-16)))
+    axis.axvline(20, color="grey", linestyle=":")
     axis.set_xscale("log")
     axis.set_xlim(frequency[1] / 1e3, frequency[-1] / 1e3)
     save(fig, output)
@@ -99,7 +100,8 @@ def settling(settle, output, edge, span=400e-9):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Plots of the datasheet, each from a named run.")
     parser.add_argument("--params", default=str(ROOT / "model" / "params_tt.txt"))
-    parser.add_argument("--tone", required=True, help="tone.txt of the tone bench at tt")
+    parser.add_argument("--tone", action="append", required=True,
+                        help="tone.txt of each half of the tone bench at tt, in order")
     parser.add_argument("--settle", required=True, help="settle.txt of the settle1 bench at tt")
     parser.add_argument("--settle-edge", type=float, default=5.1035625e-06, help="p2 edge of settle1's step")
     parser.add_argument("--out", default=str(ROOT / "doc" / "img"))

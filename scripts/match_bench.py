@@ -64,9 +64,7 @@ def error_pct(channel, modelled):
 def arguments(argv):
     parser = argparse.ArgumentParser(description="Per-cycle means of the transistors against the model.")
     parser.add_argument("--bits", default=str(ROOT / "tests" / "cases" / "match_bits.txt"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    model_bench.bench_paths(parser)
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     return parser.parse_args(argv)
 
@@ -74,9 +72,7 @@ def arguments(argv):
 def main(argv=None):
     args = arguments(argv)
     try:
-        for name in ("dir", "netlist", "header"):
-            if not getattr(args, name):
-                raise model_bench.BenchError(f"no {name}: give --{name} or run under signoff")
+        model_bench.require(args, "dir", "netlist", "header")
         folder = pathlib.Path(args.dir).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(model_bench.SPICEINIT)
@@ -85,7 +81,7 @@ def main(argv=None):
         # Channel on transistors from rest, then stretched phases for the model's settling tables
         clock, levels, edges, stop = model_bench.stimulus(stream_bit(bits), STRETCHED, model_bench.STRETCH)
         model_bench.run_ngspice(folder, "settle", model_bench.settle_deck(args, clock, levels, stop + 100e-9,
-                                                                          ".options klu", "rest_start.inc"))
+                                                                          ".options klu trtol=1", "rest_start.inc"))
         data = np.loadtxt(folder / "settle.txt")
         channel = cycle_means(data[:, 0], data[:, 7], FIRST_EDGE, PERIOD, len(bits))
         tables = model_bench.settling_tables(data[:, 0], {1: data[:, 1], 2: data[:, 3], 3: data[:, 5]}, edges,

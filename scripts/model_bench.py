@@ -62,8 +62,14 @@ def inline(path, seen=()):
     path = pathlib.Path(path)
     if path in seen:
         raise BenchError(f"{path} includes itself")
+    return inline_text(path.read_text(), path, seen)
+
+
+def inline_text(text, path, seen=()):
+    """The same for the text of a file at path."""
+    path = pathlib.Path(path)
     lines = []
-    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
+    for line in text.replace("$ROOT", str(ROOT)).splitlines():
         found = re.match(r"(?i)^\.include\s+(\S+)", line)
         if found:
             target = pathlib.Path(found.group(1))
@@ -183,7 +189,7 @@ def settling_tables(time, waves, edges, stretch):
 def settling(folder, args):
     """Settling tables from one channel run with stretched phases, at the settle benches' tolerance."""
     clock, bits, edges, stop = stimulus()
-    run_ngspice(folder, "settle", settle_deck(args, clock, bits, stop + 100e-9, ".options reltol=1e-4 klu",
+    run_ngspice(folder, "settle", settle_deck(args, clock, bits, stop + 100e-9, ".options reltol=1e-4 klu trtol=1",
                                               "settle_start.inc"))
     data = np.loadtxt(folder / "settle.txt")
     return settling_tables(data[:, 0], {1: data[:, 1], 2: data[:, 3], 3: data[:, 5]}, edges, STRETCH)
@@ -301,11 +307,22 @@ def model_figures(folder, white, flicker, amplitude_db=-6.0):
             "gd_us": delay * 1e6, "tone_dbfs": 20 * math.log10(amplitude / FULL_SCALE)}
 
 
+def bench_paths(parser):
+    """Add the run folder, netlist and corner header that signoff gives a command bench."""
+    for name in ("dir", "netlist", "header"):
+        parser.add_argument(f"--{name}", default=os.environ.get(f"SIGNOFF_{name.upper()}"))
+
+
+def require(args, *names):
+    """Fail on each named path that neither the command line nor signoff gave."""
+    for name in names:
+        if not getattr(args, name):
+            raise BenchError(f"no {name}: give --{name} or run under signoff")
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(description="Block runs at the corner, then the channel model.")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    bench_paths(parser)
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--params", help="run the model alone from a model_params.txt that the bench wrote")
     return parser.parse_args(argv)
@@ -336,8 +353,7 @@ def read_params(path):
 def main(argv=None):
     args = arguments(argv)
     try:
-        if not args.dir:
-            raise BenchError("no dir: give --dir or run under signoff")
+        require(args, "dir")
         folder = pathlib.Path(args.dir).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         if args.params:
@@ -348,9 +364,7 @@ def main(argv=None):
             figures.update({"noise_white_uv": white * 1e6, "noise_flicker_uv": flicker * 1e6})
             print_figures(figures)
             return 0
-        for name in ("netlist", "header"):
-            if not getattr(args, name):
-                raise BenchError(f"no {name}: give --{name} or run under signoff")
+        require(args, "netlist", "header")
         if not math.isfinite(args.vdd):
             raise BenchError("no supply: give --vdd or set SIGNOFF_VDD")
         (folder / ".spiceinit").write_text(SPICEINIT)

@@ -77,9 +77,9 @@ def run_wrapper(folder, cycles, **parameters):
     return read_capture(capture, cycles)
 
 
-def wrapper_pcm(cycles, tone_bin=3, record=2048, level_db=-6):
-    """PCM the wrapper's modulator sees: reset value first, then the repeated record."""
-    record_pcm = ntf_synth.tone_pcm(record, tone_bin, level_db)
+def wrapper_pcm(cycles, tone_bin=3, record=2048, level_db=-6, start=0):
+    """PCM the wrapper's modulator sees: reset value first, then the repeated record from its start."""
+    record_pcm = np.roll(ntf_synth.tone_pcm(record, tone_bin, level_db), -start)
     return np.concatenate(([0], np.tile(record_pcm, cycles // record + 1)))[:cycles]
 
 
@@ -220,15 +220,20 @@ def crossings(time, value, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def make_tone():
-    """Tone bin and record length that mk/rtl.mk builds into tone.vvp."""
+def make_tone(image="tone"):
+    """Tone bin, record length and start that mk/rtl.mk builds into an image."""
     text = (ROOT / "mk" / "rtl.mk").read_text()
-    values = {}
-    for name in ("TONE_BIN", "RECORD"):
-        found = re.search(rf"^{name} \?= (\d+)$", text, re.M)
-        assert found, f"mk/rtl.mk sets no default {name}"
-        values[name] = int(found.group(1))
-    return values["TONE_BIN"], values["RECORD"]
+    if image == "tone":
+        values = {}
+        for name in ("TONE_BIN", "RECORD"):
+            found = re.search(rf"^{name} \?= (\d+)$", text, re.M)
+            assert found, f"mk/rtl.mk sets no default {name}"
+            values[name] = int(found.group(1))
+        return values["TONE_BIN"], values["RECORD"], 0
+
+    # The halves of the tone bench: 5 kHz in 1024 cycles, each with its lead before the record
+    lead = int(re.search(r"^HALF_LEAD := (\d+)$", text, re.M).group(1))
+    return 1, 1024, {"tone_a": 1024 - lead, "tone_b": 512 - lead}[image]
 
 
 @pytest.fixture(scope="module")
@@ -238,7 +243,7 @@ def images():
     return ROOT / "build" / "rtl"
 
 
-@pytest.mark.parametrize("image", ["tone", "idle"])
+@pytest.mark.parametrize("image", ["tone", "tone_a", "tone_b", "idle"])
 def test_cosim_smoke(tmp_path, images, shifts, image):
     deck = (CASES / "cosim_smoke.sp").read_text().replace("$ROOT", str(ROOT))
     deck = deck.replace("/build/rtl/tone.vvp", f"/build/rtl/{image}.vvp")
@@ -266,6 +271,10 @@ def test_cosim_smoke(tmp_path, images, shifts, image):
     release = crossings(time, reset, 0.9, True)[0]
     edges = clock_edges[clock_edges > release]
     sampled = (np.interp(edges + 50e-9, time, bit) > 0.9).astype(np.int8)
-    pcm = wrapper_pcm(edges.size, *make_tone()) if image == "tone" else np.zeros(edges.size, dtype=np.int64)
+    if image.startswith("tone"):
+        tone_bin, record, start = make_tone(image)
+        pcm = wrapper_pcm(edges.size, tone_bin, record, start=start)
+    else:
+        pcm = np.zeros(edges.size, dtype=np.int64)
     model_bits, _, _ = ntf_synth.run_loop(shifts, pcm)
     assert np.array_equal(sampled, model_bits), f"first mismatch at clock {np.argmax(sampled != model_bits)}"

@@ -6,6 +6,7 @@ module alcyra_cosim #(
   parameter SOURCE = "tone",
   parameter int TONE_BIN = 3,
   parameter int RECORD = 2048,
+  parameter int START = 0,
   parameter real AMPLITUDE_DB = -6.0,
   parameter int DC_LEVEL = 0
 ) (
@@ -40,7 +41,7 @@ module alcyra_cosim #(
   // Step the source on every rising edge
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      index <= 0;
+      index <= START % RECORD;
       pcm <= '0;
     end else begin
       index <= (index + 1) % RECORD;
