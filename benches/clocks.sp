@@ -17,7 +17,7 @@ xclk clk p1 p1b p1d p1db p2 p2b p2d p2db ch chb vdd vss clkgen
 
 * Switch gate loads of the channel on each phase
 cp1 p1 0 150f
-cp1b p1b 0 20f
+cp1b p1b 0 30f
 cp1d p1d 0 150f
 cp1db p1db 0 200f
 cp2 p2 0 150f

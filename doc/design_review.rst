@@ -363,6 +363,13 @@ built yet stands in ``signoff/pending`` until it is.
        the operating point (doc/notes/noise-bench).
      - noise; tests/test_meas_noise.py, tests/test_noise_post.py;
        doc/notes/noise-05
+   * - E11
+     - The 20 kHz tone put every harmonic above the band, hiding in-band
+       distortion.
+     - serious
+     - 5 kHz tone with the quantization noise fitted out; output gates four
+       times wider. After three attempts function still misses.
+     - tone; doc/notes/chan-09
 
 One fault was found while the plan was written. The feedforward
 coefficients sketched in "18-bit Sigma-Delta DAC: practice with 128x

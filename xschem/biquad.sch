@@ -469,7 +469,7 @@ C {lab_pin.sym} 220 1470 0 0 {name=l222 lab=cq_bp}
 C {lab_pin.sym} 180 1440 0 0 {name=l223 lab=P1DB}
 C {lab_pin.sym} 220 1440 0 0 {name=l224 lab=VDD}
 T {Output gates: closed in p1 only, so the Cfb and Cq recharge in p2 stays off the pins, which hold on their 2 pF} 380 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1440 0 0 {name=MNOUTP L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1440 0 0 {name=MNOUTP L=0.15 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -477,8 +477,8 @@ C {lab_pin.sym} 620 1410 0 0 {name=l225 lab=OUTP}
 C {lab_pin.sym} 620 1470 0 0 {name=l226 lab=V3P}
 C {lab_pin.sym} 580 1440 0 0 {name=l227 lab=P1}
 C {lab_pin.sym} 620 1440 0 0 {name=l228 lab=VSS}
-T {equal gate areas, so the signal-dependent channel charge cancels on the held pin} 630 1395 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1440 0 0 {name=MPOUTP L=0.35 W=0.86 nf=1 mult=1
+T {equal gate areas, so the signal-dependent channel charge cancels on the held pin; 8/0.15 and 3.44/0.35, so the pins lag V3 less while OTA3 integrates} 630 1395 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1440 0 0 {name=MPOUTP L=0.35 W=3.44 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -486,7 +486,7 @@ C {lab_pin.sym} 820 1410 0 0 {name=l229 lab=V3P}
 C {lab_pin.sym} 820 1470 0 0 {name=l230 lab=OUTP}
 C {lab_pin.sym} 780 1440 0 0 {name=l231 lab=P1B}
 C {lab_pin.sym} 820 1440 0 0 {name=l232 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1440 0 0 {name=MNOUTN L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1440 0 0 {name=MNOUTN L=0.15 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -494,7 +494,7 @@ C {lab_pin.sym} 1020 1410 0 0 {name=l233 lab=OUTN}
 C {lab_pin.sym} 1020 1470 0 0 {name=l234 lab=V3N}
 C {lab_pin.sym} 980 1440 0 0 {name=l235 lab=P1}
 C {lab_pin.sym} 1020 1440 0 0 {name=l236 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1440 0 0 {name=MPOUTN L=0.35 W=0.86 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1440 0 0 {name=MPOUTN L=0.35 W=3.44 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

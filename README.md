@@ -60,11 +60,11 @@ and clkgen, biquad, OTA2 and OTA3 from their schematics.
 | pm_diff3, pm_cm3 | at least 60 deg | 90.6 / 97.1 / 89.5 / 84.8 and 76.6 / 82.7 / 77.6 / 70.4 deg | transistors | met |
 | core_pm_diff1 (signoff/alcyra_core.toml) | at least 60 deg | 65.1 deg at worst (ss_hot) | transistors, OTA1 and bias extracted | met, SIGNOFF PASS of the core |
 | power (power.supply_uw) | at most 550 uW | 548.97 uW at tt | transistors, core extracted | met |
-| function_tt, function (tone.sndr_db) | at least 80 dB | 82.1 / 80.1 / 72.4 / 79.8 dB | transistors, core extracted | missed at ss_hot and ff_hot; 98.2 dB at tt with the choppers held (doc/notes/chan-08) |
+| function_tt, function (tone.sndr_db) | at least 80 dB | 82.1 / 80.1 / 72.4 / 79.8 dB | transistors, core extracted | from a 20 kHz tone, whose harmonics lie above the band; for a -6 dBFS tone whose harmonics fall in band the row fails at tt and ss_cold (doc/notes/chan-09) |
 | startup | at most 20 us | no figure at any corner | transistors, core extracted | missed: OTA1's per-cycle common mode alternates by about 28 mV |
 | full_scale | 0.78 to 0.82 V | 0.798 / 0.808 / 0.792 / 0.800 V | transistors, core extracted | met |
 | deadtime, chop_window | at least 5 ns, at least 0.2 ns | 6.96 / 9.82 / 10.25 / 5.62 ns and 0.65 / 1.00 / 0.88 / 0.49 ns | transistors | met |
-| distortion | at most -88 dBc | -46.2 / -45.3 / -46.3 / -46.1 dBc | transistors, core extracted | missed, quantization noise of the short record |
+| distortion | at most -88 dBc | -46.2 / -45.3 / -46.3 / -46.1 dBc | transistors, core extracted | missed: harmonics of a 20 kHz tone, above the band; for a tone whose harmonics fall in band the channel fails -88 dBc at tt and ss_cold (doc/notes/chan-09) |
 | offset (reported) | none | 3 sigma bounds -3.9 to 4.5 mV at tt, 20 samples | transistors, 20 mismatch samples | reported |
 | logic_bench, logic_reset, flow | 0, 0, 0 violations and slack of at least 0 ns | 0, 0, 0, 126.5 ns setup, 0.22 ns hold | RTL in Icarus; modulator routed on sky130hd | met |
 
@@ -104,11 +104,11 @@ turn as in that run. `signoff/pending` lists every row that is not met and why.
 | pm_diff3, pm_cm3 | at least 60 deg | 90.5 / 96.5 / 89.2 / 85.0 and 76.4 / 81.8 / 77.4 / 70.9 deg | transistors | met |
 | core_pm_diff1 (signoff/alcyra_core.toml) | at least 60 deg | 80.3 / 87.6 / 78.9 / 72.8 deg | transistors, OTA1 and bias extracted | met, SIGNOFF PASS |
 | power (power.supply_uw) | at most 550 uW | 548.5 uW at tt | transistors, core extracted | met |
-| function_tt, function (tone.sndr_db) | at least 80 dB | 99.3 / 88.5 / 98.3 / 94.4 dB | transistors, core extracted | met |
+| function_tt, function (tone.sndr_db) | at least 80 dB | 99.3 / 88.5 / 98.3 / 94.4 dB | transistors, core extracted | met for a 20 kHz tone, whose harmonics lie above the band |
 | startup (startup.settle_us) | at most 20 us | 5.66 / no figure / 11.7 / no figure us | transistors, core extracted | missed at ss_cold and ff_hot (CM more than 10 mV from VCM) |
 | full_scale (fullscale.vout_v) | 0.78 to 0.82 V | 0.796 / 0.808 / 0.793 / 0.798 V | transistors, core extracted | met |
 | deadtime (clocks.deadtime_ns) | at least 5 ns | 6.95 / 9.82 / 10.24 / 5.61 ns | transistors | met |
-| distortion (tone.hd_max_dbc) | at most -88 dBc | -46.2 / -45.6 / -46.2 / -46.1 dBc | transistors, core extracted | missed, quantization noise of the short record |
+| distortion (tone.hd_max_dbc) | at most -88 dBc | -46.2 / -45.6 / -46.2 / -46.1 dBc | transistors, core extracted | missed; harmonics of a 20 kHz tone, above the band, read with the filtered quantization noise |
 | offset (offset.vos_mv, reported) | none | 3 sigma bounds -6.6 to 6.5 mV, samples -3.7 to 3.8 mV | transistors, 20 mismatch samples at tt | reported |
 | logic_bench, logic_reset (rtl) | 0 failures, 0 unknown outputs | 0 and 0 | RTL in Icarus | met |
 | flow_drc, flow_setup, flow_hold (flow) | 0, at least 0 ns, at least 0 ns | 0 violations, 126.5 ns, 0.22 ns | modulator routed on sky130hd | met |
@@ -122,12 +122,16 @@ of about 10 mV at tt). The combinations that CI does not run are recorded in doc
 a run before the benches were shortened (doc/notes/chan-06); every tone run there reached its
 30-minute limit and has no figure, and `make crossings` was not run again since.
 
-The tone is at 20 kHz, bin 2 of a 512-cycle record after 128 cycles of settling. Its SNDR counts the
-in-band noise from the one free bin of the band (bin 1), scaled to the band. The harmonics of the
-tone fall above 20 kHz, where the filter already attenuates them, and the distortion row judges
-them there. In a 512-cycle record those bins also hold the filtered quantization noise of the
-modulator, which rises steeply above the band, so the -46 dBc of the fifth harmonic (100 kHz,
-bin 10) is that noise and not distortion of the channel.
+The function and distortion rows of both tables above come from a tone at 20 kHz, bin 2 of a 512-cycle record after
+128 cycles of settling, and counted the in-band noise from the one free bin of the band (bin 1),
+scaled to the band. Because every harmonic of this tone lies above 20 kHz, this SNDR cannot show
+in-band distortion, and its distortion row read the filtered quantization noise of the modulator in
+the harmonics' bins (the -46 dBc of the fifth harmonic at 100 kHz). The tone bench now plays a
+-6 dBFS tone at 5 kHz, one period in 1024 cycles, so HD2 to HD4 fall in band. It runs the record as
+two halves at once, each with 160 cycles of lead from its own operating point, removes the
+filtered quantization noise by the best linear response to the bits (a 150-tap FIR plus offset,
+fitted by least squares over both halves), and counts every other in-band bin as noise and
+distortion (doc/notes/chan-09).
 
 ## Model, match, logic and flow
 
@@ -168,7 +172,7 @@ before.
 | dac | 953 um2 | doc/img/dac.png |
 | dac_array | 22,494 um2 | doc/img/dac_array.png |
 | integrator | 40,142 um2 | doc/img/integrator.png |
-| ota1 | 21,145 um2 | doc/img/ota1.png |
+| ota1 | 35,829 um2 | doc/img/ota1.png |
 | bias | 668 um2 | doc/img/bias.png |
 
 The extracted bias mirror gives 4.0 uA per output at 10 uA in, where its schematic gave 3.3 uA,

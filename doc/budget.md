@@ -90,3 +90,25 @@ to 68.2 uA with every loop margin above 70 deg, although the output devices' cur
 operating point stays 13.2 uA, so the saving comes from the replica branch and the stage's currents
 in the clocked transient, which were not split further. The channel then drew 548.97 uW at tt. The bias branches of the three OTAs
 are still their own, so one shared bias generator (E8) remains the lever for the first stages.
+
+## Mid-rail switches and clock load
+
+The transmission gates at mid-rail (the Cdamp and Cin, Cfb, Cc, Cq sampling and reset gates, the
+bottom-plate shorts and the output gates) trade on-resistance against the clock power that their
+gates draw, C V^2 f = 16.6 uW per pF of gate at 1.8 V and 5.12 MHz. Gate capacitance is estimated
+as 8.4 fF/um^2 of channel plus 0.5 fF/um of width for overlap, summed over the switches of the dac,
+integrator and biquad cells that the eight phases drive (build/netlists). Power is the power deck
+at tt, `signoff sim signoff/alcyra.toml power --corner tt` on the working tree (transistors, core
+extracted).
+
+| Switch set | Gate load, all phases | Clock power (estimate) | Power deck at tt |
+|---|---|---|---|
+| Mid-rail gates NMOS 4/0.15 and PMOS 8/0.35, output gates 2/0.15 and 0.86/0.35 | 812 fF | 13.5 uW | 548.97 uW |
+| Present: output gates 8/0.15 and 3.44/0.35 | 851 fF | 14.1 uW | 549.26 uW |
+| The same with one VCM gate per Cdamp plate instead of the short | 851 fF | 14.1 uW | 549.74 uW |
+| Output gates 16/0.15 and 6.88/0.35, gates at a fixed mid-rail node 8/0.15 and 2/0.35, Cdamp sampling NMOS 8/0.15 | 795 fF | 13.2 uW | 552.30 uW |
+| The same with the present output gates | 756 fF | 12.5 uW | 551.96 uW |
+
+The last two sets draw less gate charge, yet the channel drew 2.2 uW more: the power goes
+elsewhere than the gates (not split further), so gate load alone does not budget a switch change.
+The power row leaves 0.74 uW for any further switch or driver growth.

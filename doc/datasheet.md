@@ -66,11 +66,11 @@ folded first stages chopped at fs/2. Open rows and their reasons are listed in s
 | pm_diff3, pm_cm3 | at least 60 deg | 90.6 / 97.1 / 89.5 / 84.8 and 76.6 / 82.7 / 77.6 / 70.4 deg | transistors | met |
 | core_pm_diff1 (signoff/alcyra_core.toml) | at least 60 deg | 65.1 deg at worst (ss_hot) | transistors, OTA1 and bias extracted | met, SIGNOFF PASS |
 | power (power.supply_uw) | at most 550 uW | 548.97 uW at tt | transistors, core extracted | met |
-| function_tt, function (tone.sndr_db) | at least 80 dB | 82.1 / 80.1 / 72.4 / 79.8 dB | transistors, core extracted | missed at ss_hot and ff_hot (an in-band residual from the chopping) |
+| function_tt, function (tone.sndr_db) | at least 80 dB | 82.1 / 80.1 / 72.4 / 79.8 dB | transistors, core extracted | from a 20 kHz tone, whose harmonics lie above the band; for a -6 dBFS tone whose harmonics fall in band the row fails at tt and ss_cold (doc/notes/chan-09) |
 | startup (startup.settle_us) | at most 20 us | no figure at any corner | transistors, core extracted | missed (OTA1's per-cycle common mode alternates by about 28 mV) |
 | full_scale (fullscale.vout_v) | 0.78 to 0.82 V | 0.798 / 0.808 / 0.792 / 0.800 V | transistors, core extracted | met |
 | deadtime, chop_window (clocks) | at least 5 ns, at least 0.2 ns | 6.96 / 9.82 / 10.25 / 5.62 ns and 0.65 / 1.00 / 0.88 / 0.49 ns | transistors | met |
-| distortion (tone.hd_max_dbc) | at most -88 dBc | -46.2 / -45.3 / -46.3 / -46.1 dBc | transistors, core extracted | missed, quantization noise of the short record |
+| distortion (tone.hd_max_dbc) | at most -88 dBc | -46.2 / -45.3 / -46.3 / -46.1 dBc | transistors, core extracted | missed: harmonics of a 20 kHz tone, above the band; for a tone whose harmonics fall in band the channel fails -88 dBc at tt and ss_cold (doc/notes/chan-09) |
 | offset (offset.vos_mv, reported) | none | 3 sigma bounds -3.9 to 4.5 mV | transistors, 20 mismatch samples at tt | reported |
 | logic_bench, logic_reset (rtl) | 0 failures, 0 unknown outputs | 0 and 0 | RTL in Icarus | met |
 | flow_drc, flow_setup, flow_hold (flow) | 0, at least 0 ns, at least 0 ns | 0 violations, 126.5 ns, 0.22 ns | modulator routed on sky130hd | met |
