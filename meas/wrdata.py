@@ -57,7 +57,17 @@ def read_table(path):
 
 def read_wave(path, column=1):
     """Time and one vector of a wrdata file, as written with or without wr_singlescale."""
-    names, table = read_table(path)
+    return read_waves(path, (column,))[0]
+
+
+def read_waves(path, columns):
+    """Time and vector of each of the given columns of a wrdata file, reading the file once."""
+    _, table = read_table(path)
+    return [_wave(table, column, path) for column in columns]
+
+
+def _wave(table, column, path):
+    """Time and one vector of a wrdata table."""
     width = table.shape[1]
     if width < 2:
         raise ValueError(f"{Path(path)}: a wrdata record needs a time and a value column, found {width} column(s)")

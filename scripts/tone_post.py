@@ -14,7 +14,7 @@ from meas import print_figures  # noqa: E402
 from meas.cycles import cycle_means  # noqa: E402
 from meas.linear import bit_levels, without_quantization_noise  # noqa: E402
 from meas.spectrum import analyse  # noqa: E402
-from meas.wrdata import locate, read_wave  # noqa: E402
+from meas.wrdata import locate, read_waves  # noqa: E402
 
 FULL_SCALE = 0.8
 
@@ -38,16 +38,15 @@ def arguments(argv):
 def read_segment(path, args):
     """Per-cycle means of the record, the bits of the record and the cycles before it, and the overloads."""
     print(f"tone_post: reading {path}", flush=True)
-    time, value = read_wave(path, 1)
-    means = cycle_means(time, value, args.start, args.period, args.cycles)
+    waves = read_waves(path, (1,) if args.taps == 0 else (1, 2, 3))
+    means = cycle_means(*waves[0], args.start, args.period, args.cycles)
     if args.taps == 0:
         return None, means, 0
     lead = args.taps - 1
-    bit_time, bit_value = read_wave(path, 2)
-    bits = bit_levels(bit_time, bit_value, args.start - lead * args.period, args.period, lead + args.cycles)
+    bits = bit_levels(*waves[1], args.start - lead * args.period, args.period, lead + args.cycles)
 
     # Count the recorded cycles whose overload flag is high at mid-cycle
-    flag_time, flag_value = read_wave(path, 3)
+    flag_time, flag_value = waves[2]
     middles = args.start + args.period * (np.arange(args.cycles) + 0.5)
     overloads = int(np.count_nonzero(np.interp(middles, flag_time, flag_value) > 0.5))
     return bits, means, overloads
