@@ -88,8 +88,13 @@ def run_ngspice(folder, name, text):
     progress(f"ngspice {deck.name}")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error", result.stdout + result.stderr):
-        raise BenchError(f"ngspice failed on {deck.name}; see {name}.log")
+    check_ngspice(result.returncode, result.stdout + result.stderr, f"{deck.name}; see {name}.log")
+
+
+def check_ngspice(code, log, what):
+    """Fail on a nonzero exit or any error line in an ngspice log."""
+    if code != 0 or re.search(r"(?im)^\s*error", log):
+        raise BenchError(f"ngspice failed on {what}")
 
 
 def header_lines(args):

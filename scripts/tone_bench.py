@@ -4,7 +4,6 @@
 import argparse
 import os
 import pathlib
-import re
 import subprocess
 import sys
 
@@ -16,8 +15,7 @@ import tone_post  # noqa: E402
 
 DECK = ROOT / "benches" / "tone.sp"
 HALVES = ("tone_a", "tone_b")
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-PERIOD = 195.3125e-9
+PERIOD = model_bench.PERIOD
 FIRST_EDGE = 2e-9
 LEAD = 160
 CYCLES = 512
@@ -47,7 +45,7 @@ def deck_text(template, header, netlist, image):
 def start(folder, text, image):
     """Write one half's deck into its own folder and start ngspice on it."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(model_bench.SPICEINIT)
 
     # ngspice lowers the case of a sim_args path, so the image is linked under a lower-case name
     source = ROOT / "build" / "rtl" / f"{image}.vvp"
@@ -80,9 +78,8 @@ def main(argv=None):
         runs = {half: start(folder / half, deck_text(template, args.header, args.netlist, half), half) for half in HALVES}
         for half, run in runs.items():
             code = run.wait()
-            text = (folder / half / "tone.log").read_text(errors="replace")
-            if code != 0 or re.search(r"(?im)^\s*error", text):
-                raise BenchError(f"ngspice failed on {half}; see {half}/tone.log")
+            model_bench.check_ngspice(code, (folder / half / "tone.log").read_text(errors="replace"),
+                                      f"{half}; see {half}/tone.log")
             progress(f"{half} done")
     except (BenchError, OSError) as error:
         print(f"tone_bench: FAIL {error}", file=sys.stderr)
