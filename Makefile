@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
 .PHONY: all netlists test pytest signoff channel model clean
 
-all: netlists layout
+all: netlists layout extracted
 
 # Every test: measurement and logic tests, then every sign-off configuration
 test: all pytest signoff

@@ -20,3 +20,12 @@ PYTHON_EXE ?= python3
 layout-png: layout
 	@mkdir -p doc/img
 	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/img/$$cell.png || exit 1; done
+
+# OTA1 as the channel benches simulate it: signoff's Magic extraction of the drawn cell, with its
+# parallel fingers merged into one instance each (scripts/merge_fingers.py; doc/notes/chan-07)
+.PHONY: extracted
+extracted: build/extracted/ota1_merged.spice
+
+build/extracted/ota1_merged.spice: build/layout/ota1.gds build/netlists/ota1.spice scripts/merge_fingers.py
+	signoff extract signoff/alcyra_core.toml ota1
+	python3 scripts/merge_fingers.py build/extracted/ota1.spice --output $@
