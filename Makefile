@@ -22,7 +22,7 @@ signoff: all
 model:
 	python3 scripts/model_bench.py --params model/params_tt.txt --dir build/model/tt
 
-# The channel's tone on transistors at the typical corner, with its table (about an hour)
+# The channel's tone on transistors at the typical corner, with its table (44 to 49 minutes a corner in CI)
 # The table is printed even when a row misses, and the exit status stays that of signoff.
 channel: all
 	@echo "signoff sim signoff/alcyra.toml tone --corner tt"; \

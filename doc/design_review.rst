@@ -318,8 +318,8 @@ built yet stands in ``signoff/pending`` until it is.
        in-band residual near -88.6 dBFS (82.1 dB SNDR), which falls to
        -104.7 dBFS (98.2 dB) with both choppers held, so the residual comes
        from the chopping (folded quantization noise is suspected, not
-       measured); the function row misses at ss_hot
-       and ff_hot (72.4 and 79.8 dB, CI of commit 0c43fa1) and is open.
+       measured); on the 5 kHz tone of E11 the function row misses at
+       every corner (CI of commit 3011fe3) and is open.
      - noise (otaN_flicker_uv); clocks (chop_window);
        tests/test_meas_noise.py; doc/notes/noise-06; tone (function),
        doc/notes/chan-08

@@ -26,8 +26,8 @@ model/params_tt.txt):
 
 It prints the SNDR of a -6 dBFS, 1.02 kHz tone over 65,536 cycles with the noise estimate
 included, the SNDR lost to 1 ns rms clock jitter, the spread of the group delay from DC to 20 kHz,
-and the white and flicker parts of the in-band noise. The transistor tone, which takes about an
-hour with the drawn OTA1 extracted (doc/notes/chan-07, chan-09), is `make channel` below.
+and the white and flicker parts of the in-band noise. The transistor tone, whose corners took 44 to 49
+minutes each in the CI run named below (doc/notes/chan-07, chan-09), is `make channel` below.
 
 OTA1 and OTA2 now have folded, chopped first stages (doc/notes/ota-07, ota-08, ota-10): the PMOS
 pair folds into the NMOS cascode sources under long PMOS top sources, both output gates hang from xn
@@ -38,51 +38,46 @@ own holding phase (ports PH and PI). OTA2's fixed loads are triode devices, whic
 of the noise of saturated loads. OTA1 is drawn again (doc/notes/layout-06) with 5.2 pF Miller
 capacitors, which the drawn cell needs for 60 degrees at ss_hot, and its slow CMFB path is limited
 so that it no longer latches at start-up (doc/notes/startup-01). OTA3 keeps its former stage, with
-its bias branches and class-AB replica trimmed for the power row. The figures of this design come
-from `.ci/run` on a clean clone of commit 0c43fa1 with an empty HOME: exit 0 after 6160 s on 8
-cores, SIGNOFF OPEN for signoff/alcyra.toml with every failure listed in `signoff/pending`, SIGNOFF
-PASS for signoff/alcyra_core.toml, 328 pytest tests, all four planted faults caught. The DAC
-switches, the unit array, the first integrator, OTA1 and the bias mirror are simulated extracted,
-and clkgen, biquad, OTA2 and OTA3 from their schematics.
+its bias branches and class-AB replica trimmed for the power row. The output gates are four times
+wider than in the first cut, and the tone bench plays a 5 kHz tone whose HD2 to HD4 fall in band
+(doc/notes/chan-09). The figures of this design come from `.ci/run` on a clean clone of commit
+3011fe3 with an empty HOME: exit 0 after 5445 s on 8 cores, SIGNOFF OPEN for signoff/alcyra.toml
+with every failure listed in `signoff/pending`, SIGNOFF PASS for signoff/alcyra_core.toml, 361
+pytest tests, all four planted faults caught. The DAC switches, the unit array, the first
+integrator, OTA1 and the bias mirror are simulated extracted (OTA1 with its parallel fingers merged
+into one instance each, doc/notes/chan-07), and clkgen, biquad, OTA2 and OTA3 from their
+schematics.
 
 | Row | Limit | tt / ss_cold / ss_hot / ff_hot | Source | State |
 |---|---|---|---|---|
-| sndr (model) | at least 80 dB | 75.0 / 77.5 / 67.9 / 73.7 dB | model, parameters from the extracted core | missed, follows the noise row |
-| jitter (model) | at most 1 dB | 0.0001 / 0.58 / 0.65 / 0.006 dB | model | met |
-| group_delay (model) | at most 5% | 0.41 / 0.63 / 1.08 / 0.40 % | model | met |
+| sndr (model) | at least 80 dB | 74.8 / 77.8 / 67.9 / 73.6 dB | model, parameters from the extracted core | missed, follows the noise row |
+| jitter (model) | at most 1 dB | 0.0001 / 0.62 / 0.65 / 0.006 dB | model | met |
+| group_delay (model) | at most 5% | 0.43 / 0.64 / 1.08 / 0.39 % | model | met |
 | model_match | at most 1% | 0.04 / 0.58 / 0.47 / 0.05 % | model against transistors | met |
 | noise (noise.inband_uv) | at most 20 uV | 43.5 / 26.1 / 37.1 / 57.5 uV | .noise estimate, extracted capacitors | missed, doc/budget.md |
-| settle1 | at most 80 ns | 112.5 / 280.9 / 144.4 / 109.8 ns | transistors, OTA1 extracted | missed |
+| settle1 | at most 80 ns | 112.5 / 280.8 / 144.4 / 109.8 ns | transistors, OTA1 extracted | missed |
 | settle2 | at most 80 ns | 87.3 / 101.2 / 120.8 / 92.6 ns | transistors | missed |
 | settle3 | at most 80 ns | 84.5 / 166.9 / 132.1 / 86.3 ns | transistors | missed |
-| pm_diff1, pm_cm1 (OTA1 extracted) | at least 60 deg | 70.9 / 73.4 / 65.1 / 70.0 and 76.7 / 78.4 / 73.8 / 76.7 deg | transistors, OTA1 and bias extracted | met |
+| pm_diff1, pm_cm1 (OTA1 extracted) | at least 60 deg | 70.9 / 73.4 / 65.1 / 69.9 and 76.7 / 78.4 / 73.8 / 76.7 deg | transistors, OTA1 and bias extracted | met |
 | pm_diff2, pm_cm2 | at least 60 deg | 69.2 / 70.8 / 68.6 / 67.0 and 67.6 / 71.2 / 62.7 / 64.9 deg | transistors | met |
 | pm_diff3, pm_cm3 | at least 60 deg | 90.6 / 97.1 / 89.5 / 84.8 and 76.6 / 82.7 / 77.6 / 70.4 deg | transistors | met |
 | core_pm_diff1 (signoff/alcyra_core.toml) | at least 60 deg | 65.1 deg at worst (ss_hot) | transistors, OTA1 and bias extracted | met, SIGNOFF PASS of the core |
-| power (power.supply_uw) | at most 550 uW | 549.26 uW at tt | transistors, core extracted | met |
-| function_tt, function (tone.sndr_db) | at least 80 dB | 76.3 dB at tt (5 kHz tone; the other corners not run on this circuit) | transistors, core extracted | missed at tt for a -6 dBFS tone whose HD2 to HD4 fall in band (HD3 -77.4 dBc), and at ss_cold: 58.9 dB before the output gates were widened, 63.4 dB with attempt 2 (doc/notes/chan-09); the former 20 kHz tone gave 82.1 / 80.1 / 72.4 / 79.8 dB, but its harmonics lie above the band |
+| power (power.supply_uw) | at most 550 uW | 549.25 uW at tt | transistors, core extracted | met |
+| function_tt, function (tone.sndr_db) | at least 80 dB | 76.3 / 59.5 / 60.7 / 68.9 dB | transistors, core extracted | missed at every corner for a -6 dBFS, 5 kHz tone whose HD2 to HD4 fall in band (doc/notes/chan-09); the former 20 kHz tone gave 82.1 / 80.1 / 72.4 / 79.8 dB, but its harmonics lie above the band |
 | startup | at most 20 us | no figure at any corner | transistors, core extracted | missed: OTA1's per-cycle common mode alternates by about 28 mV |
-| full_scale | 0.78 to 0.82 V | 0.798 / 0.808 / 0.792 / 0.800 V | transistors, core extracted | met |
-| deadtime, chop_window | at least 5 ns, at least 0.2 ns | 6.96 / 9.82 / 10.25 / 5.62 ns and 0.65 / 1.00 / 0.88 / 0.49 ns | transistors | met |
-| distortion | at most -88 dBc | -77.4 dBc at tt (5 kHz tone) | transistors, core extracted | missed: the channel fails -88 dBc at tt and at ss_cold (-60.8 dBc before the output gates were widened, -61.8 dBc with attempt 2, doc/notes/chan-09) |
-| offset (reported) | none | 3 sigma bounds -3.9 to 4.5 mV at tt, 20 samples | transistors, 20 mismatch samples | reported |
+| full_scale | 0.78 to 0.82 V | 0.800 / 0.809 / 0.795 / 0.802 V | transistors, core extracted | met |
+| deadtime, chop_window | at least 5 ns, at least 0.2 ns | 6.96 / 9.83 / 10.25 / 5.62 ns and 0.65 / 1.00 / 0.88 / 0.49 ns | transistors | met |
+| distortion | at most -88 dBc | -77.4 (HD3) / -61.2 (HD2) / -62.5 (HD2) / -69.1 (HD3) dBc | transistors, core extracted | missed: the channel fails -88 dBc at every corner (doc/notes/chan-09) |
+| offset (reported) | none | 3 sigma bounds -5.4 to 4.3 mV at tt, 20 samples | transistors, 20 mismatch samples | reported |
 | logic_bench, logic_reset, flow | 0, 0, 0 violations and slack of at least 0 ns | 0, 0, 0, 126.5 ns setup, 0.22 ns hold | RTL in Icarus; modulator routed on sky130hd | met |
-
-Since the run named above, the output gates are four times wider and the tone bench plays a 5 kHz
-tone whose HD2 to HD4 fall in band (doc/notes/chan-09). The model_match, noise, settle1 to settle3
-and power figures come from a clean-clone `.ci/run` of commit 8c75381 with an empty HOME, read from
-its run folders; the loop figures of that run are those above. The function and distortion
-figures come from `signoff sim signoff/alcyra.toml tone --corner tt` on the same circuit, and the
-jitter figure at ss_hot from its model bench (`signoff sim`). That CI run had not ended when this
-was written, with its tone still running at every corner, so its verdict and its other figures are
-not recorded here; the remaining figures are those of commit 0c43fa1.
 
 The chopped first stages cost the 20 kHz transistor tone 16 dB at tt: the same deck with both choppers
 held gives 98.2 dB (hand run, doc/notes/chan-08), and in the start-up decks OTA1's output common mode alternates by
 about 28 mV with the chopper's state, which fails the start-up row's 10 mV band at every corner
 (with both choppers held, the start-up deck at tt keeps it within 3.1 mV and meets the row in
-7.23 us, hand run). Each tone run takes about an hour, and CI takes 6160 s on
-8 cores, against the 45 minutes asked of it (doc/notes/chan-07, listed in `signoff/pending`).
+7.23 us, hand run). Each corner of the tone took 44 to 49 minutes in that CI run, and CI took
+5445 s on 8 cores, against the 45 minutes asked of it (doc/notes/chan-07, listed in
+`signoff/pending`).
 
 The table below is the former channel, from its CI run.
 
@@ -240,15 +235,15 @@ xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD with its flow sc
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
 
-Run the channel's transistor tone at the typical corner and print its table (about an hour for
-the co-simulated tone, whose two halves run at once on two cores). The table is printed even when a row misses, and the command keeps the exit
+Run the channel's transistor tone at the typical corner and print its table (the co-simulated tone's
+two halves run at once on two cores; each corner took 44 to 49 minutes in the CI run named above). The table is printed even when a row misses, and the command keeps the exit
 status of `signoff`:
 
     make channel
 
 Run the tone, settling and loop benches once at the combinations that CI does not run (ff at
 1.98 V and -40 C, tt at 1.62 V and 1.98 V, sf and fs at 1.8 V and 27 C) and rewrite
-doc/crossings.md (not part of CI; the tone alone takes about an hour of two cores per run):
+doc/crossings.md (not part of CI; the tone alone takes two cores for about as long as a corner of it in CI):
 
     make crossings
 

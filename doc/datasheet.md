@@ -43,46 +43,37 @@ VDD or after it.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit 0c43fa1 with an empty HOME (exit 0 after
-6160 s on 8 cores; signoff run of signoff/alcyra.toml, SIGNOFF OPEN with every failure listed in
+The figures come from `.ci/run` on a clean clone of commit 3011fe3 with an empty HOME (exit 0 after
+5445 s on 8 cores; signoff run of signoff/alcyra.toml, SIGNOFF OPEN with every failure listed in
 signoff/pending, and of signoff/alcyra_core.toml, SIGNOFF PASS). Rows judged on transistors
 simulate the DAC switches, the unit array, the first integrator, OTA1 and the bias mirror extracted
-from their layout, and the clock generator, biquad, OTA2 and OTA3 from their schematics. The model
-rows take their parameters from block runs on that netlist at the same corner. OTA1 and OTA2 have
+from their layout (OTA1 with its parallel fingers merged into one instance each), and the clock
+generator, biquad, OTA2 and OTA3 from their schematics. The model rows take their parameters from block runs on that netlist at the same corner. OTA1 and OTA2 have
 folded first stages chopped at fs/2. Open rows and their reasons are listed in signoff/pending.
 
 | Row | Limit | tt / ss_cold / ss_hot / ff_hot | Source | State |
 |---|---|---|---|---|
-| sndr (model.sndr_db) | at least 80 dB | 75.0 / 77.5 / 67.9 / 73.7 dB | model, parameters from the extracted core | missed, follows the noise row |
-| jitter (model.jitter_loss_db) | at most 1 dB | 0.0001 / 0.58 / 0.65 / 0.006 dB | model | met |
-| group_delay (model.gd_flat_pct) | at most 5% | 0.41 / 0.63 / 1.08 / 0.40 % | model | met |
+| sndr (model.sndr_db) | at least 80 dB | 74.8 / 77.8 / 67.9 / 73.6 dB | model, parameters from the extracted core | missed, follows the noise row |
+| jitter (model.jitter_loss_db) | at most 1 dB | 0.0001 / 0.62 / 0.65 / 0.006 dB | model | met |
+| group_delay (model.gd_flat_pct) | at most 5% | 0.43 / 0.64 / 1.08 / 0.39 % | model | met |
 | model_match (match.error_pct) | at most 1% | 0.04 / 0.58 / 0.47 / 0.05 % | model against transistors | met |
 | noise (noise.inband_uv) | at most 20 uV | 43.5 / 26.1 / 37.1 / 57.5 uV | .noise estimate, extracted capacitors | missed |
-| settle1 | at most 80 ns | 112.5 / 280.9 / 144.4 / 109.8 ns | transistors, OTA1 extracted | missed |
+| settle1 | at most 80 ns | 112.5 / 280.8 / 144.4 / 109.8 ns | transistors, OTA1 extracted | missed |
 | settle2 | at most 80 ns | 87.3 / 101.2 / 120.8 / 92.6 ns | transistors | missed |
 | settle3 | at most 80 ns | 84.5 / 166.9 / 132.1 / 86.3 ns | transistors | missed |
-| pm_diff1, pm_cm1 | at least 60 deg | 70.9 / 73.4 / 65.1 / 70.0 and 76.7 / 78.4 / 73.8 / 76.7 deg | transistors, OTA1 and bias extracted | met |
+| pm_diff1, pm_cm1 | at least 60 deg | 70.9 / 73.4 / 65.1 / 69.9 and 76.7 / 78.4 / 73.8 / 76.7 deg | transistors, OTA1 and bias extracted | met |
 | pm_diff2, pm_cm2 | at least 60 deg | 69.2 / 70.8 / 68.6 / 67.0 and 67.6 / 71.2 / 62.7 / 64.9 deg | transistors | met |
 | pm_diff3, pm_cm3 | at least 60 deg | 90.6 / 97.1 / 89.5 / 84.8 and 76.6 / 82.7 / 77.6 / 70.4 deg | transistors | met |
 | core_pm_diff1 (signoff/alcyra_core.toml) | at least 60 deg | 65.1 deg at worst (ss_hot) | transistors, OTA1 and bias extracted | met, SIGNOFF PASS |
-| power (power.supply_uw) | at most 550 uW | 549.26 uW at tt | transistors, core extracted | met |
-| function_tt, function (tone.sndr_db) | at least 80 dB | 76.3 dB at tt (5 kHz tone; the other corners not run on this circuit) | transistors, core extracted | missed at tt for a -6 dBFS tone whose HD2 to HD4 fall in band (HD3 -77.4 dBc), and at ss_cold: 58.9 dB before the output gates were widened, 63.4 dB with attempt 2 (doc/notes/chan-09); the former 20 kHz tone gave 82.1 / 80.1 / 72.4 / 79.8 dB, but its harmonics lie above the band |
+| power (power.supply_uw) | at most 550 uW | 549.25 uW at tt | transistors, core extracted | met |
+| function_tt, function (tone.sndr_db) | at least 80 dB | 76.3 / 59.5 / 60.7 / 68.9 dB | transistors, core extracted | missed at every corner for a -6 dBFS, 5 kHz tone whose HD2 to HD4 fall in band (doc/notes/chan-09); the former 20 kHz tone gave 82.1 / 80.1 / 72.4 / 79.8 dB, but its harmonics lie above the band |
 | startup (startup.settle_us) | at most 20 us | no figure at any corner | transistors, core extracted | missed (OTA1's per-cycle common mode alternates by about 28 mV) |
-| full_scale (fullscale.vout_v) | 0.78 to 0.82 V | 0.798 / 0.808 / 0.792 / 0.800 V | transistors, core extracted | met |
-| deadtime, chop_window (clocks) | at least 5 ns, at least 0.2 ns | 6.96 / 9.82 / 10.25 / 5.62 ns and 0.65 / 1.00 / 0.88 / 0.49 ns | transistors | met |
-| distortion (tone.hd_max_dbc) | at most -88 dBc | -77.4 dBc at tt (5 kHz tone) | transistors, core extracted | missed: the channel fails -88 dBc at tt and at ss_cold (-60.8 dBc before the output gates were widened, -61.8 dBc with attempt 2, doc/notes/chan-09) |
-| offset (offset.vos_mv, reported) | none | 3 sigma bounds -3.9 to 4.5 mV | transistors, 20 mismatch samples at tt | reported |
+| full_scale (fullscale.vout_v) | 0.78 to 0.82 V | 0.800 / 0.809 / 0.795 / 0.802 V | transistors, core extracted | met |
+| deadtime, chop_window (clocks) | at least 5 ns, at least 0.2 ns | 6.96 / 9.83 / 10.25 / 5.62 ns and 0.65 / 1.00 / 0.88 / 0.49 ns | transistors | met |
+| distortion (tone.hd_max_dbc) | at most -88 dBc | -77.4 (HD3) / -61.2 (HD2) / -62.5 (HD2) / -69.1 (HD3) dBc | transistors, core extracted | missed: the channel fails -88 dBc at every corner (doc/notes/chan-09) |
+| offset (offset.vos_mv, reported) | none | 3 sigma bounds -5.4 to 4.3 mV | transistors, 20 mismatch samples at tt | reported |
 | logic_bench, logic_reset (rtl) | 0 failures, 0 unknown outputs | 0 and 0 | RTL in Icarus | met |
 | flow_drc, flow_setup, flow_hold (flow) | 0, at least 0 ns, at least 0 ns | 0 violations, 126.5 ns, 0.22 ns | modulator routed on sky130hd | met |
-
-Since the run named above, the output gates are four times wider and the tone bench plays a 5 kHz
-tone whose HD2 to HD4 fall in band (doc/notes/chan-09). The model_match, noise, settle1 to settle3
-and power figures come from a clean-clone `.ci/run` of commit 8c75381 with an empty HOME, read from
-its run folders; the loop figures of that run are those above. The function and distortion
-figures come from `signoff sim signoff/alcyra.toml tone --corner tt` on the same circuit, and the
-jitter figure at ss_hot from its model bench (`signoff sim`). That CI run had not ended when this
-was written, with its tone still running at every corner, so its verdict and its other figures are
-not recorded here; the remaining figures are those of commit 0c43fa1.
 
 ## Curves
 
@@ -101,8 +92,8 @@ Magnitude and group delay of the model at tt, from its response to one packet. T
 ![Output spectrum](img/tone_spectrum.png)
 
 Spectrum of the per-cycle mean of the pins in the transistor tone bench at tt (the two halves of
-512 cycles joined, Hann window, quantization noise not removed), from `signoff sim
-signoff/alcyra.toml tone --corner tt` on the circuit of commit 8c75381. The -6 dBFS tone sits at
+512 cycles joined, Hann window, quantization noise not removed), from the tone run at tt of the
+CI run named above. The -6 dBFS tone sits at
 5 kHz, in the first bin. Above the band the spectrum holds the filtered quantization noise of the
 modulator.
 

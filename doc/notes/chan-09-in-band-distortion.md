@@ -53,7 +53,7 @@ working tree, with dac, dac_array, integrator, ota1 and bias extracted.
 | 1: one VCM gate per Cdamp plate | 73.30 dB (HD3 -73.3, HD2 -97.2 dBc) | not run | not run |
 | 2: 1 with the output gates four times wider (8/0.15, 3.44/0.35) | 75.43 dB (HD3 -75.5 dBc) | 63.41 dB (HD2 -80.0, HD3 -63.6, HD5 -61.8 dBc) | 549.74 uW |
 | 3: 2 with the output gates eight times wider (16/0.15, 6.88/0.35), the gates at a fixed mid-rail node (VCM resets, bottom-plate shorts) NMOS 8/0.15 and PMOS 2/0.35, Cdamp's sampling NMOS 8/0.15 | 77.63 dB (HD3 -79.9, HD2 -84.6, HD4 -84.4 dBc) | 59.69 dB (HD3 -60.0, HD5 -63.9, HD2 -74.1 dBc) | 552.30 uW; 551.96 uW with the output gates of attempt 2 |
-| Kept: the circuit before with the output gates of attempt 2 | 76.34 dB (HD3 -77.4, HD2 -85.2 dBc) | not run yet | 549.26 uW |
+| Kept: the circuit before with the output gates of attempt 2 | 76.34 dB (HD3 -77.4, HD2 -85.2 dBc) | 59.52 dB (HD2 -61.2, HD5 -61.7, HD3 -64.7 dBc; CI of commit 3011fe3) | 549.26 uW |
 
 ## Result
 
@@ -70,7 +70,10 @@ the two VCM gates should keep both the fast differential reset and the symmetry;
 built nor run.
 
 The channel keeps the circuit before with the output gates of attempt 2 (8/0.15 and 3.44/0.35):
-76.34 dB at tt, 549.26 uW at tt. function_tt, function and distortion stay open. What is left, from the runs above: at tt the pins' lag behind V3 in p1
+76.34 dB at tt, 549.26 uW at tt. The clean-clone `.ci/run` of commit 3011fe3 (OTA1's fingers merged,
+doc/notes/chan-07) gives 76.34 / 59.52 / 60.73 / 68.94 dB at tt / ss_cold / ss_hot / ff_hot, with
+HD2 largest at the slow corners and HD3 at tt and ff_hot, and 549.25 uW at tt. function_tt,
+function and distortion stay open. What is left, from the runs above: at tt the pins' lag behind V3 in p1
 (output gates four times wider gave 2.1 dB; eight times wider drew 0.34 uW more than four times in
 attempt 3's circuit; the kept circuit draws 549.26 uW at tt, signoff sim of the power bench), and
 at ss_cold OTA1's common-mode error turning differential at Cdamp and the resistance of the

@@ -28,8 +28,9 @@ The sizes and finger counts are variables at the top of the script.
 
 ## Finger sizes
 
-Magic extracts every finger as a device of its own, and every channel bench simulates OTA1
-extracted, so the finger count sets a large part of their run time. The pair and the cascodes,
+Magic extracts every finger as a device of its own. Every channel bench simulates OTA1 extracted,
+now with its parallel fingers merged into one instance each (doc/notes/chan-07); before that merge
+the finger count set a large part of their run time. The pair and the cascodes,
 which mirror nothing, are drawn with wide fingers. The mirrors keep the fingers on which their
 currents and the output common mode were trimmed. The nf values in `xschem/ota1.sch` follow the
 drawing.
