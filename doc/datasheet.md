@@ -48,8 +48,9 @@ The figures come from `.ci/run` on a clean clone of commit 3011fe3 with an empty
 signoff/pending, and of signoff/alcyra_core.toml, SIGNOFF PASS). Rows judged on transistors
 simulate the DAC switches, the unit array, the first integrator, OTA1 and the bias mirror extracted
 from their layout (OTA1 with its parallel fingers merged into one instance each), and the clock
-generator, biquad, OTA2 and OTA3 from their schematics. The model rows take their parameters from block runs on that netlist at the same corner. OTA1 and OTA2 have
-folded first stages chopped at fs/2. Open rows and their reasons are listed in signoff/pending.
+generator, biquad, OTA2 and OTA3 from their schematics. The model rows take their parameters from
+block runs on that netlist at the same corner. OTA1 and OTA2 have folded first stages chopped at
+fs/2. Open rows and their reasons are listed in signoff/pending.
 
 | Row | Limit | tt / ss_cold / ss_hot / ff_hot | Source | State |
 |---|---|---|---|---|

@@ -68,6 +68,6 @@ against about 29 before.
 
 The clean-clone `.ci/run` of commit 3011fe3, the first with the merged fingers, passed (exit 0) in
 5445 s on 8 cores. Its tone corners started 37 to 42 minutes into the run and took 44 to 49 minutes
-each, two halves at once beside the start-up and full-scale decks; the signoff run of
+each, two halves at once beside the start-up and full-scale decks; the spec check of
 signoff/alcyra.toml took 5140 s of it. Its tone at tt gave the same 76.34 dB as the signoff sim of
 the kept circuit with every finger drawn (doc/notes/chan-09).
